@@ -1,0 +1,32 @@
+"""Command line"""
+
+import argparse
+import logging
+import sys
+from pathlib import Path
+
+from bisdat import flow
+from bisdat.config import ConfigError
+from bisdat.kit import KitError
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="bisdat", description="Low-voltage characterisation of sky130 cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="characterise a configuration and write its views")
+    run.add_argument("config", nargs="?", help="TOML configuration (default: the packaged one)")
+    run.add_argument("--build", default="build", help="build folder (default: build)")
+    run.add_argument("--workers", type=int, default=0, help="parallel ngspice runs (default: one per core)")
+    run.add_argument("--quiet", action="store_true", help="no progress bar")
+    arguments = parser.parse_args(argv)
+
+    logging.basicConfig(level=logging.INFO, format="%(name)s: %(message)s")
+    try:
+        return flow.run(arguments.config, Path(arguments.build), arguments.workers, not arguments.quiet)
+    except (ConfigError, KitError) as error:
+        print(f"bisdat: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

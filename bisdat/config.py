@@ -1,0 +1,136 @@
+"""Run configuration"""
+
+import tomllib
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+KNOWN_CELLS = ("INV", "NAND2", "NOR2", "AOI21", "MUX2", "FA")
+KNOWN_VARIANTS = ("baseline", "long", "svt")
+BUILT_CELLS = ("INV", "NAND2", "NOR2")
+BUILT_VARIANTS = ("baseline", "svt")
+BUILT_SUPPLIES = (1.80, 0.60)
+
+# Keys whose parts are not built yet, and the pending row that names each
+UNBUILT_KEYS = {
+    "samples": "unbuilt:montecarlo",
+    "seed": "unbuilt:montecarlo",
+    "throughput": "unbuilt:rule:throughput",
+    "length_factor": "unbuilt:variant:long",
+}
+
+KEYS = ("kit", "cells", "variants", "supplies", "temperature", "workers") + tuple(UNBUILT_KEYS)
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass
+class Config:
+    kit: str = "sky130A"
+    cells: list[str] = field(default_factory=lambda: list(BUILT_CELLS))
+    variants: list[str] = field(default_factory=lambda: list(BUILT_VARIANTS))
+    supplies: list[float] = field(default_factory=lambda: list(BUILT_SUPPLIES))
+    temperature: float = 25.0
+    workers: int = 0
+    source: str = "defaults"
+
+
+def default_path() -> Path:
+    return Path(str(resources.files("bisdat") / "configs" / "default.toml"))
+
+
+def _number(data, key, kind=float):
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ConfigError(f"{key} must be a number, got {value!r}")
+    if kind is int and not isinstance(value, int):
+        raise ConfigError(f"{key} must be an integer, got {value!r}")
+    return kind(value)
+
+
+def _in_range(key, value, low, high, unit=""):
+    if not low <= value <= high:
+        raise ConfigError(f"{key} = {value}{unit} is outside {low}{unit} to {high}{unit}")
+
+
+def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Config:
+    unknown = sorted(set(data) - set(KEYS))
+    if unknown:
+        raise ConfigError(f"{source}: unknown keys {unknown}; known keys are {list(KEYS)}")
+    config = Config(source=source)
+
+    # check ranges of every key first
+    if "kit" in data:
+        if not isinstance(data["kit"], str) or not data["kit"]:
+            raise ConfigError(f"kit must be a kit name, got {data['kit']!r}")
+        config.kit = data["kit"]
+    if "cells" in data:
+        cells = data["cells"]
+        if not isinstance(cells, list) or not cells:
+            raise ConfigError("cells must be a non-empty list")
+        for cell in cells:
+            if cell not in KNOWN_CELLS:
+                raise ConfigError(f"unknown cell {cell!r}; known cells are {', '.join(KNOWN_CELLS)}")
+        config.cells = list(dict.fromkeys(cells))
+    if "variants" in data:
+        variants = data["variants"]
+        if not isinstance(variants, list) or not variants:
+            raise ConfigError("variants must be a non-empty list")
+        for variant in variants:
+            if variant not in KNOWN_VARIANTS:
+                raise ConfigError(f"unknown variant {variant!r}; known variants are {', '.join(KNOWN_VARIANTS)}")
+        config.variants = list(dict.fromkeys(variants))
+    if "supplies" in data:
+        supplies = data["supplies"]
+        if not isinstance(supplies, list) or not supplies:
+            raise ConfigError("supplies must be a non-empty list of volts")
+        values = []
+        for supply in supplies:
+            if isinstance(supply, bool) or not isinstance(supply, (int, float)):
+                raise ConfigError(f"supply {supply!r} is not a number")
+            if not 0 < supply <= nom_voltage:
+                raise ConfigError(f"supply {supply} V is outside (0, {nom_voltage}] V, the kit's nom_voltage")
+            values.append(round(float(supply), 4))
+        config.supplies = sorted(set(values), reverse=True)
+    if "temperature" in data:
+        config.temperature = _number(data, "temperature")
+        _in_range("temperature", config.temperature, -40, 125, " C")
+    if "workers" in data:
+        config.workers = _number(data, "workers", int)
+        _in_range("workers", config.workers, 0, 256)
+    if "samples" in data:
+        _in_range("samples", _number(data, "samples", int), 50, 1000)
+    if "seed" in data:
+        _number(data, "seed", int)
+    if "throughput" in data:
+        _in_range("throughput", _number(data, "throughput"), 1e4, 1e7, " Op/s")
+    if "length_factor" in data:
+        _in_range("length_factor", _number(data, "length_factor"), 1.0, 8.0)
+
+    # refuse parts not built yet
+    for cell in config.cells:
+        if cell not in BUILT_CELLS:
+            raise ConfigError(f"cell {cell} is not built yet (pending row unbuilt:cell:{cell})")
+    for variant in config.variants:
+        if variant not in BUILT_VARIANTS:
+            raise ConfigError(f"variant {variant} is not built yet (pending row unbuilt:variant:{variant})")
+    for supply in config.supplies:
+        if supply not in BUILT_SUPPLIES:
+            raise ConfigError(f"supply {supply} V is not built yet (pending row unbuilt:supplies)")
+    for key, row in UNBUILT_KEYS.items():
+        if key in data:
+            raise ConfigError(f"{key} is not built yet (pending row {row})")
+    return config
+
+
+def load(path: Path | None = None, nom_voltage: float = 1.8) -> Config:
+    path = Path(path) if path else default_path()
+    if not path.is_file():
+        raise ConfigError(f"configuration {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+    return check(data, nom_voltage, str(path))

@@ -1,0 +1,172 @@
+"""Deck rendering"""
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from bisdat.pool import Deck
+
+GROUND_PORTS = ("VGND", "VNB")
+POWER_PORTS = ("VPWR", "VPB")
+
+_environment = jinja2.Environment(
+    loader=jinja2.PackageLoader("bisdat", "decks"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One input to one output, with the side inputs that sensitise it"""
+
+    pin: str
+    output: str
+    side: tuple[tuple[str, int], ...]
+    sense: str  # negative_unate or positive_unate
+
+    def output_edge(self, input_edge: str) -> str:
+        if self.sense == "positive_unate":
+            return input_edge
+        return "fall" if input_edge == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class Setting:
+    """What every deck of one run shares"""
+
+    model_lib: Path
+    temperature: float
+    vdd: float
+    header: object
+
+
+def evaluate(function: str, state: dict[str, int]) -> int:
+    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(expression, {"__builtins__": {}}, {k: bool(v) for k, v in state.items()})))
+
+
+def arcs(inputs: tuple[str, ...], functions: dict[str, str]) -> list[Arc]:
+    found = []
+    for output, function in functions.items():
+        for pin in inputs:
+            others = [name for name in inputs if name != pin]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low = evaluate(function, {**side, pin: 0})
+                high = evaluate(function, {**side, pin: 1})
+                if low == high:
+                    continue
+                sense = "positive_unate" if high > low else "negative_unate"
+                found.append(Arc(pin, output, tuple(sorted(side.items())), sense))
+    return found
+
+
+def ramp_time(slew: float, header, edge: str) -> float:
+    lower = getattr(header, f"slew_lower_threshold_pct_{edge}")
+    upper = getattr(header, f"slew_upper_threshold_pct_{edge}")
+    return slew * header.slew_derate_from_library / ((upper - lower) / 100.0)
+
+
+def nodes(ports, index: int, levels: dict[str, str], output_node: str | None = None,
+          power: str = "vdd") -> str:
+    names = []
+    for port in ports:
+        if port in GROUND_PORTS:
+            names.append("vss")
+        elif port in POWER_PORTS:
+            names.append(power)
+        elif port in levels:
+            names.append(levels[port])
+        else:
+            names.append(output_node or f"out{index}_{port}")
+    return " ".join(names)
+
+
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def render(template: str, **values) -> str:
+    return _environment.get_template(template).render(**values)
+
+
+def arc_deck(name: str, setting: Setting, subckt, netlist: Path, arc: Arc,
+             points: list[tuple[str, float, float]], t_start: float, stop: float, step: float) -> Deck:
+    """points: (input edge, index slew in ns, load in pF), one copy each"""
+    header = setting.header
+    vdd = setting.vdd
+    copies = []
+    for index, (edge, slew, load) in enumerate(points):
+        out_edge = arc.output_edge(edge)
+        levels = {pin: ("vdd" if level else "vss") for pin, level in arc.side}
+        levels[arc.pin] = f"in{index}"
+        lower = getattr(header, f"slew_lower_threshold_pct_{out_edge}") / 100.0 * vdd
+        upper = getattr(header, f"slew_upper_threshold_pct_{out_edge}") / 100.0 * vdd
+        copies.append({
+            "index": index,
+            "edge": edge,
+            "slew": number(slew),
+            "load": number(load),
+            "v_start": 0 if edge == "rise" else vdd,
+            "v_end": vdd if edge == "rise" else 0,
+            "t_start": number(t_start),
+            "t_end": number(t_start + ramp_time(slew, header, edge)),
+            "nodes": nodes(subckt.ports, index, levels, f"out{index}"),
+            "input_level": number(getattr(header, f"input_threshold_pct_{edge}") / 100.0 * vdd),
+            "output_level": number(getattr(header, f"output_threshold_pct_{out_edge}") / 100.0 * vdd),
+            "input_edge": edge,
+            "output_edge": out_edge,
+            "slew_from": number(lower if out_edge == "rise" else upper),
+            "slew_to": number(upper if out_edge == "rise" else lower),
+        })
+    text = _environment.get_template("arc.sp.j2").render(
+        cell=subckt.name, pin=arc.pin, output=arc.output, vdd=vdd, copies=copies,
+        model_lib=setting.model_lib, temperature=number(setting.temperature), netlist=netlist,
+        subckt=subckt.name, step=number(step), stop=number(stop))
+    return Deck(name, text)
+
+
+def cap_deck(name: str, setting: Setting, subckt, netlist: Path, arcs_by_pin: dict[str, Arc],
+             slew: float, load: float, settle: float) -> Deck:
+    """One copy per input pin, its side inputs set so that the output switches"""
+    header = setting.header
+    rise_at = 0.1
+    rise_end = rise_at + ramp_time(slew, header, "rise")
+    fall_at = rise_end + settle
+    fall_end = fall_at + ramp_time(slew, header, "fall")
+    stop = fall_end + settle
+    copies = []
+    for index, (pin, arc) in enumerate(arcs_by_pin.items()):
+        levels = {side: ("vdd" if level else "vss") for side, level in arc.side}
+        levels[pin] = f"in{index}"
+        copies.append({"index": index, "pin": pin,
+                       "nodes": nodes(subckt.ports, index, levels, f"out{index}")})
+    text = _environment.get_template("cap.sp.j2").render(
+        cell=subckt.name, vdd=setting.vdd, copies=copies, model_lib=setting.model_lib,
+        temperature=number(setting.temperature), netlist=netlist, subckt=subckt.name,
+        load=number(load), rise_at=number(rise_at), rise_end=number(rise_end),
+        fall_at=number(fall_at), fall_end=number(fall_end),
+        rise_from=number(rise_at * 0.5), fall_from=number(fall_at - settle * 0.5),
+        step=number(min(slew, settle) / 20), stop=number(stop))
+    return Deck(name, text)
+
+
+def leak_deck(name: str, setting: Setting, subckt, netlist: Path, inputs: tuple[str, ...]) -> tuple[Deck, list[str]]:
+    """One copy per input state, each with its own supply"""
+    copies = []
+    conditions = []
+    for index, levels in enumerate(itertools.product((0, 1), repeat=len(inputs))):
+        state = dict(zip(inputs, levels))
+        when = "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+        supply = f"vdd{index}"
+        wiring = {pin: (supply if level else "vss") for pin, level in state.items()}
+        copies.append({"index": index, "when": when,
+                       "nodes": nodes(subckt.ports, index, wiring, power=supply)})
+        conditions.append(when)
+    text = _environment.get_template("leak.sp.j2").render(
+        cell=subckt.name, vdd=setting.vdd, copies=copies, model_lib=setting.model_lib,
+        temperature=number(setting.temperature), netlist=netlist, subckt=subckt.name)
+    return Deck(name, text), conditions

@@ -1,0 +1,128 @@
+"""Table grids and refinement"""
+
+import bisect
+from math import prod
+from dataclasses import dataclass, field
+
+# Refinement stops after this many passes of centre checks
+PASSES = 4
+
+
+def bilinear(x_index, y_index, table, x: float, y: float) -> float:
+    """Liberty table lookup: linear in each axis, extrapolated from the end intervals"""
+
+    def bracket(index, value):
+        if len(index) < 2:
+            raise ValueError("an index needs at least two values")
+        position = bisect.bisect_right(index, value) - 1
+        return min(max(position, 0), len(index) - 2)
+
+    i = bracket(x_index, x)
+    j = bracket(y_index, y)
+    x0, x1 = x_index[i], x_index[i + 1]
+    y0, y1 = y_index[j], y_index[j + 1]
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def error(value: float, reference: float) -> tuple[float, float]:
+    """Absolute error in ps and relative error in percent"""
+    absolute = abs(value - reference) * 1000.0
+    relative = 100.0 * abs(value - reference) / abs(reference) if reference else float("inf")
+    return absolute, relative
+
+
+def within(value: float, reference: float, pct: float, ps: float) -> bool:
+    absolute, relative = error(value, reference)
+    return absolute <= ps or relative <= pct
+
+
+def midpoint(low: float, high: float) -> float:
+    return 0.5 * (low + high)
+
+
+def key(x: float, y: float) -> tuple[float, float]:
+    return (round(x, 9), round(y, 9))
+
+
+@dataclass
+class Grid:
+    """Index of one edge of one arc; each point holds (delay, slew) in ns"""
+
+    slews: list[float]
+    loads: list[float]
+    measured: dict = field(default_factory=dict)
+
+    def points(self):
+        return [(s, l) for s in self.slews for l in self.loads]
+
+    def checks(self):
+        """Rectangle centres: (i, j, slew, load)"""
+        return [(i, j, midpoint(self.slews[i], self.slews[i + 1]), midpoint(self.loads[j], self.loads[j + 1]))
+                for i in range(len(self.slews) - 1) for j in range(len(self.loads) - 1)]
+
+    def missing(self):
+        wanted = self.points() + [(s, l) for _, _, s, l in self.checks()]
+        return [point for point in dict.fromkeys(key(*p) for p in wanted) if point not in self.measured]
+
+    def table(self, column: int):
+        return [[self.measured[key(s, l)][column] for l in self.loads] for s in self.slews]
+
+    def curvature(self, table, i: int, j: int) -> tuple[float, float]:
+        """Error of linear interpolation at the centre of rectangle (i, j) along each axis alone,
+        estimated from a quadratic through three neighbouring grid points"""
+
+        def estimate(index, values, k):
+            first = min(max(k - 1, 0), len(index) - 3) if len(index) >= 3 else None
+            if first is None:
+                return 0.0
+            x = index[first:first + 3]
+            y = values[first:first + 3]
+            middle = midpoint(index[k], index[k + 1])
+            quadratic = sum(y[a] * prod((middle - x[b]) / (x[a] - x[b]) for b in range(3) if b != a)
+                            for a in range(3))
+            return abs(quadratic - midpoint(values[k], values[k + 1]))
+
+        along_slew = max(estimate(self.slews, [row[col] for row in table], i) for col in (j, j + 1))
+        along_load = max(estimate(self.loads, table[row], j) for row in (i, i + 1))
+        return along_slew, along_load
+
+    def misses(self, pct: float, ps: float):
+        """Intervals of each axis to split: a missed centre splits the axis whose curvature
+        explains it, and both when neither dominates"""
+        tables = [self.table(0), self.table(1)]
+        split_slews, split_loads = set(), set()
+        for i, j, s, l in self.checks():
+            direct = self.measured[key(s, l)]
+            for table, value in zip(tables, direct):
+                if within(bilinear(self.slews, self.loads, table, s, l), value, pct, ps):
+                    continue
+                along_slew, along_load = self.curvature(table, i, j)
+                if along_slew >= 0.5 * along_load:
+                    split_slews.add(i)
+                if along_load >= 0.5 * along_slew:
+                    split_loads.add(j)
+        return sorted(split_slews), sorted(split_loads)
+
+    def split(self, slew_intervals, load_intervals):
+        new_slews = [midpoint(self.slews[i], self.slews[i + 1]) for i in slew_intervals]
+        new_loads = [midpoint(self.loads[j], self.loads[j + 1]) for j in load_intervals]
+        self.slews = sorted(self.slews + new_slews)
+        self.loads = sorted(self.loads + new_loads)
+
+    def worst_error(self, pct: float, ps: float):
+        """Worst check against the arc bound: (excess, ps, percent, (slew, load, table))"""
+        tables = [self.table(0), self.table(1)]
+        worst = None
+        for _, _, s, l in self.checks():
+            direct = self.measured[key(s, l)]
+            for column, table in enumerate(tables):
+                estimate = bilinear(self.slews, self.loads, table, s, l)
+                absolute, relative = error(estimate, direct[column])
+                # rank by how far past the bound a check is
+                excess = min(absolute / ps, relative / pct)
+                if worst is None or excess > worst[0]:
+                    worst = (excess, absolute, relative, (s, l, ("delay", "slew")[column]))
+        return worst

@@ -1,0 +1,101 @@
+"""Liberty writer"""
+
+from pathlib import Path
+
+import jinja2
+
+from bisdat import __version__
+
+_environment = jinja2.Environment(
+    loader=jinja2.PackageLoader("bisdat", "templates"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+TABLE_GROUPS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def number(value: float) -> str:
+    return f"{value:.7g}"
+
+
+def row(values) -> str:
+    return ", ".join(number(value) for value in values)
+
+
+def matrix(rows) -> str:
+    return ", \\\n                        ".join(f'"{row(values)}"' for values in rows)
+
+
+def _footprint(name: str) -> str:
+    return name.rsplit("_", 1)[0]
+
+
+def cell_context(model, templates: dict) -> dict:
+    outputs = []
+    max_transition = {}
+    for output, function in model.functions.items():
+        timings = []
+        max_capacitance = 0.0
+        arcs = {}
+        for table in model.tables:
+            if table.arc.output == output:
+                arcs.setdefault(table.arc, []).append(table)
+        for arc, tables in arcs.items():
+            groups = []
+            for table in sorted(tables, key=lambda t: t.arc.output_edge(t.edge), reverse=True):
+                size = (len(table.grid.slews), len(table.grid.loads))
+                template = templates.setdefault(size, {
+                    "name": f"delay_{size[0]}x{size[1]}",
+                    "index_1": row(range(1, size[0] + 1)),
+                    "index_2": row(range(1, size[1] + 1))})
+                delay_group, slew_group = TABLE_GROUPS[table.arc.output_edge(table.edge)]
+                for group, column in ((delay_group, 0), (slew_group, 1)):
+                    groups.append({
+                        "group": group, "template": template["name"],
+                        "index_1": row(table.grid.slews), "index_2": row(table.grid.loads),
+                        "entries": matrix(table.grid.table(column))})
+                max_capacitance = max(max_capacitance, max(table.grid.loads))
+                max_transition[arc.pin] = max(max_transition.get(arc.pin, 0.0), max(table.grid.slews))
+            timings.append({"related_pin": arc.pin, "sense": arc.sense, "when": "", "tables": groups})
+        timings.sort(key=lambda timing: timing["related_pin"])
+        outputs.append({"name": output, "function": function, "timings": timings,
+                        "max_capacitance": number(max_capacitance)})
+    inputs = []
+    for pin in model.inputs:
+        rise, fall = model.capacitance[pin]
+        inputs.append({"name": pin, "rise": number(rise), "fall": number(fall),
+                       "capacitance": number(0.5 * (rise + fall)),
+                       "max_transition": number(max_transition[pin])})
+    leakage = [{"when": when, "value": number(value)} for when, value in model.leakage]
+    return {
+        "name": model.name, "area": number(model.area), "footprint": _footprint(model.name),
+        "cell_leakage": number(sum(value for _, value in model.leakage) / len(model.leakage)),
+        "leakage": leakage, "inputs": inputs, "outputs": outputs,
+    }
+
+
+def driver_waveform(slews: list[float], header) -> dict:
+    """The kit's straight ramp: the full swing takes the slew over the threshold span"""
+    span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
+    full = [slew * header.slew_derate_from_library / span for slew in slews]
+    values = [f'"0, {number(0.5 * time)}, {number(time)}"' for time in full]
+    return {"slews": row(slews), "times": ", \\\n            ".join(values)}
+
+
+def write(path: Path, library: str, corner: str, vdd: float, temperature: float, header,
+          models: list, source: str) -> Path:
+    templates = {}
+    cells = [cell_context(model, templates) for model in sorted(models, key=lambda m: m.name)]
+    slews = sorted({s for model in models for table in model.tables for s in table.grid.slews})
+    slews = sorted(set([min(slews) / 2] + slews + [max(slews) * 2]))
+    text = _environment.get_template("liberty.lib.j2").render(
+        library=library, version=__version__, source=source, h=header, corner=corner,
+        vdd=number(vdd), temperature=number(temperature), cells=cells,
+        templates=[templates[size] for size in sorted(templates)],
+        waveform=driver_waveform(slews, header), max_transition=number(max(slews)))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,2 @@
+* RC stage values
+.param rval=1k cval=1p

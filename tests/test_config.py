@@ -1,0 +1,78 @@
+"""Configuration checks"""
+
+import pytest
+
+from bisdat import config
+from bisdat.config import ConfigError, check
+
+
+def test_packaged_default_loads():
+    loaded = config.load()
+    assert loaded.cells == ["INV", "NAND2", "NOR2"]
+    assert loaded.variants == ["baseline", "svt"]
+    assert loaded.supplies == [1.8, 0.6]
+
+
+def test_ci_sample_loads(project_root):
+    loaded = config.load(project_root / "configs" / "ci.toml")
+    assert loaded.supplies == [1.8, 0.6] and loaded.temperature == 25
+
+
+@pytest.mark.parametrize("data, words", [
+    ({"temperature": -40.1}, "temperature"),
+    ({"temperature": 125.1}, "temperature"),
+    ({"supplies": [1.8001]}, "outside (0, 1.8]"),
+    ({"supplies": [0.0]}, "outside (0, 1.8]"),
+    ({"supplies": [-0.6]}, "outside (0, 1.8]"),
+    ({"samples": 49}, "samples"),
+    ({"samples": 1001}, "samples"),
+    ({"throughput": 9.9e3}, "throughput"),
+    ({"throughput": 1.01e7}, "throughput"),
+    ({"length_factor": 0.99}, "length_factor"),
+    ({"length_factor": 8.01}, "length_factor"),
+    ({"seed": 1.5}, "integer"),
+    ({"cells": ["XOR2"]}, "known cells are INV"),
+    ({"variants": ["hvt"]}, "known variants"),
+    ({"supplies": ["low"]}, "not a number"),
+    ({"temperature": "hot"}, "number"),
+    ({"corner": "tt"}, "unknown keys"),
+])
+def test_outside_its_range_fails(data, words):
+    with pytest.raises(ConfigError, match=words.replace("(", r"\(").replace(")", r"\)").replace("[", r"\[").replace("]", r"\]")):
+        check(data)
+
+
+@pytest.mark.parametrize("data", [
+    {"temperature": -40}, {"temperature": 125}, {"supplies": [1.8]}, {"supplies": [0.6, 1.8]},
+])
+def test_limits_themselves_pass(data):
+    check(data)
+
+
+@pytest.mark.parametrize("data, row", [
+    ({"cells": ["AOI21"]}, "unbuilt:cell:AOI21"),
+    ({"cells": ["INV", "FA"]}, "unbuilt:cell:FA"),
+    ({"variants": ["long"]}, "unbuilt:variant:long"),
+    ({"supplies": [0.5]}, "unbuilt:supplies"),
+    ({"samples": 200}, "unbuilt:montecarlo"),
+    ({"seed": 1}, "unbuilt:montecarlo"),
+    ({"throughput": 1e5}, "unbuilt:rule:throughput"),
+    ({"length_factor": 2.0}, "unbuilt:variant:long"),
+])
+def test_unbuilt_part_names_its_pending_row(data, row, project_root):
+    with pytest.raises(ConfigError, match=row):
+        check(data)
+    rows = [line.split()[0] for line in (project_root / "signoff" / "pending").read_text().splitlines() if line.strip()]
+    assert row in rows
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("cells = [INV\n")
+    with pytest.raises(ConfigError):
+        config.load(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ConfigError, match="not found"):
+        config.load(tmp_path / "none.toml")

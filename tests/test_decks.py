@@ -1,0 +1,70 @@
+"""Deck templates"""
+
+import re
+
+import pytest
+
+from bisdat import decks, netlist
+from bisdat.kit import load_kit
+from bisdat.pool import deck_key
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130A")
+
+
+def test_arcs_follow_the_function():
+    assert decks.arcs(("A",), {"Y": "!A"}) == [decks.Arc("A", "Y", (), "negative_unate")]
+    nand = decks.arcs(("A", "B"), {"Y": "!(A&B)"})
+    assert [(a.pin, a.side, a.sense) for a in nand] == [("A", (("B", 1),), "negative_unate"),
+                                                        ("B", (("A", 1),), "negative_unate")]
+    nor = decks.arcs(("A", "B"), {"Y": "!(A|B)"})
+    assert [(a.pin, a.side) for a in nor] == [("A", (("B", 0),)), ("B", (("A", 0),))]
+    buffer = decks.arcs(("A",), {"X": "A"})
+    assert buffer[0].sense == "positive_unate" and buffer[0].output_edge("rise") == "rise"
+
+
+def test_ramp_takes_the_slew_over_the_threshold_span(kit):
+    # 20 % to 80 % of a straight ramp is 60 % of it, so 0.3 ns of slew is a 0.5 ns ramp
+    assert decks.ramp_time(0.3, kit.header, "rise") == pytest.approx(0.5)
+    assert decks.ramp_time(0.3, kit.header, "fall") == pytest.approx(0.5)
+
+
+def arc_text(kit, temperature, tmp_path):
+    subckt = netlist.build_subckt(kit, "NAND2", "baseline")
+    setting = decks.Setting(kit.model_lib, temperature, 0.6, kit.header)
+    arc = decks.arcs(("A", "B"), {"Y": "!(A&B)"})[0]
+    path = tmp_path / f"{subckt.name}.sp"
+    path.write_text(netlist.netlist_text(subckt))
+    return decks.arc_deck("t", setting, subckt, path, arc, [("rise", 0.3, 0.002), ("fall", 0.3, 0.004)],
+                          0.05, 20.0, 0.01).text
+
+
+def test_arc_deck_thresholds_and_title(kit, tmp_path):
+    text = arc_text(kit, 25, tmp_path)
+    lines = text.splitlines()
+    assert lines[0].startswith("* bisdat arc")
+    assert ".temp 25" in lines
+    # input rises 0.05 ns to 0.55 ns, side input B high, delay at 50 % and slew 20 % to 80 % of 0.6 V
+    assert "vin0 in0 0 pwl(0 0 0.05n 0 0.55n 0.6)" in lines
+    assert re.search(r"^x0 in0 vdd vss vss vdd vdd out0 sky130_fd_sc_hd__nand2_1$", text, re.M)
+    assert ".meas tran delay0 trig v(in0) val=0.3 rise=1 targ v(out0) val=0.3 fall=1" in lines
+    assert ".meas tran slew0 trig v(out0) val=0.48 fall=1 targ v(out0) val=0.12 fall=1" in lines
+    assert ".meas tran slew1 trig v(out1) val=0.12 rise=1 targ v(out1) val=0.48 rise=1" in lines
+    assert "cl1 out1 0 0.004p" in lines
+
+
+@pytest.mark.parametrize("temperature", [-40, 125])
+def test_temperature_is_in_every_deck_and_its_key(kit, tmp_path, temperature):
+    text = arc_text(kit, temperature, tmp_path)
+    assert f".temp {temperature}" in text.splitlines()
+    assert deck_key(text) != deck_key(arc_text(kit, 25, tmp_path))
+
+
+def test_leak_deck_has_every_input_state(kit, tmp_path):
+    subckt = netlist.build_subckt(kit, "NOR2", "svt")
+    setting = decks.Setting(kit.model_lib, 25, 1.8, kit.header)
+    deck, conditions = decks.leak_deck("l", setting, subckt, tmp_path / "n.sp", ("A", "B"))
+    assert conditions == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert "x3 vdd3 vdd3 vss vss vdd3 vdd3 out3_Y bisdat_svt__nor2_1" in deck.text.splitlines()

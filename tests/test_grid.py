@@ -1,0 +1,92 @@
+"""Table lookup and refinement"""
+
+import pytest
+
+from bisdat import grid
+
+SLEWS = [0.01, 0.05, 0.2, 1.0]
+LOADS = [0.001, 0.004, 0.016]
+# every entry differs, and the table is not a plane
+TABLE = [[1.0, 2.0, 4.5],
+         [1.5, 2.7, 5.0],
+         [2.2, 3.9, 7.1],
+         [4.0, 6.3, 11.0]]
+
+
+def by_formula(i, j, u, v):
+    return ((1 - u) * (1 - v) * TABLE[i][j] + u * (1 - v) * TABLE[i + 1][j]
+            + (1 - u) * v * TABLE[i][j + 1] + u * v * TABLE[i + 1][j + 1])
+
+
+def test_grid_points_are_exact():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert grid.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(TABLE[i][j], abs=1e-12)
+
+
+@pytest.mark.parametrize("i, j, u, v", [
+    (0, 0, 0.3, 0.6),     # first interval, off the grid in both axes
+    (1, 0, 0.5, 0.25),
+    (2, 1, 0.8, 0.1),     # last interval in both axes
+    (2, 1, 0.35, 0.9),
+])
+def test_off_grid_in_both_axes(i, j, u, v):
+    slew = SLEWS[i] + u * (SLEWS[i + 1] - SLEWS[i])
+    load = LOADS[j] + v * (LOADS[j + 1] - LOADS[j])
+    assert grid.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(by_formula(i, j, u, v), rel=1e-12)
+
+
+def test_off_grid_in_one_axis():
+    load = LOADS[1] + 0.4 * (LOADS[2] - LOADS[1])
+    assert grid.bilinear(SLEWS, LOADS, TABLE, SLEWS[3], load) == pytest.approx(6.3 + 0.4 * (11.0 - 6.3))
+
+
+def test_extrapolates_from_the_end_intervals():
+    slew = SLEWS[-1] + 0.5 * (SLEWS[-1] - SLEWS[-2])
+    assert grid.bilinear(SLEWS, LOADS, TABLE, slew, LOADS[0]) == pytest.approx(4.0 + 0.5 * (4.0 - 2.2))
+    load = LOADS[0] - 0.5 * (LOADS[1] - LOADS[0])
+    assert grid.bilinear(SLEWS, LOADS, TABLE, SLEWS[0], load) == pytest.approx(1.0 - 0.5 * (2.0 - 1.0))
+
+
+def test_index_of_one_value_fails():
+    with pytest.raises(ValueError):
+        grid.bilinear([0.1], LOADS, [TABLE[0]], 0.1, 0.002)
+
+
+def test_bound_just_past_each_limit():
+    # 5 % or 2 ps: a 100 ns value may be off by 5 ns, a 10 ps value by 2 ps
+    assert grid.within(105.0, 100.0, 5.0, 2.0)
+    assert not grid.within(105.001, 100.0, 5.0, 2.0)
+    assert grid.within(0.012, 0.010, 5.0, 2.0)
+    assert not grid.within(0.01201, 0.010, 5.0, 2.0)
+    assert not grid.within(0.01, 0.0121, 5.0, 2.0)
+
+
+def measured_grid(function, slews, loads):
+    table = grid.Grid(list(slews), list(loads))
+    for s, l in table.missing():
+        table.measured[(s, l)] = (function(s, l), 0.5 * function(s, l))
+    return table
+
+
+def test_plane_needs_no_refinement():
+    table = measured_grid(lambda s, l: 0.02 + 0.3 * s + 4.0 * l, SLEWS, LOADS)
+    assert table.misses(2.5, 1.0) == ([], [])
+
+
+def test_curvature_in_one_axis_splits_only_that_axis():
+    # delay grows with the square of the slew: the centres and slew midpoints miss, load midpoints do not
+    table = measured_grid(lambda s, l: 0.02 + 3.0 * s * s + 4.0 * l, SLEWS, LOADS)
+    slews, loads = table.misses(2.5, 1.0)
+    assert slews == [0, 1, 2] and loads == []
+    table.split(slews, [])
+    assert table.slews == pytest.approx([0.01, 0.03, 0.05, 0.125, 0.2, 0.6, 1.0])
+    assert table.missing()
+
+
+def test_worst_error_picks_the_largest_excess_in_either_order():
+    table = measured_grid(lambda s, l: 1.0 + 3.0 * s * s + 4.0 * l, SLEWS, LOADS)
+    first = table.worst_error(2.5, 1.0)
+    table.measured = dict(reversed(list(table.measured.items())))
+    assert table.worst_error(2.5, 1.0) == first
+    assert first[3][0] == pytest.approx(0.6)
