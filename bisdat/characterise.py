@@ -21,6 +21,10 @@ RETRIES = 3
 
 T_START = 0.05
 
+# The inverter chain sets every later transient length, so it may double its own length more
+# often: a high-Vt PMOS below threshold is slower than the nominal one by three decades or more
+FO4_RETRIES = 12
+
 # Copies per arc deck, taken in order of slew so that each deck's edges end close together
 COPIES = 200
 
@@ -68,8 +72,8 @@ class CellModel:
 def corner_name(supply: float, temperature: float) -> str:
     millivolts = int(round(supply * 100))
     degrees = int(round(temperature))
-    prefix = "n" if degrees < 0 else ""
-    return f"tt_{prefix}{abs(degrees):03d}C_{millivolts // 100}v{millivolts % 100:02d}"
+    temperature_text = f"n{-degrees:02d}" if degrees < 0 else f"{degrees:03d}"
+    return f"tt_{temperature_text}C_{millivolts // 100}v{millivolts % 100:02d}"
 
 
 def _tag(supply: float) -> str:
@@ -114,7 +118,7 @@ class Run:
         slews = {}
         for supply in supplies:
             settle = 2.0 * (self.header.nom_voltage / supply) ** 3
-            for attempt in range(RETRIES + 1):
+            for attempt in range(FO4_RETRIES + 1):
                 result = self.run([self.fo4_deck(supply, subckt, path, settle)])[0]
                 if not result.failed:
                     break

@@ -125,12 +125,16 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
     return config
 
 
-def load(path: Path | None = None, nom_voltage: float = 1.8) -> Config:
+def read(path: Path | None = None) -> tuple[dict, str]:
     path = Path(path) if path else default_path()
     if not path.is_file():
         raise ConfigError(f"configuration {path} not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text()), str(path)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
-    return check(data, nom_voltage, str(path))
+
+
+def load(path: Path | None = None, nom_voltage: float = 1.8) -> Config:
+    data, source = read(path)
+    return check(data, nom_voltage, source)

@@ -4,7 +4,6 @@ import logging
 import os
 import shutil
 import time
-import tomllib
 from pathlib import Path
 
 from bisdat import config as configuration
@@ -21,15 +20,10 @@ LOCKED_CORNER = "tt_025C_1v80"
 
 
 def read_config(path):
-    path = Path(path) if path else configuration.default_path()
-    if not path.is_file():
-        raise configuration.ConfigError(f"configuration {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise configuration.ConfigError(f"{path}: {error}") from None
-    kit = load_kit(data.get("kit", "sky130A") if isinstance(data.get("kit"), str) else "sky130A")
-    return configuration.check(data, kit.header.nom_voltage, str(path)), kit
+    data, source = configuration.read(path)
+    kit_name = data.get("kit", "sky130A")
+    kit = load_kit(kit_name if isinstance(kit_name, str) else "sky130A")
+    return configuration.check(data, kit.header.nom_voltage, source), kit
 
 
 def empty_outputs(build: Path):

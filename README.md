@@ -1,0 +1,111 @@
+# bisdat
+
+bisdat characterises a small sky130 cell set from the kit's nominal supply down to low supplies and
+writes Liberty that OpenSTA and Yosys read. Every number in its outputs comes from its own ngspice
+runs on transistor netlists that it writes from the kit's cells and sky130_fd_pr devices. No table
+is copied from a shipped library.
+
+## Quick start
+
+On a fresh machine with the sky130A kit in `$PDK_ROOT`, ngspice 45, OpenSTA, Yosys and `signoff`,
+set up and run the main job on the packaged configuration:
+
+```sh
+python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/bisdat run
+```
+
+Set up and run the tests:
+
+```sh
+python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/python -m pytest -q tests
+```
+
+The Liberty files are judged by `signoff`, a tool the project needs, with
+`signoff run signoff/bisdat.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
+
+## Cells and variants
+
+| Cell | Kit cell | Inputs | Output | Built |
+|---|---|---|---|---|
+| INV | sky130_fd_sc_hd__inv_1 | A | Y | yes |
+| NAND2 | sky130_fd_sc_hd__nand2_1 | A B | Y | yes |
+| NOR2 | sky130_fd_sc_hd__nor2_1 | A B | Y | yes |
+| AOI21 | sky130_fd_sc_hd__a21oi_1 | A1 A2 B1 | Y | no |
+| MUX2 | sky130_fd_sc_hd__mux2_1 | A0 A1 S | X | no |
+| FA | sky130_fd_sc_hd__fa_1 | A B CIN | COUT SUM | no |
+
+| Variant | Liberty name | NMOS | PMOS | Built |
+|---|---|---|---|---|
+| baseline | kit name, e.g. sky130_fd_sc_hd__nand2_1 | nfet_01v8 | pfet_01v8_hvt | yes |
+| svt | bisdat_svt__nand2_1 | nfet_01v8 | pfet_01v8 | yes |
+| long | bisdat_long__nand2_1 | nfet_01v8 | pfet_01v8_hvt, lengths times `length_factor` | no |
+
+The baseline netlist is the kit cell's devices, widths, lengths and connections exactly, so a cell
+that carries the kit's name times like the kit's cell.
+
+Note that the third variant deviates from a high-Vt variant. The kit has no high-Vt 1.8 V NMOS, and
+its hd cells already use the high-Vt PMOS (pfet_01v8_hvt), so no higher-Vt variant can be built from
+the kit's devices. The third variant therefore is the standard-Vt one (svt), with pfet_01v8, which
+spans the kit's Vt choice in the other direction.
+
+## Configuration
+
+A run reads one TOML file. `bisdat run` without an argument uses the packaged
+`bisdat/configs/default.toml`, which holds every cell, variant and supply built so far.
+`configs/ci.toml` is the CI sample.
+
+| Key | Default | Allowed |
+|---|---|---|
+| `kit` | sky130A | a kit under `$PDK_ROOT` |
+| `cells` | INV NAND2 NOR2 | cells that are built |
+| `variants` | baseline svt | variants that are built |
+| `supplies` | 1.80 0.60 | in (0, nom_voltage] V, and built so far: 1.80 and 0.60 |
+| `temperature` | 25 | -40 to 125 C |
+| `workers` | one per core | 0 to 256 (0 is one per core) |
+
+A value outside its range is refused with the key and the range named. A part that is not built yet
+(a cell, a variant, another supply, or the keys `samples`, `seed`, `throughput` and
+`length_factor`) is refused with the name of its row in `signoff/pending`.
+
+## Method
+
+The kit's tt_025C_1v80 Liberty header gives the units, the delay thresholds (50 %), the slew
+thresholds (20 % and 80 %), the slew derate (1.0) and the driver waveform (a straight ramp whose full
+swing takes the index slew divided by 0.6). The same header serves every temperature, and every deck
+carries `.temp`.
+
+Each arc is characterised at the side state that its function allows. Each table has its own index.
+Loads keep the kit's load index for the cell, and slews are the kit's slew index scaled per edge by
+the slew of a fanout-of-four inverter at that supply over its slew at the nominal supply. A table is
+refined where the bilinear value at a rectangle centre, checked by a direct run, misses by more than
+half of the arc bound (2.5 % or 1 ps). Refinement splits the axis whose curvature explains the miss,
+for at most four passes. A table that still misses, and a point whose measurement fails, leave their
+cell out of that supply's Liberty, and the run lists them in `build/report/misses.txt`.
+
+Decks are run through a joblib pool with one thread per ngspice run and one run folder per deck. The
+cache in `build/cache` is keyed by the deck text, the ngspice version and every model file that the
+deck reaches. A run that fails is recorded in `build/runs/failures.json` and is never cached.
+
+## Outputs
+
+| File | Contents |
+|---|---|
+| build/lib/bisdat_tt_025C_1v80.lib | Liberty at the nominal supply, every cell and variant |
+| build/lib/bisdat_tt_025C_0v60.lib | Liberty at 0.60 V |
+| build/corners/bisdat.corners.toml | one signoff corner per Liberty written, less tt_025C_1v80 |
+| build/netlists/CELL.sp | the netlist of every cell, which signoff simulates too |
+| build/report/summary.md | every table's index size and worst centre check |
+
+Every run empties these folders first and keeps the cache, so no Liberty of an earlier configuration
+is judged or shipped.
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Continuous integration
+
+`.ci/run` installs the package, prints `signoff/pending` and fails when an accuracy row stands on it,
+characterises `configs/ci.toml` afresh on 2 workers, runs the test command above and then
+`signoff run signoff/bisdat.toml` whole. `signoff/pending` lists every part of the specification that
+is not built yet.
