@@ -26,13 +26,13 @@ T_START = 0.05
 FO4_RETRIES = 12
 
 # Copies per arc deck, taken in order of slew so that each deck's edges end close together
-COPIES = 200
-
-# Largest time step as a share of the transient
-STEPS = 1000
+COPIES = 150
 
 # Load of the fanout-of-four inverter in pF, about four inverter inputs
 FO4_LOAD = 0.01
+
+# Drain capacitance of a small cell's own output in pF, which bounds its fastest edge
+OWN_LOAD = 0.002
 
 
 @dataclass
@@ -177,21 +177,29 @@ class Run:
         slowest = max(self.fo4[supply].values())
         return max(3.0 * slowest * max(loads) / FO4_LOAD, 20.0 * slowest)
 
+    def step(self, supply: float, load: float) -> float:
+        """Largest time step: a tenth of the fastest output edge expected at this load"""
+        fastest = min(self.fo4[supply].values())
+        return fastest * min(load + OWN_LOAD, FO4_LOAD) / FO4_LOAD / 10.0
+
     def arc_decks(self, groups, factor: float):
-        """One deck per group of at most COPIES points, taken in order of slew"""
+        """Decks of at most COPIES points, taken in order of load and then slew, so that one
+        deck's time step suits all of its copies"""
         deck_list, owners = [], []
         for (name, supply, arc), (tables, points) in groups.items():
-            ordered = sorted(points, key=lambda point: (point[1], point[0], point[2]))
+            ordered = sorted(points, key=lambda point: (point[2], point[1], point[0]))
             for first in range(0, len(ordered), COPIES):
                 chunk = ordered[first:first + COPIES]
                 ramps = [decks.ramp_time(slew, self.header, edge) for edge, slew, _ in chunk]
-                stop = T_START + max(ramps) + self.settle(supply, [load for *_, load in chunk]) * factor
+                loads = [load for *_, load in chunk]
+                stop = T_START + max(ramps) + self.settle(supply, loads) * factor
+                step = self.step(supply, min(loads)) / factor
                 side = "-".join(f"{pin}{level}" for pin, level in arc.side)
                 deck_list.append(decks.arc_deck(
                     f"arc-{name}-{arc.pin}-{arc.output}-{side}-{_tag(supply)}-{first // COPIES}",
                     self.setting(supply), self.subckts[name], self.netlists[name], arc, chunk,
-                    T_START, stop, stop / STEPS))
-                owners.append(((name, supply, arc), tables, chunk))
+                    T_START, stop, step))
+                owners.append(((name, supply, arc), tables, chunk, step))
         return deck_list, owners
 
     def measure(self, tables: list[Table]):
@@ -209,12 +217,13 @@ class Run:
             deck_list, owners = self.arc_decks(groups, factor)
             results = self.run(deck_list)
             retry = {}
-            for (group_key, group_tables, points), result in zip(owners, results):
+            for (group_key, group_tables, points, step), result in zip(owners, results):
                 failed_points = retry.get(group_key, (None, []))[1]
                 for index, (edge, slew, load) in enumerate(points):
                     delay = result.values.get(f"delay{index}")
                     slew_out = result.values.get(f"slew{index}")
-                    if delay is None or slew_out is None:
+                    # an output edge of fewer than five steps is measured too coarsely to keep
+                    if delay is None or slew_out is None or slew_out * 1e9 < 5 * step:
                         failed_points.append((edge, slew, load))
                         continue
                     for table in group_tables:
@@ -229,7 +238,8 @@ class Run:
             for table in group_tables:
                 if any(edge == table.edge for edge, _, _ in points):
                     table.status = "fail"
-                    table.note = (f"{len(points)} points did not settle after {RETRIES} longer runs, "
+                    table.note = (f"{len(points)} points did not settle or resolve after {RETRIES} "
+                                  f"longer and finer runs, "
                                   f"first at slew {points[0][1]:.4g} ns, load {points[0][2]:.4g} pF")
 
     def characterise_arcs(self) -> list[Table]:
