@@ -1,0 +1,115 @@
+"""Measurement bookkeeping without ngspice"""
+
+from pathlib import Path
+
+import pytest
+
+from bisdat import characterise, decks, grid
+from bisdat.config import Config
+from bisdat.kit import load_kit
+from bisdat.pool import Result
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130A")
+
+
+class Recorder(characterise.Run):
+    """Answers every arc deck from a formula, leaving out the measures named in drop"""
+
+    def __init__(self, kit, drop=(), slew_scale=1.0):
+        super().__init__(Config(cells=["INV"], variants=["baseline"], supplies=[1.8]), kit, Path("unused"), 1, False)
+        self.drop = set(drop)
+        self.slew_scale = slew_scale
+        self.fo4 = {1.8: {"rise": 0.05, "fall": 0.04}}
+        self.ratios = {1.8: {"rise": 1.0, "fall": 1.0}}
+        self.subckts = {"sky130_fd_sc_hd__inv_1": None}
+        self.netlists = {"sky130_fd_sc_hd__inv_1": Path("inv.sp")}
+        self.decks_run = 0
+
+    def arc_decks(self, groups, factor):
+        owners = []
+        for group_key, (tables, points) in groups.items():
+            owners.append((group_key, tables, points, self.step(1.8, min(p[2] for p in points)) / factor))
+        return [None] * len(owners), owners
+
+    def run(self, deck_list):
+        self.decks_run += 1
+        results = []
+        for group_key, tables, points, step in self.owners:
+            values = {}
+            for index, (edge, slew, load) in enumerate(points):
+                if (edge, slew, load) in self.drop:
+                    continue
+                values[f"delay{index}"] = (0.01 + 0.2 * slew + 5 * load) * 1e-9
+                values[f"slew{index}"] = (0.02 + 8 * load) * self.slew_scale * 1e-9
+            results.append(Result("x", "k", values, [], False, None, None))
+        return results
+
+    def measure(self, tables):
+        original = self.arc_decks
+
+        def remember(groups, factor):
+            deck_list, self.owners = original(groups, factor)
+            return deck_list, self.owners
+
+        self.arc_decks = remember
+        super().measure(tables)
+
+
+def inverter_tables(run):
+    arc = decks.Arc("A", "Y", (), "negative_unate")
+    return [characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1", arc, edge, 1.8,
+                               grid.Grid([0.01, 0.1], [0.001, 0.01])) for edge in ("rise", "fall")]
+
+
+def test_every_point_measured_converts_to_ns(kit):
+    run = Recorder(kit)
+    tables = inverter_tables(run)
+    run.measure(tables)
+    assert all(table.status == "open" for table in tables)
+    delay, slew = tables[0].grid.measured[grid.key(0.1, 0.01)]
+    assert delay == pytest.approx(0.01 + 0.02 + 0.05)
+    assert slew == pytest.approx(0.02 + 0.08)
+
+
+def test_a_point_that_never_settles_fails_its_table_only(kit):
+    run = Recorder(kit, drop={("fall", 0.1, 0.01)})
+    tables = inverter_tables(run)
+    run.measure(tables)
+    assert [table.status for table in tables] == ["open", "fail"]
+    assert "did not settle" in tables[1].note
+    assert run.decks_run == characterise.RETRIES + 1
+
+
+def test_an_edge_of_too_few_steps_is_not_kept(kit):
+    # output slews far below five time steps are refused, never written
+    run = Recorder(kit, slew_scale=1e-3)
+    tables = inverter_tables(run)
+    run.measure(tables)
+    assert [table.status for table in tables] == ["fail", "fail"]
+
+
+def test_failed_table_leaves_the_cell_out_and_lists_it(kit):
+    run = Recorder(kit, drop={("fall", 0.1, 0.01)})
+    tables = inverter_tables(run)
+    run.measure(tables)
+    tables[0].status = "ok"
+    pins = {(1.8, "sky130_fd_sc_hd__inv_1"): {"capacitance": {"A": (0.002, 0.002)},
+                                               "leakage": [("!A", 0.001), ("A", 0.002)], "failed": []}}
+    models, misses = run.models(tables, pins)
+    assert models[1.8] == {}
+    # the falling input edge makes the output rise
+    assert len(misses) == 1 and misses[0].startswith("sky130_fd_sc_hd__inv_1/A->Y/rise/tt_025C_1v80: 1 points")
+
+
+def test_missing_leakage_leaves_the_cell_out(kit):
+    run = Recorder(kit)
+    tables = inverter_tables(run)
+    for table in tables:
+        table.status = "ok"
+    pins = {(1.8, "sky130_fd_sc_hd__inv_1"): {"capacitance": {"A": (0.002, 0.002)},
+                                               "leakage": [("!A", 0.001)], "failed": ["leakage A not measured"]}}
+    models, misses = run.models(tables, pins)
+    assert models[1.8] == {} and "leakage A not measured" in misses[0]
