@@ -107,31 +107,36 @@ class Run:
                 name = netlist.liberty_name(cell, variant)
                 self.subckts[name] = netlist.build_subckt(self.kit, cell, variant)
 
-    # slew scale per supply and edge
+    # slew scale per variant, supply and edge
     def scale_slews(self):
-        inverter = netlist.liberty_name("INV", "baseline")
-        path = self.build / "netlists" / "fo4" / f"{inverter}.sp"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        subckt = netlist.build_subckt(self.kit, "INV", "baseline")
-        path.write_text(netlist.netlist_text(subckt))
+        """Each variant's inverter sets its own scale, because a standard-Vt PMOS slows down far
+        less near threshold than the high-Vt one of the baseline"""
         supplies = sorted(set(self.config.supplies) | {self.header.nom_voltage}, reverse=True)
-        slews = {}
-        for supply in supplies:
-            settle = 2.0 * (self.header.nom_voltage / supply) ** 3
-            for attempt in range(FO4_RETRIES + 1):
-                result = self.run([self.fo4_deck(supply, subckt, path, settle)])[0]
-                if not result.failed:
-                    break
-                settle *= 2
-            else:
-                raise RuntimeError(f"fanout-of-four run at {supply} V failed to measure {result.failed}")
-            slews[supply] = {"rise": result.values["rise"] * 1e9, "fall": result.values["fall"] * 1e9}
-        nominal = slews[self.header.nom_voltage]
-        self.fo4 = slews
-        self.ratios = {supply: {edge: slews[supply][edge] / nominal[edge] for edge in ("rise", "fall")}
-                       for supply in supplies}
+        self.fo4, self.ratios = {}, {}
+        for variant in self.config.variants:
+            inverter = netlist.liberty_name("INV", variant)
+            path = self.build / "netlists" / "fo4" / f"{inverter}.sp"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            subckt = netlist.build_subckt(self.kit, "INV", variant)
+            path.write_text(netlist.netlist_text(subckt))
+            for supply in supplies:
+                settle = 2.0 * (self.header.nom_voltage / supply) ** 3
+                for attempt in range(FO4_RETRIES + 1):
+                    result = self.run([self.fo4_deck(variant, supply, subckt, path, settle)])[0]
+                    if not result.failed:
+                        break
+                    settle *= 2
+                else:
+                    raise RuntimeError(f"fanout-of-four run of {inverter} at {supply} V failed to measure "
+                                       f"{result.failed}")
+                self.fo4[variant, supply] = {"rise": result.values["rise"] * 1e9,
+                                             "fall": result.values["fall"] * 1e9}
+            nominal = self.fo4[variant, self.header.nom_voltage]
+            for supply in supplies:
+                self.ratios[variant, supply] = {edge: self.fo4[variant, supply][edge] / nominal[edge]
+                                                for edge in ("rise", "fall")}
 
-    def fo4_deck(self, supply, subckt, path, settle) -> Deck:
+    def fo4_deck(self, variant, supply, subckt, path, settle) -> Deck:
         header = self.header
         ramp = decks.ramp_time(0.1, header, "rise")
         chain = ["n0", "n1", "n2", "n3"]
@@ -153,7 +158,7 @@ class Run:
             fall_from=decks.number(header.slew_upper_threshold_pct_fall / 100 * supply),
             fall_to=decks.number(header.slew_lower_threshold_pct_fall / 100 * supply),
             step=decks.number(stop / 2000), stop=decks.number(stop))
-        return Deck(f"fo4-{_tag(supply)}", text)
+        return Deck(f"fo4-{variant}-{_tag(supply)}", text)
 
     # arc tables
     def make_tables(self) -> list[Table]:
@@ -166,20 +171,20 @@ class Run:
                     name = netlist.liberty_name(cell, variant)
                     for arc in decks.arcs(inputs, functions):
                         for edge in ("rise", "fall"):
-                            scaled = [slew * self.ratios[supply][edge] for slew in slews]
+                            scaled = [slew * self.ratios[variant, supply][edge] for slew in slews]
                             tables.append(Table(cell, variant, name, arc, edge, supply,
                                                 grid.Grid(scaled, list(loads))))
         return tables
 
-    def settle(self, supply: float, loads) -> float:
+    def settle(self, variant: str, supply: float, loads) -> float:
         """Transient time after the slowest ramp for the outputs to cross their thresholds,
         from the fanout-of-four inverter's slowest slew scaled to the largest load"""
-        slowest = max(self.fo4[supply].values())
+        slowest = max(self.fo4[variant, supply].values())
         return max(3.0 * slowest * max(loads) / FO4_LOAD, 20.0 * slowest)
 
-    def step(self, supply: float, load: float) -> float:
+    def step(self, variant: str, supply: float, load: float) -> float:
         """Largest time step: a tenth of the fastest output edge expected at this load"""
-        fastest = min(self.fo4[supply].values())
+        fastest = min(self.fo4[variant, supply].values())
         return fastest * min(load + OWN_LOAD, FO4_LOAD) / FO4_LOAD / 10.0
 
     def arc_decks(self, groups, factor: float):
@@ -192,8 +197,9 @@ class Run:
                 chunk = ordered[first:first + COPIES]
                 ramps = [decks.ramp_time(slew, self.header, edge) for edge, slew, _ in chunk]
                 loads = [load for *_, load in chunk]
-                stop = T_START + max(ramps) + self.settle(supply, loads) * factor
-                step = self.step(supply, min(loads)) / factor
+                variant = tables[0].variant
+                stop = T_START + max(ramps) + self.settle(variant, supply, loads) * factor
+                step = self.step(variant, supply, min(loads)) / factor
                 side = "-".join(f"{pin}{level}" for pin, level in arc.side)
                 deck_list.append(decks.arc_deck(
                     f"arc-{name}-{arc.pin}-{arc.output}-{side}-{_tag(supply)}-{first // COPIES}",
@@ -274,8 +280,6 @@ class Run:
         """Per supply and cell: pin capacitance (rise, fall) in pF and leakage per state in nW"""
         jobs = []
         for supply in self.config.supplies:
-            nominal = self.fo4[self.header.nom_voltage]
-            ratio = max(self.fo4[supply][edge] / nominal[edge] for edge in ("rise", "fall"))
             for cell in self.config.cells:
                 kit_name, inputs, functions = netlist.CELLS[cell][:3]
                 slews, loads = self.kit.table_index(kit_name)
@@ -284,6 +288,7 @@ class Run:
                     by_pin.setdefault(arc.pin, arc)
                 for variant in self.config.variants:
                     name = netlist.liberty_name(cell, variant)
+                    ratio = max(self.ratios[variant, supply].values())
                     setting = self.setting(supply)
                     cap = decks.cap_deck(f"cap-{name}-{_tag(supply)}", setting, self.subckts[name],
                                          self.netlists[name], by_pin, slews[len(slews) // 2] * ratio,

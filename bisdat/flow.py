@@ -75,8 +75,8 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
     stages.write_netlists()
     log.info("scaling slews by the fanout-of-four inverter")
     stages.scale_slews()
-    for supply, ratio in stages.ratios.items():
-        log.info("  %.2f V: rise x%.3g, fall x%.3g", supply, ratio["rise"], ratio["fall"])
+    for (variant, supply), ratio in stages.ratios.items():
+        log.info("  %s %.2f V: rise x%.3g, fall x%.3g", variant, supply, ratio["rise"], ratio["fall"])
     log.info("characterising arcs")
     tables = stages.characterise_arcs()
     log.info("characterising pin capacitance and leakage")

@@ -70,8 +70,8 @@ and it is covered only when that part lands.
      - serious
      - One nominal deck per table, a 6,000-transistor deck limit, and the CI time stated by each
        landing.
-     - Nominal part: arc decks hold every point of an arc's tables, split by slew into decks of at
-       most 200 copies, and the CI time on 2 workers is in the README. Monte Carlo part not
+     - Nominal part: arc decks hold every point of an arc's tables, split in order of load and
+       slew into decks of at most 150 copies, and the CI time on 2 workers is in the README. Monte Carlo part not
        built: ``unbuilt:montecarlo``.
    * - R9
      - A 50-copy Monte Carlo of the whole multiplier is beyond the machine's memory.

@@ -22,8 +22,8 @@ class Recorder(characterise.Run):
         super().__init__(Config(cells=["INV"], variants=["baseline"], supplies=[1.8]), kit, Path("unused"), 1, False)
         self.drop = set(drop)
         self.slew_scale = slew_scale
-        self.fo4 = {1.8: {"rise": 0.05, "fall": 0.04}}
-        self.ratios = {1.8: {"rise": 1.0, "fall": 1.0}}
+        self.fo4 = {("baseline", 1.8): {"rise": 0.05, "fall": 0.04}}
+        self.ratios = {("baseline", 1.8): {"rise": 1.0, "fall": 1.0}}
         self.subckts = {"sky130_fd_sc_hd__inv_1": None}
         self.netlists = {"sky130_fd_sc_hd__inv_1": Path("inv.sp")}
         self.decks_run = 0
@@ -31,7 +31,7 @@ class Recorder(characterise.Run):
     def arc_decks(self, groups, factor):
         owners = []
         for group_key, (tables, points) in groups.items():
-            owners.append((group_key, tables, points, self.step(1.8, min(p[2] for p in points)) / factor))
+            owners.append((group_key, tables, points, self.step("baseline", 1.8, min(p[2] for p in points)) / factor))
         return [None] * len(owners), owners
 
     def run(self, deck_list):
@@ -113,3 +113,16 @@ def test_missing_leakage_leaves_the_cell_out(kit):
                                                "leakage": [("!A", 0.001)], "failed": ["leakage A not measured"]}}
     models, misses = run.models(tables, pins)
     assert models[1.8] == {} and "leakage A not measured" in misses[0]
+
+
+def test_each_variant_scales_by_its_own_inverter(kit):
+    run = characterise.Run(Config(cells=["INV"], variants=["baseline", "svt"], supplies=[0.6]), kit,
+                           Path("unused"), 1, False)
+    run.ratios = {("baseline", 0.6): {"rise": 2000.0, "fall": 1000.0},
+                  ("svt", 0.6): {"rise": 30.0, "fall": 900.0}}
+    slews, _ = kit.table_index("sky130_fd_sc_hd__inv_1")
+    tables = {(table.variant, table.edge): table.grid.slews for table in run.make_tables()}
+    assert tables["baseline", "rise"] == pytest.approx([2000.0 * slew for slew in slews])
+    assert tables["baseline", "fall"] == pytest.approx([1000.0 * slew for slew in slews])
+    assert tables["svt", "rise"] == pytest.approx([30.0 * slew for slew in slews])
+    assert tables["svt", "fall"] == pytest.approx([900.0 * slew for slew in slews])

@@ -13,7 +13,8 @@ class FakeRun:
     def __init__(self, config, kit, build, workers, progress):
         self.config = config
         self.kit = kit
-        self.ratios = {supply: {"rise": 1.0, "fall": 1.0} for supply in config.supplies}
+        self.ratios = {(variant, supply): {"rise": 1.0, "fall": 1.0}
+                       for variant in config.variants for supply in config.supplies}
 
     def write_netlists(self):
         pass

@@ -76,7 +76,10 @@ carries `.temp`.
 
 Each arc is characterised at the side state that its function allows. Each table has its own index.
 Loads keep the kit's load index for the cell, and slews are the kit's slew index scaled per edge by
-the slew of a fanout-of-four inverter at that supply over its slew at the nominal supply. A table is
+the slew of a fanout-of-four inverter at that supply over its slew at the nominal supply. The
+inverter is the INV of the cell's own variant, because the standard-Vt PMOS slows down near
+threshold far less than the high-Vt one (at 0.60 V the baseline inverter's rising slew grows about
+2,400 times and the svt inverter's about 200 times, in the CI run of this release). A table is
 refined where the bilinear value at a rectangle centre, checked by a direct run, misses by more than
 half of the arc bound (2.5 % or 1 ps). Refinement splits the axis whose curvature explains the miss,
 for at most four passes. A table that still misses, and a point whose measurement fails, leave their
@@ -105,7 +108,10 @@ RESULTS_PLACEHOLDER
 
 ## Continuous integration
 
-`.ci/run` installs the package, prints `signoff/pending` and fails when an accuracy row stands on it,
-characterises `configs/ci.toml` afresh on 2 workers, runs the test command above and then
-`signoff run signoff/bisdat.toml` whole. `signoff/pending` lists every part of the specification that
-is not built yet.
+`.ci/run` installs the package, prints `signoff/pending` with `python -m bisdat.pending` and fails
+when an accuracy item stands on it, characterises `configs/ci.toml` afresh on 2 workers, runs the
+test command above and then `signoff run signoff/bisdat.toml` whole. An accuracy item is a row of a
+check that compares figures (reference, arcs, held-out sigma, timed paths, unseen points) or a cell
+or corner left out (`.../present`). Rows under the project's prefix `unbuilt:` name parts of the
+specification that are not built yet, so they have no figure that could miss and do not fail CI,
+but no release is cut while any row stands.
