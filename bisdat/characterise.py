@@ -49,6 +49,7 @@ class Table:
     status: str = "open"
     note: str = ""
     worst: tuple | None = None
+    unseen: tuple | None = None
 
     @property
     def label(self) -> str:
@@ -208,13 +209,18 @@ class Run:
                 owners.append(((name, supply, arc), tables, chunk, step))
         return deck_list, owners
 
-    def measure(self, tables: list[Table]):
-        """Measure every missing point of the open tables, one deck per arc"""
+    def measure(self, tables: list[Table], wanted=None):
+        """Measure every missing point of the tables, or the points that wanted(table) names,
+        one deck per arc"""
         groups = {}
         for table in tables:
             entry = groups.setdefault((table.name, table.supply, table.arc), ([], []))
             entry[0].append(table)
-            entry[1].extend((table.edge, s, l) for s, l in table.grid.missing())
+            if wanted is None:
+                points = table.grid.missing()
+            else:
+                points = [point for point in wanted(table) if grid.key(*point) not in table.grid.measured]
+            entry[1].extend((table.edge, s, l) for s, l in points)
         groups = {k: v for k, v in groups.items() if v[1]}
         factor = 1.0
         for attempt in range(RETRIES + 1):
@@ -273,7 +279,23 @@ class Run:
                 _, absolute, relative, (s, l, kind) = table.worst
                 table.note = (f"{kind} between points misses half the arc bound after {grid.PASSES} passes: "
                               f"{relative:.2f} % ({absolute:.2f} ps) at slew {s:.4g} ns, load {l:.4g} pF")
+
+        # judge the refined tables at fixed unseen points against the arc bound itself
+        refined = [table for table in tables if table.status == "ok"]
+        log.info("unseen points: %d tables", len(refined))
+        self.measure(refined, lambda table: table.grid.unseen())
+        for table in refined:
+            if table.status == "ok":
+                self.judge_unseen(table)
         return tables
+
+    def judge_unseen(self, table: Table):
+        table.unseen = table.grid.worst_error(ARC_PCT, ARC_PS, table.grid.unseen())
+        excess, absolute, relative, (s, l, kind) = table.unseen
+        if excess > 1.0:
+            table.status = "miss"
+            table.note = (f"{kind} at an unseen point misses the arc bound: {relative:.2f} % "
+                          f"({absolute:.2f} ps) at slew {s:.4g} ns, load {l:.4g} pF")
 
     # pin capacitance and leakage
     def characterise_pins(self) -> dict:

@@ -47,14 +47,20 @@ def write_report(path: Path, tables, misses, config, seconds):
              f"Configuration {config.source}, {len(tables)} tables, {seconds:.0f} s wall time.",
              f"Refinement target {TARGET_PCT} % or {TARGET_PS} ps between points "
              f"(arc bound {ARC_PCT} % or {ARC_PS} ps).", "",
-             "| Table | Status | Index | Worst check (%) | Worst check (ps) |", "|---|---|---|---|---|"]
+             "Unseen points: a third of the way in slew and two thirds in load of the first, middle and",
+             "last rectangle along each axis, judged against the arc bound.", "",
+             "| Table | Status | Index | Worst centre (%) | Worst centre (ps) | Worst unseen (%) | Worst unseen (ps) |",
+             "|---|---|---|---|---|---|---|"]
     for table in tables:
         size = f"{len(table.grid.slews)}x{len(table.grid.loads)}"
-        if table.worst:
-            _, absolute, relative, _ = table.worst
-            lines.append(f"| {table.label} | {table.status} | {size} | {relative:.2f} | {absolute:.2f} |")
-        else:
-            lines.append(f"| {table.label} | {table.status} | {size} | | |")
+        cells = [table.label, table.status, size]
+        for figure in (table.worst, table.unseen):
+            if figure:
+                _, absolute, relative, _ = figure
+                cells += [f"{relative:.2f}", f"{absolute:.2f}"]
+            else:
+                cells += ["", ""]
+        lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "## Left out", ""]
     lines += [f"- {miss}" for miss in misses] or ["None."]
     path.parent.mkdir(parents=True, exist_ok=True)

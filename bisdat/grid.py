@@ -63,6 +63,17 @@ class Grid:
         return [(i, j, midpoint(self.slews[i], self.slews[i + 1]), midpoint(self.loads[j], self.loads[j + 1]))
                 for i in range(len(self.slews) - 1) for j in range(len(self.loads) - 1)]
 
+    def unseen(self):
+        """Fixed points of the first, middle and last rectangle along each axis, a third of the way
+        in slew and two thirds in load, so that neither a grid point nor a centre check holds them"""
+
+        def rectangles(index):
+            return sorted({0, (len(index) - 1) // 2, len(index) - 2})
+
+        return [(self.slews[i] + (self.slews[i + 1] - self.slews[i]) / 3.0,
+                 self.loads[j] + 2.0 * (self.loads[j + 1] - self.loads[j]) / 3.0)
+                for i in rectangles(self.slews) for j in rectangles(self.loads)]
+
     def missing(self):
         wanted = self.points() + [(s, l) for _, _, s, l in self.checks()]
         return [point for point in dict.fromkeys(key(*p) for p in wanted) if point not in self.measured]
@@ -112,11 +123,14 @@ class Grid:
         self.slews = sorted(self.slews + new_slews)
         self.loads = sorted(self.loads + new_loads)
 
-    def worst_error(self, pct: float, ps: float):
-        """Worst check against the arc bound: (excess, ps, percent, (slew, load, table))"""
+    def worst_error(self, pct: float, ps: float, points=None):
+        """Worst of the centre checks, or of the given points, against a bound:
+        (excess, ps, percent, (slew, load, table))"""
         tables = [self.table(0), self.table(1)]
         worst = None
-        for _, _, s, l in self.checks():
+        if points is None:
+            points = [(s, l) for _, _, s, l in self.checks()]
+        for s, l in points:
             direct = self.measured[key(s, l)]
             for column, table in enumerate(tables):
                 estimate = bilinear(self.slews, self.loads, table, s, l)

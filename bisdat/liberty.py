@@ -38,7 +38,7 @@ def cell_context(model, templates: dict) -> dict:
     max_transition = {}
     for output, function in model.functions.items():
         timings = []
-        max_capacitance = 0.0
+        max_capacitance = float("inf")
         arcs = {}
         for table in model.tables:
             if table.arc.output == output:
@@ -57,8 +57,10 @@ def cell_context(model, templates: dict) -> dict:
                         "group": group, "template": template["name"],
                         "index_1": row(table.grid.slews), "index_2": row(table.grid.loads),
                         "entries": matrix(table.grid.table(column))})
-                max_capacitance = max(max_capacitance, max(table.grid.loads))
-                max_transition[arc.pin] = max(max_transition.get(arc.pin, 0.0), max(table.grid.slews))
+                # keep the pin's limits inside every one of its tables, so that STA reports a slew or
+                # load past the end of a table instead of extrapolating from it
+                max_capacitance = min(max_capacitance, max(table.grid.loads))
+                max_transition[arc.pin] = min(max_transition.get(arc.pin, float("inf")), max(table.grid.slews))
             timings.append({"related_pin": arc.pin, "sense": arc.sense, "when": "", "tables": groups})
         timings.sort(key=lambda timing: timing["related_pin"])
         outputs.append({"name": output, "function": function, "timings": timings,
@@ -95,7 +97,8 @@ def write(path: Path, library: str, corner: str, vdd: float, temperature: float,
         library=library, version=__version__, source=source, h=header, corner=corner,
         vdd=number(vdd), temperature=number(temperature), cells=cells,
         templates=[templates[size] for size in sorted(templates)],
-        waveform=driver_waveform(slews, header), max_transition=number(max(slews)))
+        waveform=driver_waveform(slews, header),
+        max_transition=number(min(float(pin["max_transition"]) for cell in cells for pin in cell["inputs"])))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

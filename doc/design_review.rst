@@ -3,7 +3,9 @@ Design review findings
 
 The plan of bisdat went through one design review before any code was written. Each finding
 keeps the identifier it was given there, and the table below gives the test or run that covers it
-in this project. A finding whose part is not built yet points at its row in ``signoff/pending``,
+in this project. Findings R16 to R21 come from the review of the per-variant slew scale, in which
+the reviewer worked the cases below through the 0.60 V Liberty of the CI sample and an OpenSTA run
+of a baseline NOR2 driving four svt inverters. A finding whose part is not built yet points at its row in ``signoff/pending``,
 and it is covered only when that part lands.
 
 .. list-table::
@@ -110,3 +112,55 @@ and it is covered only when that part lands.
      - serious
      - Such a sample has no noise margin and fails the rule.
      - Not built: ``unbuilt:rule:yield``.
+   * - R16
+     - With the baseline inverter's slew scale for every variant, the svt tables at 0.60 V got
+       input slews of microseconds while svt outputs switch in nanoseconds, and four svt rise
+       tables still missed by 5 % to 66 % after four passes, at near-zero delays.
+     - serious
+     - Each variant's slews are scaled by its own INV (at 0.60 V, svt rise x205 and fall x402
+       against baseline rise x2360 and fall x1200).
+     - ``tests/test_characterise.py::test_each_variant_scales_by_its_own_inverter``, and the arcs
+       check of ``signoff run`` in ``.ci/run``, which judges all six cells at tt_025C_0v60.
+   * - R17
+     - A pin's ``max_transition`` was the largest slew over its tables. A baseline NOR2 driving four
+       svt inverters at 0.60 V gives a 519 ns rising slew, 1.7 times the top of the svt rise
+       table, and OpenSTA extrapolated from the last interval without a slew violation.
+     - serious
+     - ``max_transition`` and ``max_capacitance`` are the smallest table tops over the pin's
+       tables, and ``default_max_transition`` is the smallest pin limit of the library.
+     - ``tests/test_liberty.py``, with table tops in both orders. The OpenSTA run of the driving
+       netlist is not part of the project's tests.
+   * - R18
+     - Every variant keeps the kit index at the nominal supply, so a long variant whose
+       fanout-of-four slew grows with the square of ``length_factor`` (about 6.7 ns at 8 against
+       the kit's 1.5 ns top, an estimate not simulated) would time long-to-long paths off its
+       tables at every supply.
+     - serious
+     - Scale by the variant's fanout-of-four slew at the supply over the baseline one at the
+       nominal supply, when the long variant lands.
+     - Not built: ``unbuilt:variant:long``.
+   * - R19
+     - The specify reference point's default input slew is ambiguous once the variants' slew
+       ranges differ (the kit's middle slew scaled for baseline is 289 ns, near the top of the svt
+       table at 0.60 V).
+     - minor
+     - The reference slew is the variant's own fanout-of-four slew at that supply and edge, and
+       the datasheet prints it in ns.
+     - Not built: ``unbuilt:view:specify``.
+   * - R20
+     - Held-out sigma points given as absolute slews can lie outside the svt tables.
+     - minor
+     - Held-out points are placed by their position in each table's own index.
+     - Not built: ``unbuilt:check:heldout-sigma``.
+   * - R21
+     - The point between grid points that signoff's arcs check simulates lay at a rectangle centre
+       that refinement had already measured, so no check judged a point that the characterisation
+       never saw.
+     - minor
+     - Every refined table is measured at nine fixed unseen points (a third of the way in slew,
+       two thirds in load, in the first, middle and last rectangle along each axis) against the
+       arc bound, and a miss leaves the cell out.
+     - ``tests/test_grid.py::test_unseen_error_by_hand``,
+       ``tests/test_characterise.py::test_unseen_points_judged_against_the_arc_bound`` (just past
+       5 %, and the worst in both orders), and the worst unseen error per table in
+       ``build/report/summary.md`` of the CI run.

@@ -126,3 +126,35 @@ def test_each_variant_scales_by_its_own_inverter(kit):
     assert tables["baseline", "fall"] == pytest.approx([1000.0 * slew for slew in slews])
     assert tables["svt", "rise"] == pytest.approx([30.0 * slew for slew in slews])
     assert tables["svt", "fall"] == pytest.approx([900.0 * slew for slew in slews])
+
+
+def unseen_table(errors):
+    """A plane table whose unseen points read high by the given fractions, in order"""
+    table_grid = grid.Grid([0.1, 0.2, 0.3, 0.4], [0.01, 0.02])
+    plane = lambda s, l: 0.5 + s + 10.0 * l
+    for s, l in table_grid.points():
+        table_grid.measured[grid.key(s, l)] = (plane(s, l), plane(s, l))
+    points = table_grid.unseen()
+    assert len(points) == len(errors)
+    for (s, l), error in zip(points, errors):
+        table_grid.measured[grid.key(s, l)] = (plane(s, l) / (1.0 + error), plane(s, l))
+    arc = decks.Arc("A", "Y", (), "negative_unate")
+    return characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1", arc, "rise", 1.8, table_grid, "ok")
+
+
+@pytest.mark.parametrize("errors, status", [
+    ((0.0499, 0.0, 0.0), "ok"),
+    ((0.0501, 0.0, 0.0), "miss"),
+    ((0.04, 0.0, 0.06), "miss"),
+    ((0.06, 0.0, 0.04), "miss"),
+])
+def test_unseen_points_judged_against_the_arc_bound(kit, errors, status):
+    # delays near 1 ns, so 5 % is far above the 2 ps that would otherwise pass
+    run = Recorder(kit)
+    table = unseen_table(errors)
+    run.judge_unseen(table)
+    assert table.status == status
+    _, _, relative, _ = table.unseen
+    assert relative == pytest.approx(100 * max(errors), rel=1e-6)
+    if status == "miss":
+        assert f"{100 * max(errors):.2f} %" in table.note

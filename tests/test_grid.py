@@ -90,3 +90,28 @@ def test_worst_error_picks_the_largest_excess_in_either_order():
     table.measured = dict(reversed(list(table.measured.items())))
     assert table.worst_error(2.5, 1.0) == first
     assert first[3][0] == pytest.approx(0.6)
+
+
+def test_unseen_points_are_off_the_grid_and_off_the_centres():
+    table = grid.Grid(list(SLEWS), list(LOADS))
+    points = table.unseen()
+    centres = {grid.key(s, l) for _, _, s, l in table.checks()}
+    assert len(points) == 3 * 2  # rectangles 0, 1, 2 in slew and 0, 1 in load
+    for s, l in points:
+        assert s not in SLEWS and l not in LOADS and grid.key(s, l) not in centres
+    assert points[0] == pytest.approx((0.01 + 0.04 / 3, 0.001 + 0.002))
+    assert points[-1] == pytest.approx((0.2 + 0.8 / 3, 0.004 + 0.008))
+
+
+def test_unseen_error_by_hand():
+    # delay is the square of the slew: bilinear gives 1/3 at a third of the way, the cell 1/9
+    table = grid.Grid([0.0, 1.0], [0.0, 1.0])
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (s * s, 1.0)
+    (s, l), = table.unseen()
+    table.measured[grid.key(s, l)] = (s * s, 1.0)
+    excess, absolute, relative, (slew, load, kind) = table.worst_error(5.0, 2.0, table.unseen())
+    assert (slew, load, kind) == (pytest.approx(1 / 3), pytest.approx(2 / 3), "delay")
+    assert absolute == pytest.approx((1 / 3 - 1 / 9) * 1000.0)
+    assert relative == pytest.approx(200.0)
+    assert excess == pytest.approx(40.0)

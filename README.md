@@ -82,8 +82,21 @@ threshold far less than the high-Vt one (at 0.60 V the baseline inverter's risin
 2,400 times and the svt inverter's about 200 times, in the CI run of this release). A table is
 refined where the bilinear value at a rectangle centre, checked by a direct run, misses by more than
 half of the arc bound (2.5 % or 1 ps). Refinement splits the axis whose curvature explains the miss,
-for at most four passes. A table that still misses, and a point whose measurement fails, leave their
-cell out of that supply's Liberty, and the run lists them in `build/report/misses.txt`.
+for at most four passes. A refined table is then measured at fixed unseen points, which neither a
+grid point nor a centre check holds: a third of the way in slew and two thirds in load of the first,
+middle and last rectangle along each axis. There it must meet the arc bound itself (5 % or 2 ps). A
+table that still misses, or misses at an unseen point, and a point whose measurement fails, leave
+their cell out of that supply's Liberty, and the run lists them in `build/report/misses.txt`.
+
+Each input pin's `max_transition` is the smallest last index slew over the pin's tables, and each
+output's `max_capacitance` the smallest last index load, so that OpenSTA reports a slew or load
+beyond a table instead of extrapolating. This matters where variants meet: at 0.60 V a baseline
+driver can hand an svt input a slew beyond the svt tables.
+
+Pin capacitance is the charge that the input source delivers over a whole edge, over the supply,
+and leakage is the supply current in each input state at `gmin` 1e-15. `tests/test_pins.py`
+compares both, for NAND2 at 1.80 V, with a second simulation (one edge alone, and a DC operating
+point) to 2 %.
 
 Decks are run through a joblib pool with one thread per ngspice run and one run folder per deck. The
 cache in `build/cache` is keyed by the deck text, the ngspice version and every model file that the
@@ -97,7 +110,7 @@ deck reaches. A run that fails is recorded in `build/runs/failures.json` and is 
 | build/lib/bisdat_tt_025C_0v60.lib | Liberty at 0.60 V |
 | build/corners/bisdat.corners.toml | one signoff corner per Liberty written, less tt_025C_1v80 |
 | build/netlists/CELL.sp | the netlist of every cell, which signoff simulates too |
-| build/report/summary.md | every table's index size and worst centre check |
+| build/report/summary.md | every table's index size, worst centre check and worst unseen point |
 
 Every run empties these folders first and keeps the cache, so no Liberty of an earlier configuration
 is judged or shipped.
