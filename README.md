@@ -117,7 +117,21 @@ is judged or shipped.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one run of `.ci/run` on a clean clone of commit 09df936 (configs/ci.toml,
+2 workers, 2026-12-22), read from `build/signoff/bisdat/report.json` and
+`build/report/summary.md` of that run. It ended in SIGNOFF PASS, with all six cells written at both
+supplies.
+
+| Figure | tt_025C_1v80 | tt_025C_0v60 |
+|---|---|---|
+| Kit median error of the baseline cells (signoff reference, bound 25 %) | 7.58 % over 3230 entries, inv_1 furthest at 9.39 % | no kit tables at 0.60 V |
+| Worst delay or slew error of signoff's 80 arc items (bound 5 % or 2 ps) | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 2.09 % (983 ps), svt inv_1 falling slew between points |
+| Worst relative error at bisdat's unseen points (bound 5 % or 2 ps) | 9.67 % at 0.38 ps, nand2_1 A falling | 1.92 % (2217 ps), svt nand2_1 B rising |
+
+| Time on 2 workers | Seconds |
+|---|---|
+| `bisdat run configs/ci.toml`, empty cache | 1091 |
+| Whole `.ci/run`, install to signoff verdict | 1157 |
 
 ## Continuous integration
 
