@@ -8,6 +8,7 @@ from pathlib import Path
 from bisdat import flow
 from bisdat.config import ConfigError
 from bisdat.kit import KitError
+from bisdat.pool import PoolError
 
 
 def main(argv=None) -> int:
@@ -16,15 +17,18 @@ def main(argv=None) -> int:
     run = commands.add_parser("run", help="characterise a configuration and write its views")
     run.add_argument("config", nargs="?", help="TOML configuration (default: the packaged one)")
     run.add_argument("--build", default="build", help="build folder (default: build)")
-    run.add_argument("--workers", type=int, default=0, help="parallel ngspice runs (default: one per core)")
+    run.add_argument("--workers", type=int, default=0, help="parallel ngspice runs, 0 to 256 (default 0: one per core)")
     run.add_argument("--quiet", action="store_true", help="no progress bar")
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="%(name)s: %(message)s")
     try:
         return flow.run(arguments.config, Path(arguments.build), arguments.workers, not arguments.quiet)
-    except (ConfigError, KitError) as error:
+    except (ConfigError, KitError, PoolError, flow.BuildError) as error:
         print(f"bisdat: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"bisdat: {error.strerror}: {error.filename}", file=sys.stderr)
         return 2
 
 

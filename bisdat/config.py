@@ -19,6 +19,8 @@ UNBUILT_KEYS = {
     "length_factor": "unbuilt:variant:long",
 }
 
+MAX_WORKERS = 256
+
 KEYS = ("kit", "cells", "variants", "supplies", "temperature", "workers") + tuple(UNBUILT_KEYS)
 
 
@@ -53,6 +55,11 @@ def _number(data, key, kind=float):
 def _in_range(key, value, low, high, unit=""):
     if not low <= value <= high:
         raise ConfigError(f"{key} = {value}{unit} is outside {low}{unit} to {high}{unit}")
+
+
+def check_workers(workers: int, key: str = "workers") -> int:
+    _in_range(key, workers, 0, MAX_WORKERS)
+    return workers
 
 
 def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Config:
@@ -92,14 +99,16 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
                 raise ConfigError(f"supply {supply!r} is not a number")
             if not 0 < supply <= nom_voltage:
                 raise ConfigError(f"supply {supply} V is outside (0, {nom_voltage}] V, the kit's nom_voltage")
-            values.append(round(float(supply), 4))
+            millivolts = round(supply * 1000)
+            if abs(supply * 1000 - millivolts) > 1e-6:
+                raise ConfigError(f"supply {supply} V is not on the 1 mV grid")
+            values.append(millivolts / 1000)
         config.supplies = sorted(set(values), reverse=True)
     if "temperature" in data:
         config.temperature = _number(data, "temperature")
         _in_range("temperature", config.temperature, -40, 125, " C")
     if "workers" in data:
-        config.workers = _number(data, "workers", int)
-        _in_range("workers", config.workers, 0, 256)
+        config.workers = check_workers(_number(data, "workers", int))
     if "samples" in data:
         _in_range("samples", _number(data, "samples", int), 50, 1000)
     if "seed" in data:
@@ -125,12 +134,27 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
     return config
 
 
+def source_name(path: Path) -> str:
+    """The configuration's name in headers and reports: its path inside the project or the
+    package, never the machine's absolute path"""
+    path = Path(path).resolve()
+    package = default_path().resolve().parent.parent
+    for root, prefix in ((package, "bisdat/"), (Path.cwd().resolve(), "")):
+        if path.is_relative_to(root):
+            return prefix + path.relative_to(root).as_posix()
+    return path.name
+
+
 def read(path: Path | None = None) -> tuple[dict, str]:
     path = Path(path) if path else default_path()
     if not path.is_file():
         raise ConfigError(f"configuration {path} not found")
     try:
-        return tomllib.loads(path.read_text()), str(path)
+        return tomllib.loads(path.read_text(encoding="utf-8")), source_name(path)
+    except UnicodeDecodeError as error:
+        raise ConfigError(f"{path}: not UTF-8 text (byte {error.start})") from None
+    except OSError as error:
+        raise ConfigError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
 

@@ -35,12 +35,24 @@ class Arc:
 
 @dataclass(frozen=True)
 class Setting:
-    """What every deck of one run shares"""
+    """What every deck of one run shares. Times and loads handed to the decks are in the
+    library's units, which the decks turn into seconds and farads."""
 
     model_lib: Path
     temperature: float
     vdd: float
     header: object
+    units: object
+
+    def seconds(self, time: float) -> str:
+        return number(time * self.units.time)
+
+    def farads(self, load: float) -> str:
+        return number(load * self.units.capacitance)
+
+    def level(self, attribute: str) -> float:
+        """A threshold of the header as a voltage"""
+        return getattr(self.header, attribute) / 100.0 * self.vdd
 
 
 def evaluate(function: str, state: dict[str, int]) -> int:
@@ -95,7 +107,7 @@ def render(template: str, **values) -> str:
 
 def arc_deck(name: str, setting: Setting, subckt, netlist: Path, arc: Arc,
              points: list[tuple[str, float, float]], t_start: float, stop: float, step: float) -> Deck:
-    """points: (input edge, index slew in ns, load in pF), one copy each"""
+    """points: (input edge, index slew, load), one copy each"""
     header = setting.header
     vdd = setting.vdd
     copies = []
@@ -103,20 +115,20 @@ def arc_deck(name: str, setting: Setting, subckt, netlist: Path, arc: Arc,
         out_edge = arc.output_edge(edge)
         levels = {pin: ("vdd" if level else "vss") for pin, level in arc.side}
         levels[arc.pin] = f"in{index}"
-        lower = getattr(header, f"slew_lower_threshold_pct_{out_edge}") / 100.0 * vdd
-        upper = getattr(header, f"slew_upper_threshold_pct_{out_edge}") / 100.0 * vdd
+        lower = setting.level(f"slew_lower_threshold_pct_{out_edge}")
+        upper = setting.level(f"slew_upper_threshold_pct_{out_edge}")
         copies.append({
             "index": index,
             "edge": edge,
-            "slew": number(slew),
-            "load": number(load),
+            "slew": setting.seconds(slew),
+            "load": setting.farads(load),
             "v_start": 0 if edge == "rise" else vdd,
             "v_end": vdd if edge == "rise" else 0,
-            "t_start": number(t_start),
-            "t_end": number(t_start + ramp_time(slew, header, edge)),
+            "t_start": setting.seconds(t_start),
+            "t_end": setting.seconds(t_start + ramp_time(slew, header, edge)),
             "nodes": nodes(subckt.ports, index, levels, f"out{index}"),
-            "input_level": number(getattr(header, f"input_threshold_pct_{edge}") / 100.0 * vdd),
-            "output_level": number(getattr(header, f"output_threshold_pct_{out_edge}") / 100.0 * vdd),
+            "input_level": number(setting.level(f"input_threshold_pct_{edge}")),
+            "output_level": number(setting.level(f"output_threshold_pct_{out_edge}")),
             "input_edge": edge,
             "output_edge": out_edge,
             "slew_from": number(lower if out_edge == "rise" else upper),
@@ -125,15 +137,41 @@ def arc_deck(name: str, setting: Setting, subckt, netlist: Path, arc: Arc,
     text = _environment.get_template("arc.sp.j2").render(
         cell=subckt.name, pin=arc.pin, output=arc.output, vdd=vdd, copies=copies,
         model_lib=setting.model_lib, temperature=number(setting.temperature), netlist=netlist,
-        subckt=subckt.name, step=number(step), stop=number(stop))
+        subckt=subckt.name, step=setting.seconds(step), stop=setting.seconds(stop))
     return Deck(name, text)
 
 
+def fo4_deck(name: str, setting: Setting, subckt, netlist: Path, slew: float, start: float,
+             settle: float) -> Deck:
+    """Three inverters, each loaded by four more; the input rises and then falls, each edge a
+    ramp of the given index slew by its own thresholds"""
+    rise_ramp = ramp_time(slew, setting.header, "rise")
+    fall_ramp = ramp_time(slew, setting.header, "fall")
+    chain = ["n0", "n1", "n2", "n3"]
+    stage_nodes = [nodes(subckt.ports, 0, {"A": chain[k]}, chain[k + 1]) for k in range(3)]
+    load_nodes = []
+    for k, count in ((1, 3), (2, 3), (3, 4)):
+        load_nodes += [nodes(subckt.ports, 0, {"A": chain[k]}, f"m{k}_{j}") for j in range(count)]
+    rise_at = start
+    fall_at = rise_at + rise_ramp + settle
+    stop = fall_at + fall_ramp + settle
+    return Deck(name, render(
+        "fo4.sp.j2", vdd=setting.vdd, model_lib=setting.model_lib,
+        temperature=number(setting.temperature), netlist=netlist, subckt=subckt.name,
+        stage_nodes=stage_nodes, load_nodes=load_nodes,
+        rise_at=setting.seconds(rise_at), rise_end=setting.seconds(rise_at + rise_ramp),
+        fall_at=setting.seconds(fall_at), fall_end=setting.seconds(fall_at + fall_ramp),
+        rise_from=number(setting.level("slew_lower_threshold_pct_rise")),
+        rise_to=number(setting.level("slew_upper_threshold_pct_rise")),
+        fall_from=number(setting.level("slew_upper_threshold_pct_fall")),
+        fall_to=number(setting.level("slew_lower_threshold_pct_fall")),
+        step=setting.seconds(stop / 2000), stop=setting.seconds(stop)))
+
+
 def cap_deck(name: str, setting: Setting, subckt, netlist: Path, arcs_by_pin: dict[str, Arc],
-             slew: float, load: float, settle: float) -> Deck:
+             slew: float, load: float, settle: float, rise_at: float) -> Deck:
     """One copy per input pin, its side inputs set so that the output switches"""
     header = setting.header
-    rise_at = 0.1
     rise_end = rise_at + ramp_time(slew, header, "rise")
     fall_at = rise_end + settle
     fall_end = fall_at + ramp_time(slew, header, "fall")
@@ -147,10 +185,10 @@ def cap_deck(name: str, setting: Setting, subckt, netlist: Path, arcs_by_pin: di
     text = _environment.get_template("cap.sp.j2").render(
         cell=subckt.name, vdd=setting.vdd, copies=copies, model_lib=setting.model_lib,
         temperature=number(setting.temperature), netlist=netlist, subckt=subckt.name,
-        load=number(load), rise_at=number(rise_at), rise_end=number(rise_end),
-        fall_at=number(fall_at), fall_end=number(fall_end),
-        rise_from=number(rise_at * 0.5), fall_from=number(fall_at - settle * 0.5),
-        step=number(min(slew, settle) / 20), stop=number(stop))
+        load=setting.farads(load), rise_at=setting.seconds(rise_at), rise_end=setting.seconds(rise_end),
+        fall_at=setting.seconds(fall_at), fall_end=setting.seconds(fall_end),
+        rise_from=setting.seconds(rise_at * 0.5), fall_from=setting.seconds(fall_at - settle * 0.5),
+        step=setting.seconds(min(slew, settle) / 20), stop=setting.seconds(stop))
     return Deck(name, text)
 
 

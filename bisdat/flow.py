@@ -3,11 +3,12 @@
 import logging
 import os
 import shutil
+import tempfile
 import time
 from pathlib import Path
 
 from bisdat import config as configuration
-from bisdat import liberty
+from bisdat import liberty, pool
 from bisdat.characterise import ARC_PCT, ARC_PS, TARGET_PCT, TARGET_PS, Run, corner_name
 from bisdat.kit import load_kit
 
@@ -19,16 +20,41 @@ OUTPUTS = ("lib", "corners", "netlists", "report", "runs")
 LOCKED_CORNER = "tt_025C_1v80"
 
 
+class BuildError(RuntimeError):
+    pass
+
+
 def read_config(path):
     data, source = configuration.read(path)
     kit_name = data.get("kit", "sky130A")
     kit = load_kit(kit_name if isinstance(kit_name, str) else "sky130A")
-    return configuration.check(data, kit.header.nom_voltage, source), kit
+    return configuration.check(data, kit.nom_voltage, source), kit
+
+
+def prepare_build(build: Path):
+    """Make the build folder and show that it takes a file, before anything in it is removed"""
+    try:
+        build.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=build):
+            pass
+    except FileExistsError:
+        raise BuildError(f"build folder {build} is a file") from None
+    except NotADirectoryError:
+        raise BuildError(f"build folder {build} lies under a file") from None
+    except OSError as error:
+        raise BuildError(f"build folder {build} is not writable ({error.strerror})") from None
 
 
 def empty_outputs(build: Path):
     for name in OUTPUTS:
-        shutil.rmtree(build / name, ignore_errors=True)
+        folder = build / name
+        try:
+            if folder.is_dir() and not folder.is_symlink():
+                shutil.rmtree(folder)
+            elif folder.exists() or folder.is_symlink():
+                folder.unlink()
+        except OSError as error:
+            raise BuildError(f"cannot empty {folder}: {error.strerror} ({error.filename})") from None
 
 
 def write_corners(path: Path, corners: list[tuple[str, float, float, Path]], build: Path):
@@ -62,19 +88,41 @@ def write_report(path: Path, tables, misses, config, seconds):
                 cells += ["", ""]
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "## Left out", ""]
-    lines += [f"- {miss}" for miss in misses] or ["None."]
+    lines += [f"- {miss_line(miss)}" for miss in misses] or ["None."]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def miss_line(miss) -> str:
+    name, corner, reason = miss
+    return f"{name}/{corner}: {reason}" if name else f"{corner}: {reason}"
+
+
+def summary(written, misses, build: Path) -> str:
+    """One block for the end of a run: each Liberty with its cell count, each cell left out"""
+    lines = [f"bisdat: wrote {path.relative_to(build.parent)} with {count} cells" for path, count in written]
+    if not written:
+        lines.append("bisdat: no Liberty written")
+    left_out = {}
+    for name, corner, reason in misses:
+        left_out.setdefault((name, corner), reason)
+    for (name, corner), reason in left_out.items():
+        lines.append(f"bisdat: left out {name + ' at ' if name else ''}{corner}: {reason}")
+    lines.append(f"bisdat: report in {(build / 'report' / 'summary.md').relative_to(build.parent)}")
+    return "\n".join(lines)
 
 
 def run(config_path=None, build: Path = Path("build"), workers: int = 0, progress: bool = True) -> int:
     started = time.time()
     config, kit = read_config(config_path)
-    build = Path(build).resolve()
+    workers = configuration.check_workers(workers, "--workers")
     workers = workers or config.workers or os.cpu_count() or 1
+    build = Path(build).resolve()
+    log.info("using %s", next(line for line in pool.ngspice_version().splitlines() if "ngspice-" in line).strip(" *"))
+    prepare_build(build)
     empty_outputs(build)
     log.info("characterising %s, %s at %s V with %d workers", ", ".join(config.cells),
-             ", ".join(config.variants), ", ".join(f"{v:.2f}" for v in config.supplies), workers)
+             ", ".join(config.variants), ", ".join(f"{v:g}" for v in config.supplies), workers)
 
     stages = Run(config, kit, build, workers, progress)
     log.info("writing netlists")
@@ -82,28 +130,27 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
     log.info("scaling slews by the fanout-of-four inverter")
     stages.scale_slews()
     for (variant, supply), ratio in stages.ratios.items():
-        log.info("  %s %.2f V: rise x%.3g, fall x%.3g", variant, supply, ratio["rise"], ratio["fall"])
+        log.info("  %s %.3f V: rise x%.3g, fall x%.3g", variant, supply, ratio["rise"], ratio["fall"])
     log.info("characterising arcs")
     tables = stages.characterise_arcs()
     log.info("characterising pin capacitance and leakage")
     pins = stages.characterise_pins()
     models, misses = stages.models(tables, pins)
 
-    corners = []
+    corners, written = [], []
     for supply in config.supplies:
         corner = corner_name(supply, config.temperature)
         if not models[supply]:
-            misses.append(f"{corner}: no cell characterised, corner not written")
+            misses.append(("", corner, "no cell characterised, corner not written"))
             continue
         path = build / "lib" / f"bisdat_{corner}.lib"
-        liberty.write(path, f"bisdat_{corner}", corner, supply, config.temperature, kit.header,
+        liberty.write(path, f"bisdat_{corner}", corner, supply, config.temperature, kit.header, kit.units,
                       list(models[supply].values()), config.source)
         corners.append((corner, supply, config.temperature, path))
-        log.info("wrote %s with %d cells", path.relative_to(build.parent), len(models[supply]))
+        written.append((path, len(models[supply])))
     write_corners(build / "corners" / "bisdat.corners.toml", corners, build)
     write_report(build / "report" / "summary.md", tables, misses, config, time.time() - started)
-    (build / "report" / "misses.txt").write_text("".join(f"{miss}\n" for miss in misses))
-    for miss in misses:
-        log.warning("left out: %s", miss)
+    (build / "report" / "misses.txt").write_text("".join(f"{miss_line(miss)}\n" for miss in misses))
     log.info("done in %.0f s", time.time() - started)
+    print(summary(written, misses, build), flush=True)
     return 0

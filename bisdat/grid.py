@@ -28,15 +28,16 @@ def bilinear(x_index, y_index, table, x: float, y: float) -> float:
 
 
 def error(value: float, reference: float) -> tuple[float, float]:
-    """Absolute error in ps and relative error in percent"""
-    absolute = abs(value - reference) * 1000.0
+    """Absolute error in the table's units and relative error in percent"""
+    absolute = abs(value - reference)
     relative = 100.0 * abs(value - reference) / abs(reference) if reference else float("inf")
     return absolute, relative
 
 
-def within(value: float, reference: float, pct: float, ps: float) -> bool:
+def within(value: float, reference: float, pct: float, bound: float) -> bool:
+    """Inside pct percent or inside the absolute bound, in the table's units"""
     absolute, relative = error(value, reference)
-    return absolute <= ps or relative <= pct
+    return absolute <= bound or relative <= pct
 
 
 def midpoint(low: float, high: float) -> float:
@@ -100,7 +101,7 @@ class Grid:
         along_load = max(estimate(self.loads, table[row], j) for row in (i, i + 1))
         return along_slew, along_load
 
-    def misses(self, pct: float, ps: float):
+    def misses(self, pct: float, bound: float):
         """Intervals of each axis to split: a missed centre splits the axis whose curvature
         explains it, and both when neither dominates"""
         tables = [self.table(0), self.table(1)]
@@ -108,7 +109,7 @@ class Grid:
         for i, j, s, l in self.checks():
             direct = self.measured[key(s, l)]
             for table, value in zip(tables, direct):
-                if within(bilinear(self.slews, self.loads, table, s, l), value, pct, ps):
+                if within(bilinear(self.slews, self.loads, table, s, l), value, pct, bound):
                     continue
                 along_slew, along_load = self.curvature(table, i, j)
                 if along_slew >= 0.5 * along_load:
@@ -123,9 +124,9 @@ class Grid:
         self.slews = sorted(self.slews + new_slews)
         self.loads = sorted(self.loads + new_loads)
 
-    def worst_error(self, pct: float, ps: float, points=None):
-        """Worst of the centre checks, or of the given points, against a bound:
-        (excess, ps, percent, (slew, load, table))"""
+    def worst_error(self, pct: float, bound: float, points=None):
+        """Worst of the centre checks, or of the given points, against a bound in percent and in
+        the table's units: (excess, absolute error, percent, (slew, load, table))"""
         tables = [self.table(0), self.table(1)]
         worst = None
         if points is None:
@@ -136,7 +137,7 @@ class Grid:
                 estimate = bilinear(self.slews, self.loads, table, s, l)
                 absolute, relative = error(estimate, direct[column])
                 # rank by how far past the bound a check is
-                excess = min(absolute / ps, relative / pct)
+                excess = min(absolute / bound, relative / pct)
                 if worst is None or excess > worst[0]:
                     worst = (excess, absolute, relative, (s, l, ("delay", "slew")[column]))
         return worst

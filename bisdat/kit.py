@@ -7,6 +7,8 @@ from decimal import Decimal, InvalidOperation
 from functools import lru_cache
 from pathlib import Path
 
+from bisdat.units import UnitError, Units
+
 LIBRARY = "sky130_fd_sc_hd"
 CORNER = "tt_025C_1v80"
 
@@ -427,6 +429,12 @@ class Kit:
     lef_path: Path
     model_lib: Path
     header: Header
+    units: Units
+
+    @property
+    def nom_voltage(self) -> float:
+        """The header's nominal supply in volts"""
+        return self.header.nom_voltage * self.units.voltage
 
     def subckt(self, cell: str) -> Subckt:
         return read_subckt(self.spice_path, cell)
@@ -467,4 +475,9 @@ def load_kit(name: str = "sky130A", pdk_root=None) -> Kit:
         if not path.is_file():
             raise KitError(f"kit {name} is missing {path}")
 
-    return Kit(name=name, root=root, header=read_header(paths["lib_path"]), **paths)
+    header = read_header(paths["lib_path"])
+    try:
+        units = Units.from_header(header)
+    except UnitError as error:
+        raise KitError(f"{paths['lib_path']}: {error}") from None
+    return Kit(name=name, root=root, header=header, units=units, **paths)

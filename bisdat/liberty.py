@@ -79,25 +79,36 @@ def cell_context(model, templates: dict) -> dict:
     }
 
 
-def driver_waveform(slews: list[float], header) -> dict:
-    """The kit's straight ramp: the full swing takes the slew over the threshold span"""
-    span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0
-    full = [slew * header.slew_derate_from_library / span for slew in slews]
-    values = [f'"0, {number(0.5 * time)}, {number(time)}"' for time in full]
-    return {"slews": row(slews), "times": ", \\\n            ".join(values)}
+def driver_waveforms(slews: list[float], header) -> dict[str, dict]:
+    """The kit's straight ramp per edge: the full swing takes the slew over that edge's threshold
+    span. Edges whose spans agree share one waveform under the header's name."""
+    waveforms = {}
+    for edge in ("rise", "fall"):
+        span = (getattr(header, f"slew_upper_threshold_pct_{edge}")
+                - getattr(header, f"slew_lower_threshold_pct_{edge}")) / 100.0
+        full = [slew * header.slew_derate_from_library / span for slew in slews]
+        values = [f'"0, {number(0.5 * time)}, {number(time)}"' for time in full]
+        waveforms[edge] = {"slews": row(slews), "times": ", \\\n            ".join(values)}
+    if waveforms["rise"] == waveforms["fall"]:
+        waveform = dict(waveforms["rise"], name=header.driver_waveform_name)
+        return {"rise": waveform, "fall": waveform}
+    return {edge: dict(waveform, name=f"{header.driver_waveform_name}_{edge}") for edge, waveform in waveforms.items()}
 
 
-def write(path: Path, library: str, corner: str, vdd: float, temperature: float, header,
+def write(path: Path, library: str, corner: str, vdd: float, temperature: float, header, units,
           models: list, source: str) -> Path:
+    """vdd in volts; everything else in the library's units"""
     templates = {}
     cells = [cell_context(model, templates) for model in sorted(models, key=lambda m: m.name)]
     slews = sorted({s for model in models for table in model.tables for s in table.grid.slews})
     slews = sorted(set([min(slews) / 2] + slews + [max(slews) * 2]))
+    waveforms = driver_waveforms(slews, header)
     text = _environment.get_template("liberty.lib.j2").render(
         library=library, version=__version__, source=source, h=header, corner=corner,
-        vdd=number(vdd), temperature=number(temperature), cells=cells,
+        vdd=number(vdd / units.voltage), temperature=number(temperature), cells=cells,
         templates=[templates[size] for size in sorted(templates)],
-        waveform=driver_waveform(slews, header),
+        waveforms=list({waveform["name"]: waveform for waveform in waveforms.values()}.values()),
+        waveform_rise=waveforms["rise"]["name"], waveform_fall=waveforms["fall"]["name"],
         max_transition=number(min(float(pin["max_transition"]) for cell in cells for pin in cell["inputs"])))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

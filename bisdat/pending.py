@@ -7,6 +7,8 @@ from pathlib import Path
 # accuracy checks that fail CI when they stand on the list
 ACCURACY = {"reference", "arcs", "heldout-sigma", "paths", "unseen", "kit-median"}
 UNBUILT = "unbuilt:"
+# a left-out cell at a corner, or a whole corner: the only presence rows allowed
+LEFT_OUT = re.compile(r"^(?:[^/]+/)?[^/]+/present$")
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -29,11 +31,28 @@ def read(path) -> list[tuple[str, str]]:
     return rows
 
 
-def accuracy(key: str) -> bool:
-    """A part not built yet has no figure to miss, so only built checks count."""
+def failure(key: str) -> str:
+    """Why the row fails CI, or "" when it does not; keys split as NAME:CHECK:ITEM."""
     if key.startswith(UNBUILT):
-        return False
-    return key.endswith("/present") or any(part in ACCURACY for part in key.split(":"))
+        return ""
+    if "*" in key:
+        return "wildcard"
+    check, _, item = key.partition(":")[2].partition(":")
+    if not check:
+        return "no check part"
+    if check in ACCURACY:
+        return f"accuracy check {check}"
+    if check != "liberty":
+        return ""
+    if not item:
+        return "check-level row"
+    if item.endswith("/present") and not LEFT_OUT.match(item):
+        return "presence item not CELL/CORNER/present or CORNER/present"
+    return ""
+
+
+def accuracy(key: str) -> bool:
+    return bool(failure(key))
 
 
 def main(argv=None) -> int:
@@ -49,9 +68,9 @@ def main(argv=None) -> int:
     width = max((len(key) for key, _ in rows), default=0)
     for key, reason in rows:
         print(f"{key:<{width}}  {reason}")
-    standing = [key for key, _ in rows if accuracy(key)]
-    for key in standing:
-        print(f"pending: accuracy item on the list: {key}", file=sys.stderr)
+    standing = [(key, why) for key, _ in rows if (why := failure(key))]
+    for key, why in standing:
+        print(f"pending: accuracy item on the list: {key} ({why})", file=sys.stderr)
     print(f"pending: {len(rows)} rows, {len(standing)} accuracy items")
     return 1 if standing else 0
 

@@ -5,6 +5,7 @@ import json
 import logging
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -16,28 +17,35 @@ from tqdm import tqdm
 
 log = logging.getLogger(__name__)
 
-stats = {"hits": 0, "runs": 0, "corrupt": 0}
+stats = {"hits": 0, "runs": 0, "corrupt": 0, "retried": 0}
 
 MEASURE = re.compile(r"^\s*\.meas(?:ure)?\s+(?:tran|dc|ac)\s+(\S+)", re.I | re.M)
 REFERENCE = re.compile(
     r"""^[ \t]*\.(?:inc(?:lude)?|lib)[ \t]+("[^"]+"|'[^']+'|[^\s"']+)([ \t]+[^\s;$]\S*)?""", re.I | re.M
 )
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# A singular matrix that gmin or source stepping recovers from is only a warning, so the lines
+# that end a run are the ones below
 RUN_ERRORS = re.compile(
-    r"^\s*error\b|timestep too small|singular matrix|no such vector|unknown subckt"
-    r"|could not find|error on line|simulation interrupted|analysis not run",
+    r"^\s*error\b|timestep too small|no such vector|unknown subckt|could not find|error on line"
+    r"|simulation\(s\) aborted|simulation interrupted|analysis not run",
     re.I,
 )
 MEASURE_FAILURE = re.compile(r"^\s*(?:error: measure\s|\.meas.*failed!\s*$)", re.I)
 LOG_TAIL = 30
 
+# ngspice reads the .spiceinit of its working folder in place of the one in HOME. This build runs
+# two threads whatever OMP_NUM_THREADS says, so every run folder pins it to one.
+SPICEINIT = "* bisdat run folder\nset num_threads=1\n"
 
-class SimulationError(RuntimeError):
-    def __init__(self, failures):
-        self.failures = failures
-        lines = [f"{len(failures)} ngspice run(s) failed:"]
-        lines += [f"  {result.name}: {result.error.splitlines()[0]}" for result in failures]
-        super().__init__("\n".join(lines))
+# Every run folder sits at this place under the run folder root, so decks name build files by a
+# path relative to it
+FOLDER_DEPTH = Path("deck")
+
+
+class PoolError(RuntimeError):
+    pass
 
 
 @dataclass
@@ -56,22 +64,46 @@ class Result:
     error: str | None
     log: Path | None
 
+    def tail(self, lines: int = 3) -> str:
+        """Last lines of a failed run's log, joined on one line"""
+        if not self.error:
+            return ""
+        text = [line.strip() for line in self.error.splitlines() if line.strip()]
+        return " | ".join(text[:1] + text[-lines:] if len(text) > lines else text)
+
 
 _version = None
 _files = {}
 
 
-def ngspice_version():
+def ngspice_version() -> str:
+    """The whole text of `ngspice -v`, which the cache key holds"""
     global _version
     if _version is None:
-        # Fall back to a marker no cache entry can carry, so the run itself reports the missing binary
         try:
-            output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+            completed = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
         except FileNotFoundError:
-            output = ""
-        lines = [line.strip(" *") for line in output.splitlines() if "ngspice-" in line]
-        _version = lines[0] if lines else "ngspice not found"
+            raise PoolError("ngspice not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise PoolError("ngspice -v did not answer within 60 s") from None
+        if "ngspice-" not in completed.stdout:
+            raise PoolError(f"ngspice -v printed no version (exit status {completed.returncode})")
+        _version = completed.stdout
     return _version
+
+
+def spinit_text() -> str:
+    """The spinit file that ngspice reads before any deck, found beside the binary"""
+    candidates = []
+    if os.environ.get("SPICE_SCRIPTS"):
+        candidates.append(Path(os.environ["SPICE_SCRIPTS"]) / "spinit")
+    binary = shutil.which("ngspice")
+    if binary:
+        candidates.append(Path(binary).resolve().parent.parent / "share" / "ngspice" / "scripts" / "spinit")
+    for path in candidates:
+        if path.is_file():
+            return path.read_text(errors="replace")
+    return ""
 
 
 def _references(text, folder):
@@ -97,13 +129,16 @@ def _file_entry(path):
     return entry[1], entry[2]
 
 
-def deck_key(text: str) -> str:
+def deck_key(text: str, folder: Path | None = None) -> str:
+    """SHA-256 of the deck, ngspice's version text, the init files it reads and every file that
+    the deck reaches, with relative paths taken from the run folder"""
+    folder = Path(folder) if folder is not None else Path.cwd()
     digest = hashlib.sha256()
-    digest.update(text.encode())
-    digest.update(b"\0" + ngspice_version().encode())
+    for part in (text, ngspice_version(), spinit_text(), SPICEINIT):
+        digest.update(part.encode() + b"\0")
 
-    # Walk every model file the deck reaches
-    pending = [(path, "deck") for path in _references(text, Path.cwd())]
+    # walk every netlist and model file the deck reaches
+    pending = [(path, "deck") for path in _references(text, folder)]
     seen = set()
     while pending:
         path, parent = pending.pop(0)
@@ -119,8 +154,8 @@ def deck_key(text: str) -> str:
     return digest.hexdigest()
 
 
-def _values_digest(values):
-    return hashlib.sha256(json.dumps(values, sort_keys=True).encode()).hexdigest()
+def _entry_digest(values, failed):
+    return hashlib.sha256(json.dumps([values, failed], sort_keys=True).encode()).hexdigest()
 
 
 def _cache_path(cache_dir, key):
@@ -128,15 +163,19 @@ def _cache_path(cache_dir, key):
 
 
 def _read_cache(cache_dir, key):
+    """Cached (values, failed measures), or None"""
     path = _cache_path(cache_dir, key)
+    if path.is_dir():
+        raise PoolError(f"cache entry {path} is a folder, not a file; remove it")
     if not path.exists():
         return None
     try:
         entry = json.loads(path.read_text())
         values = {name: float(value) for name, value in entry["values"].items()}
-        if entry["key"] != key or entry["digest"] != _values_digest(values):
+        failed = [str(name) for name in entry["failed"]]
+        if entry["key"] != key or entry["digest"] != _entry_digest(values, failed):
             raise ValueError("key or digest mismatch")
-        return values
+        return values, failed
     except (ValueError, KeyError, TypeError, AttributeError, UnicodeDecodeError) as problem:
         log.warning("corrupt cache entry %s (%s), deleting it and running again", path, problem)
         stats["corrupt"] += 1
@@ -144,10 +183,10 @@ def _read_cache(cache_dir, key):
         return None
 
 
-def _write_cache(cache_dir, key, values):
+def _write_cache(cache_dir, key, values, failed):
     path = _cache_path(cache_dir, key)
     path.parent.mkdir(parents=True, exist_ok=True)
-    entry = {"key": key, "values": values, "digest": _values_digest(values)}
+    entry = {"key": key, "values": values, "failed": failed, "digest": _entry_digest(values, failed)}
     handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
     with os.fdopen(handle, "w") as stream:
         json.dump(entry, stream, sort_keys=True)
@@ -165,11 +204,11 @@ def _parse(text, log_text):
     return values, failed
 
 
-def _run_error(log_text, status):
+def run_error(log_text: str, status: int) -> str | None:
     lines = log_text.splitlines()
     tail = "\n".join(lines[-LOG_TAIL:])
     if not log_text.strip():
-        return "ngspice wrote an empty log"
+        return f"ngspice wrote an empty log (exit status {status})"
     for line in lines:
         if RUN_ERRORS.search(line) and not (MEASURE_FAILURE.search(line) and "no such vector" not in line):
             return f"ngspice error: {line.strip()}\n{tail}"
@@ -180,10 +219,10 @@ def _run_error(log_text, status):
 
 def _simulate(deck, key, folder):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck.text)
     log_path = folder / "ngspice.log"
 
-    # Run one thread per ngspice so the pool sets the parallelism
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as stream:
         try:
@@ -196,7 +235,7 @@ def _simulate(deck, key, folder):
 
     log_text = log_path.read_text(errors="replace")
     values, failed = _parse(deck.text, log_text)
-    return Result(deck.name, key, values, failed, False, _run_error(log_text, status), log_path)
+    return Result(deck.name, key, values, failed, False, run_error(log_text, status), log_path)
 
 
 def _record_failures(run_dir, ran, failures):
@@ -210,41 +249,61 @@ def _record_failures(run_dir, ran, failures):
         path.unlink(missing_ok=True)
 
 
+def _run_jobs(jobs, workers, progress, description):
+    outputs = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(jobs)
+    with tqdm(total=len(jobs), disable=not progress, file=sys.stderr, desc=description) as bar:
+        for result in outputs:
+            stats["runs"] += 1
+            bar.update()
+            yield result
+
+
 def run_decks(decks: list[Deck], cache_dir: Path, run_dir: Path, workers: int = 1,
               progress: bool = True) -> list[Result]:
+    """Results in the order of the decks. A run that fails is run once more as it is; a failure
+    then comes back as a result with its error, is recorded and is never cached."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    base = run_dir / FOLDER_DEPTH
     results = [None] * len(decks)
     pending = {}
 
-    # Take hits from the cache
+    # take hits from the cache
     for index, deck in enumerate(decks):
-        key = deck_key(deck.text)
-        values = _read_cache(cache_dir, key)
-        if values is not None:
+        key = deck_key(deck.text, base)
+        entry = _read_cache(cache_dir, key)
+        if entry is not None:
             stats["hits"] += 1
-            results[index] = Result(deck.name, key, values, [], True, None, None)
+            results[index] = Result(deck.name, key, entry[0], entry[1], True, None, None)
         else:
             pending.setdefault(key, (deck, []))[1].append(index)
 
-    # Run each distinct missing deck once
-    jobs = []
-    for key, (deck, _) in pending.items():
-        folder = run_dir / f"{re.sub(r'[^A-Za-z0-9_.-]', '_', deck.name)}-{key[:12]}"
-        jobs.append(delayed(_simulate)(deck, key, folder))
-    outputs = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(jobs)
-    with tqdm(total=len(jobs), disable=not progress, file=sys.stderr, desc="ngspice") as bar:
-        for result in outputs:
-            stats["runs"] += 1
-            if result.error is None and not result.failed:
-                _write_cache(cache_dir, result.key, result.values)
+    # run each distinct missing deck once, and a failed one a second time
+    def folder(deck, key, attempt):
+        suffix = f"-retry{attempt}" if attempt else ""
+        return run_dir / f"{re.sub(r'[^A-Za-z0-9_.-]', '_', deck.name)}-{key[:12]}{suffix}"
+
+    todo = list(pending)
+    for attempt in range(2):
+        jobs = [delayed(_simulate)(pending[key][0], key, folder(pending[key][0], key, attempt)) for key in todo]
+        failed = []
+        for result in _run_jobs(jobs, workers, progress, "ngspice" if not attempt else "ngspice again"):
+            if result.error is None:
+                _write_cache(cache_dir, result.key, result.values, result.failed)
+            else:
+                failed.append(result.key)
             for index in pending[result.key][1]:
                 results[index] = replace(result, name=decks[index].name)
-            bar.update()
+        if not failed:
+            break
+        if attempt == 0:
+            stats["retried"] += len(failed)
+            log.warning("%d ngspice run(s) failed, running them once more as they are", len(failed))
+        todo = failed
 
-    # Report failed runs once every job is done
+    # record the runs that failed twice
     failures = [result for result in results if result.error is not None]
     _record_failures(run_dir, set(pending), failures)
-    if failures:
-        raise SimulationError(failures)
+    for result in failures:
+        log.warning("ngspice run %s failed: %s", result.name, result.error.splitlines()[0])
     return results

@@ -164,3 +164,130 @@ and it is covered only when that part lands.
        ``tests/test_characterise.py::test_unseen_points_judged_against_the_arc_bound`` (just past
        5 %, and the worst in both orders), and the worst unseen error per table in
        ``build/report/summary.md`` of the CI run.
+   * - R24
+     - This build of ngspice runs two threads whatever ``OMP_NUM_THREADS`` says (a 98-copy arc
+       deck took 26.9 s of CPU in 16.4 s), so CI's two workers used up to four cores.
+     - serious
+     - Every run folder gets a ``.spiceinit`` with ``set num_threads=1``, and its text is part of
+       the cache key.
+     - ``tests/test_pool.py::test_a_run_folder_runs_ngspice_on_one_thread``, which counts the
+       threads in ``/proc`` while a 40-copy NAND2 deck runs, two without the file and one in a run
+       folder, and ``tests/test_pool.py::test_init_file_and_version_text_are_in_the_key``.
+
+Second review of the run
+------------------------
+
+A second review ran the project as a new user would, characterised the CI sample at another
+temperature, probed off-grid points and a seven-stage path against direct ngspice runs, and read
+every file. Its 25 C figures held. The cases below held for the code as it stood. Their figures
+are the review's own, and each case was checked here by reading that code. Each is covered by
+the test given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A run whose ngspice was killed (exit -9) ended with a traceback and no Liberty, because the
+       pool raised on any failed run and nothing caught it.
+     - serious
+     - A failed run is run once more as it is, then goes through the longer and finer retries of
+       an unsettled point. If it still fails, its tables fail, the cell is left out and listed
+       with the log's last lines, and every other cell is written.
+     - ``tests/test_run_errors.py``, which kills every NAND2 arc run of a real INV and NAND2 run,
+       ``tests/test_pool.py::test_failed_run_is_run_twice_and_returned_uncached`` and
+       ``tests/test_characterise.py::test_a_run_error_goes_through_the_longer_runs_and_fails_with_its_log_tail``.
+   * - S2
+     - With ngspice missing from PATH the run emptied build/lib and then died.
+     - serious
+     - The configuration, the kit, ngspice and the build folder are checked before any output
+       folder is emptied.
+     - ``tests/test_cli.py::test_ngspice_missing_is_found_before_anything_is_emptied``.
+   * - S3
+     - A "singular matrix" warning failed a run that gmin stepping had recovered from.
+     - minor
+     - Only lines that end an analysis fail a run (an error line, a time step too small, aborted
+       simulations, an exit status other than 0).
+     - ``tests/test_pool.py::test_singular_matrix_fails_a_run_only_when_not_recovered``, on two
+       ngspice logs kept in ``tests/cases/pool`` and on their decks run afresh.
+   * - S4
+     - A configuration that is not UTF-8, a build folder that is read-only or lies under a file,
+       a cache entry that is a folder and a fanout-of-four run that never settles ended in a
+       traceback, and a folder that could not be emptied was skipped silently, so a stale Liberty
+       survived the run.
+     - serious
+     - Each reaches the user as one line naming the cause. A fanout-of-four run that fails leaves
+       its variant out at that supply, with the reason listed.
+     - ``tests/test_cli.py`` (one test per cause; the read-only folder is planted, because root
+       writes into a folder of mode 0555) and
+       ``tests/test_characterise.py::test_a_fanout_of_four_that_fails_leaves_its_variant_out``.
+   * - S5
+     - ``--workers 100000`` started about 900 worker processes, and ``-1`` meant every core.
+     - minor
+     - ``--workers`` is checked like the configuration key, 0 to 256.
+     - ``tests/test_cli.py::test_workers_outside_0_to_256`` (-1, 257 and 100000).
+   * - S6
+     - 0.455, 0.46 and 0.465 V all got the corner name tt_025C_0v46, and 0.6000001 V was taken
+       as 0.60 V.
+     - serious
+     - Corner names carry a third digit where the supply needs one (tt_025C_0v455), and supplies
+       off the 1 mV grid are refused.
+     - ``tests/test_flow.py::test_supplies_5_mv_apart_get_their_own_corners`` and
+       ``tests/test_config.py::test_outside_its_range_fails``.
+   * - S7
+     - The miss labels of a run at another temperature named tt_025C corners.
+     - minor
+     - Each table carries the run's temperature.
+     - ``tests/test_flow.py::test_miss_labels_name_the_run_temperature`` (-40 C).
+   * - S8
+     - Decks, measurement and writers assumed ns, pF and nW whatever the kit header said.
+     - serious
+     - One units object from the header. Tables stay in the header's units, decks convert to
+       seconds and farads, measurements convert back, and a unit that Liberty does not allow is
+       refused with its name.
+     - ``tests/test_decks.py::test_a_header_in_ps_and_ff_gives_the_same_deck``,
+       ``tests/test_flow.py::test_liberty_in_ps_and_ff_carries_the_same_tables`` and
+       ``tests/test_kit.py::test_header_in_other_units_is_refused``.
+   * - S9
+     - The fanout-of-four chain ramped its falling edge by the rise thresholds, and the Liberty
+       driver waveform used the rise thresholds for both edges.
+     - minor
+     - Each edge ramps by its own thresholds. Where the edges' spans differ, the Liberty holds one
+       driver waveform per edge, named in each cell's ``driver_waveform_rise`` and
+       ``driver_waveform_fall``.
+     - ``tests/test_decks.py::test_fanout_of_four_ramps_each_edge_by_its_own_thresholds``,
+       ``tests/test_decks.py::test_each_edge_ramps_by_its_own_thresholds`` and
+       ``tests/test_flow.py::test_driver_waveform_per_edge_when_thresholds_differ``, each with
+       fall thresholds of 30 % and 70 %.
+   * - S10
+     - Decks named netlists by the build folder's absolute path, so a copied build shared no
+       cache key with the original, and an attempt that did not settle was never cached, so a
+       warm rerun ran six decks again (81 s).
+     - serious
+     - Decks name build files relative to the run folder, the key holds the whole ``ngspice -v``
+       text, the ``.spiceinit`` and spinit files, and a result with a failed measure is cached
+       with it. Run errors are never cached.
+     - ``tests/test_pool.py::test_a_copied_build_keeps_its_keys_and_follows_the_netlist`` and
+       ``tests/test_pool.py::test_failed_measure_is_remembered``.
+   * - S11
+     - Every ``/present`` row of the pending list failed CI, so a supply that missed could not be
+       listed, while ``bisdat:liberty:*`` passed.
+     - serious
+     - A left-out cell or corner may stand by its full key. Rows under an accuracy check, and
+       wildcard or check-level rows that could cover one, fail CI.
+     - ``tests/test_pending.py``.
+   * - S12
+     - A run of the packaged configuration wrote the machine's absolute path into each Liberty
+       header, and the README and CI named ``python3.11``, which Debian 13's archive does not
+       serve.
+     - minor
+     - Headers and reports name the configuration by its path in the project or the package. The
+       README's commands and ``.ci/run`` use ``python3`` (3.11 or newer), and the package data is
+       declared so that a wheel carries it.
+     - ``tests/test_flow.py::test_liberty_names_the_configuration_inside_the_project`` and
+       ``tests/test_package.py``.

@@ -60,7 +60,7 @@ class Recorder(characterise.Run):
 
 def inverter_tables(run):
     arc = decks.Arc("A", "Y", (), "negative_unate")
-    return [characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1", arc, edge, 1.8,
+    return [characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1", arc, edge, 1.8, 25,
                                grid.Grid([0.01, 0.1], [0.001, 0.01])) for edge in ("rise", "fall")]
 
 
@@ -101,7 +101,9 @@ def test_failed_table_leaves_the_cell_out_and_lists_it(kit):
     models, misses = run.models(tables, pins)
     assert models[1.8] == {}
     # the falling input edge makes the output rise
-    assert len(misses) == 1 and misses[0].startswith("sky130_fd_sc_hd__inv_1/A->Y/rise/tt_025C_1v80: 1 points")
+    [(name, corner, reason)] = misses
+    assert (name, corner) == ("sky130_fd_sc_hd__inv_1", "tt_025C_1v80")
+    assert reason.startswith("sky130_fd_sc_hd__inv_1/A->Y/rise/tt_025C_1v80: 1 points")
 
 
 def test_missing_leakage_leaves_the_cell_out(kit):
@@ -112,7 +114,7 @@ def test_missing_leakage_leaves_the_cell_out(kit):
     pins = {(1.8, "sky130_fd_sc_hd__inv_1"): {"capacitance": {"A": (0.002, 0.002)},
                                                "leakage": [("!A", 0.001)], "failed": ["leakage A not measured"]}}
     models, misses = run.models(tables, pins)
-    assert models[1.8] == {} and "leakage A not measured" in misses[0]
+    assert models[1.8] == {} and "leakage A not measured" in misses[0][2]
 
 
 def test_each_variant_scales_by_its_own_inverter(kit):
@@ -139,7 +141,7 @@ def unseen_table(errors):
     for (s, l), error in zip(points, errors):
         table_grid.measured[grid.key(s, l)] = (plane(s, l) / (1.0 + error), plane(s, l))
     arc = decks.Arc("A", "Y", (), "negative_unate")
-    return characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1", arc, "rise", 1.8, table_grid, "ok")
+    return characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1", arc, "rise", 1.8, 25, table_grid, "ok")
 
 
 @pytest.mark.parametrize("errors, status", [
@@ -158,3 +160,69 @@ def test_unseen_points_judged_against_the_arc_bound(kit, errors, status):
     assert relative == pytest.approx(100 * max(errors), rel=1e-6)
     if status == "miss":
         assert f"{100 * max(errors):.2f} %" in table.note
+
+
+class Failing(Recorder):
+    """Every arc deck comes back as a run that failed twice in the pool"""
+
+    def run(self, deck_list):
+        self.decks_run += 1
+        error = "ngspice exit status -9\nCircuit: * bisdat arc\nReference value :  1.2e-10\nKilled"
+        return [Result("x", "k", {}, [], False, error, None) for _ in self.owners]
+
+
+def test_a_run_error_goes_through_the_longer_runs_and_fails_with_its_log_tail(kit):
+    run = Failing(kit)
+    tables = inverter_tables(run)
+    run.measure(tables)
+    assert run.decks_run == characterise.RETRIES + 1
+    for table in tables:
+        assert table.status == "fail"
+        assert table.note.startswith("ngspice run failed after 3 longer and finer runs: ngspice exit status -9")
+        assert table.note.endswith("Killed")
+
+
+class Chain(characterise.Run):
+    """Answers every fanout-of-four deck with the given result"""
+
+    def __init__(self, kit, build, answer):
+        super().__init__(Config(cells=["INV", "NAND2"], variants=["baseline"], supplies=[1.8, 0.6]), kit, build, 1, False)
+        self.answer = answer
+        self.decks_run = 0
+
+    def run(self, deck_list):
+        self.decks_run += len(deck_list)
+        return [self.answer(deck) if callable(self.answer) else self.answer for deck in deck_list]
+
+
+@pytest.mark.parametrize("answer, attempts, words", [
+    (Result("fo4", "k", {"fall": 1e-10}, ["rise"], False, None, None), characterise.FO4_RETRIES + 1,
+     "fanout-of-four output never settled (['rise'] not measured) after 12 doublings of the transient"),
+    (Result("fo4", "k", {}, [], False, "ngspice exit status -9\nKilled", None), characterise.RETRIES + 1,
+     "fanout-of-four run failed 4 times: ngspice exit status -9 | Killed"),
+])
+def test_a_fanout_of_four_that_fails_leaves_its_variant_out(kit, tmp_path, answer, attempts, words):
+    run = Chain(kit, tmp_path, answer)
+    run.scale_slews()
+    assert run.decks_run == 2 * attempts and run.ratios == {}
+    assert run.make_tables() == []
+    models, misses = run.models([], {})
+    assert models == {1.8: {}, 0.6: {}}
+    assert [(name, corner) for name, corner, _ in misses] == [
+        ("sky130_fd_sc_hd__inv_1", "tt_025C_1v80"), ("sky130_fd_sc_hd__nand2_1", "tt_025C_1v80"),
+        ("sky130_fd_sc_hd__inv_1", "tt_025C_0v60"), ("sky130_fd_sc_hd__nand2_1", "tt_025C_0v60")]
+    assert misses[0][2] == words and misses[2][2] == words
+
+
+def test_a_fanout_of_four_that_fails_at_the_nominal_supply_leaves_every_supply_out(kit, tmp_path):
+    def answer(deck):
+        if "at 1.800 V" in deck.text.splitlines()[0]:
+            return Result("fo4", "k", {}, [], False, "ngspice exit status -9\nKilled", None)
+        return Result("fo4", "k", {"rise": 2e-9, "fall": 1e-9}, [], False, None, None)
+
+    run = Chain(kit, tmp_path, answer)
+    run.scale_slews()
+    assert run.fo4 == {("baseline", 0.6): {"rise": pytest.approx(2.0), "fall": pytest.approx(1.0)}}
+    _, misses = run.models([], {})
+    assert misses[2] == ("sky130_fd_sc_hd__inv_1", "tt_025C_0v60", "no slew scale, because at the nominal "
+                         "supply the fanout-of-four run failed 4 times: ngspice exit status -9 | Killed")

@@ -1,10 +1,12 @@
 """Run outputs"""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from bisdat import characterise, decks, flow, grid, liberty
+from bisdat import characterise, config, decks, flow, grid, liberty
+from bisdat.kit import load_kit
 
 
 class FakeRun:
@@ -13,6 +15,7 @@ class FakeRun:
     def __init__(self, config, kit, build, workers, progress):
         self.config = config
         self.kit = kit
+        self.unscaled = {}
         self.ratios = {(variant, supply): {"rise": 1.0, "fall": 1.0}
                        for variant in config.variants for supply in config.supplies}
 
@@ -30,11 +33,11 @@ class FakeRun:
                 table_grid.measured[grid.key(s, l)] = (0.02 + s + 10 * l, 0.01 + 20 * l)
             tables.append(characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1",
                                              decks.Arc("A", "Y", (), "negative_unate"), "rise", supply,
-                                             table_grid, "ok"))
+                                             self.config.temperature, table_grid, "ok"))
             other = grid.Grid(table_grid.slews, table_grid.loads, dict(table_grid.measured))
             tables.append(characterise.Table("INV", "baseline", "sky130_fd_sc_hd__inv_1",
                                              decks.Arc("A", "Y", (), "negative_unate"), "fall", supply,
-                                             other, "ok"))
+                                             self.config.temperature, other, "ok"))
         return tables
 
     def characterise_pins(self):
@@ -80,6 +83,11 @@ def test_corner_names():
     assert characterise.corner_name(0.3, 125) == "tt_125C_0v30"
 
 
+def test_supplies_5_mv_apart_get_their_own_corners():
+    names = [characterise.corner_name(supply, 25) for supply in (0.455, 0.46, 0.465, 1.805, 0.001)]
+    assert names == ["tt_025C_0v455", "tt_025C_0v46", "tt_025C_0v465", "tt_025C_1v805", "tt_025C_0v001"]
+
+
 def test_liberty_tables_and_header(tmp_path, fake):
     build = tmp_path / "build"
     flow.run(write_config(tmp_path / "one.toml", [1.8]), build, 1, False)
@@ -96,7 +104,101 @@ def test_liberty_tables_and_header(tmp_path, fake):
 
 
 def test_driver_waveform_is_the_kit_ramp():
-    header = type("Header", (), {"slew_upper_threshold_pct_rise": 80.0, "slew_lower_threshold_pct_rise": 20.0,
-                                 "slew_derate_from_library": 1.0})
-    waveform = liberty.driver_waveform([0.3], header)
-    assert waveform["times"] == '"0, 0.25, 0.5"'
+    header = load_kit("sky130A").header
+    waveforms = liberty.driver_waveforms([0.3], header)
+    assert waveforms["rise"] is waveforms["fall"]
+    assert waveforms["rise"]["name"] == "ramp" and waveforms["rise"]["times"] == '"0, 0.25, 0.5"'
+
+
+def test_driver_waveform_per_edge_when_thresholds_differ():
+    header = dataclasses.replace(load_kit("sky130A").header, slew_lower_threshold_pct_fall=30.0,
+                                 slew_upper_threshold_pct_fall=70.0)
+    waveforms = liberty.driver_waveforms([0.3], header)
+    assert (waveforms["rise"]["name"], waveforms["rise"]["times"]) == ("ramp_rise", '"0, 0.25, 0.5"')
+    assert (waveforms["fall"]["name"], waveforms["fall"]["times"]) == ("ramp_fall", '"0, 0.375, 0.75"')
+
+
+def test_miss_labels_name_the_run_temperature(tmp_path, fake, monkeypatch):
+    monkeypatch.setattr(FakeRun, "characterise_arcs", failing_arcs)
+    build = tmp_path / "build"
+    config = tmp_path / "cold.toml"
+    config.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [1.8]\ntemperature = -40\n')
+    flow.run(config, build, 1, False)
+    misses = (build / "report" / "misses.txt").read_text()
+    assert misses.startswith("sky130_fd_sc_hd__inv_1/tt_n40C_1v80: sky130_fd_sc_hd__inv_1/A->Y/fall/tt_n40C_1v80:")
+    assert "025C" not in misses
+
+
+def failing_arcs(self):
+    tables = FakeRun.plane_tables(self)
+    tables[0].status, tables[0].note = "fail", "ngspice run failed after 3 longer and finer runs: exit status -9"
+    return tables
+
+
+FakeRun.plane_tables = FakeRun.characterise_arcs
+
+
+def test_a_failing_cell_is_listed_in_the_summary_and_left_out(tmp_path, fake, monkeypatch, capsys):
+    monkeypatch.setattr(FakeRun, "characterise_arcs", failing_arcs)
+    build = tmp_path / "build"
+    flow.run(write_config(tmp_path / "two.toml", [1.8, 0.6]), build, 1, False)
+    assert [path.name for path in (build / "lib").iterdir()] == ["bisdat_tt_025C_0v60.lib"]
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "bisdat: wrote build/lib/bisdat_tt_025C_0v60.lib with 1 cells"
+    assert out[1].startswith("bisdat: left out sky130_fd_sc_hd__inv_1 at tt_025C_1v80: ") and "-9" in out[1]
+    assert out[2] == "bisdat: left out tt_025C_1v80: no cell characterised, corner not written"
+    assert out[-1] == "bisdat: report in build/report/summary.md"
+
+
+def test_summary_names_each_liberty_with_its_cell_count(tmp_path, fake, capsys):
+    build = tmp_path / "build"
+    flow.run(write_config(tmp_path / "two.toml", [1.8, 0.6]), build, 1, False)
+    out = capsys.readouterr().out.splitlines()
+    assert out[:2] == ["bisdat: wrote build/lib/bisdat_tt_025C_1v80.lib with 1 cells",
+                       "bisdat: wrote build/lib/bisdat_tt_025C_0v60.lib with 1 cells"]
+
+
+def test_liberty_names_the_configuration_inside_the_project(tmp_path, fake, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "configs").mkdir()
+    flow.run(write_config(tmp_path / "configs" / "one.toml", [1.8]), tmp_path / "build", 1, False)
+    text = (tmp_path / "build" / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
+    assert text.splitlines()[0].endswith("configuration configs/one.toml */")
+    assert str(tmp_path) not in text
+    assert "Configuration configs/one.toml," in (tmp_path / "build" / "report" / "summary.md").read_text()
+
+    # the packaged default is named by its place in the package
+    assert config.read(None)[1] == "bisdat/configs/default.toml"
+
+
+def test_liberty_in_ps_and_ff_carries_the_same_tables(tmp_path, fake, monkeypatch):
+    build = tmp_path / "build"
+    flow.run(write_config(tmp_path / "one.toml", [1.8]), build, 1, False)
+    in_ns = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
+
+    # the same plane of delays in ps and ff, from a kit header in those units
+    kit = load_kit("sky130A")
+    header = dataclasses.replace(kit.header, time_unit="1ps", capacitive_load_unit=(1.0, "ff"))
+    units = kit.units.__class__.from_header(header)
+    monkeypatch.setattr(flow, "load_kit", lambda name: dataclasses.replace(kit, header=header, units=units))
+    monkeypatch.setattr(FakeRun, "characterise_arcs", lambda self: [
+        scaled(table, 1000.0) for table in FakeRun.plane_tables(self)])
+    monkeypatch.setattr(FakeRun, "characterise_pins", lambda self: {
+        key: {"capacitance": {"A": (2.0, 2.1)}, "leakage": entry["leakage"], "failed": []}
+        for key, entry in FakeRun.plane_pins(self).items()})
+    flow.run(write_config(tmp_path / "one.toml", [1.8]), build, 1, False)
+    in_ps = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
+    assert 'time_unit : "1ps";' in in_ps and "capacitive_load_unit (1.0, \"ff\");" in in_ps
+    assert '"40, 130", \\\n                        "130, 220"' in in_ps
+    assert "rise_capacitance : 2;" in in_ps
+    assert "nom_voltage : 1.8;" in in_ps
+
+
+FakeRun.plane_pins = FakeRun.characterise_pins
+
+
+def scaled(table, factor):
+    measured = {grid.key(s * factor, l * factor): (delay * factor, slew * factor)
+                for (s, l), (delay, slew) in table.grid.measured.items()}
+    table.grid = grid.Grid([s * factor for s in table.grid.slews], [l * factor for l in table.grid.loads], measured)
+    return table

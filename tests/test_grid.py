@@ -54,12 +54,12 @@ def test_index_of_one_value_fails():
 
 
 def test_bound_just_past_each_limit():
-    # 5 % or 2 ps: a 100 ns value may be off by 5 ns, a 10 ps value by 2 ps
-    assert grid.within(105.0, 100.0, 5.0, 2.0)
-    assert not grid.within(105.001, 100.0, 5.0, 2.0)
-    assert grid.within(0.012, 0.010, 5.0, 2.0)
-    assert not grid.within(0.01201, 0.010, 5.0, 2.0)
-    assert not grid.within(0.01, 0.0121, 5.0, 2.0)
+    # 5 % or 2 ps on a table in ps: 100 ns may be off by 5 ns, 10 ps by 2 ps
+    assert grid.within(105000.0, 100000.0, 5.0, 2.0)
+    assert not grid.within(105001.0, 100000.0, 5.0, 2.0)
+    assert grid.within(12.0, 10.0, 5.0, 2.0)
+    assert not grid.within(12.01, 10.0, 5.0, 2.0)
+    assert not grid.within(10.0, 12.01, 5.0, 2.0)
 
 
 def measured_grid(function, slews, loads):
@@ -71,13 +71,13 @@ def measured_grid(function, slews, loads):
 
 def test_plane_needs_no_refinement():
     table = measured_grid(lambda s, l: 0.02 + 0.3 * s + 4.0 * l, SLEWS, LOADS)
-    assert table.misses(2.5, 1.0) == ([], [])
+    assert table.misses(2.5, 0.001) == ([], [])
 
 
 def test_curvature_in_one_axis_splits_only_that_axis():
     # delay grows with the square of the slew: the centres and slew midpoints miss, load midpoints do not
     table = measured_grid(lambda s, l: 0.02 + 3.0 * s * s + 4.0 * l, SLEWS, LOADS)
-    slews, loads = table.misses(2.5, 1.0)
+    slews, loads = table.misses(2.5, 0.001)
     assert slews == [0, 1, 2] and loads == []
     table.split(slews, [])
     assert table.slews == pytest.approx([0.01, 0.03, 0.05, 0.125, 0.2, 0.6, 1.0])
@@ -86,9 +86,9 @@ def test_curvature_in_one_axis_splits_only_that_axis():
 
 def test_worst_error_picks_the_largest_excess_in_either_order():
     table = measured_grid(lambda s, l: 1.0 + 3.0 * s * s + 4.0 * l, SLEWS, LOADS)
-    first = table.worst_error(2.5, 1.0)
+    first = table.worst_error(2.5, 0.001)
     table.measured = dict(reversed(list(table.measured.items())))
-    assert table.worst_error(2.5, 1.0) == first
+    assert table.worst_error(2.5, 0.001) == first
     assert first[3][0] == pytest.approx(0.6)
 
 
@@ -110,8 +110,8 @@ def test_unseen_error_by_hand():
         table.measured[grid.key(s, l)] = (s * s, 1.0)
     (s, l), = table.unseen()
     table.measured[grid.key(s, l)] = (s * s, 1.0)
-    excess, absolute, relative, (slew, load, kind) = table.worst_error(5.0, 2.0, table.unseen())
+    excess, absolute, relative, (slew, load, kind) = table.worst_error(5.0, 0.002, table.unseen())
     assert (slew, load, kind) == (pytest.approx(1 / 3), pytest.approx(2 / 3), "delay")
-    assert absolute == pytest.approx((1 / 3 - 1 / 9) * 1000.0)
+    assert absolute == pytest.approx(1 / 3 - 1 / 9)
     assert relative == pytest.approx(200.0)
     assert excess == pytest.approx(40.0)

@@ -1,5 +1,6 @@
 """Process kit reader checks"""
 
+import dataclasses
 import os
 import re
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from bisdat.kit import KitError, load_kit, read_header, read_subckt, spice_number
+from bisdat.units import Units
 
 CASES = Path(__file__).resolve().parent / "cases" / "kit"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -139,3 +141,47 @@ def test_model_min_width(kit, model):
 def test_model_without_bins(kit):
     with pytest.raises(KitError, match="sky130_fd_pr__nofet"):
         kit.min_width("sky130_fd_pr__nofet")
+
+
+def test_kit_units(kit):
+    units = kit.units
+    assert (units.time, units.capacitance, units.voltage) == (1e-9, 1e-12, 1.0)
+    assert (units.current, units.resistance, units.power) == (1e-3, 1e3, 1e-9)
+    assert kit.nom_voltage == 1.8
+
+
+def test_header_in_ps_and_ff_converts(kit):
+    header = dataclasses.replace(kit.header, time_unit="10ps", capacitive_load_unit=(1.0, "ff"),
+                                 voltage_unit="1mV", leakage_power_unit="1pW")
+    units = Units.from_header(header)
+    assert (units.time, units.capacitance, units.voltage, units.power) == (1e-11, 1e-15, 1e-3, 1e-12)
+    assert units.ps(0.3) == pytest.approx(3.0)
+
+
+def fake_kit(kit, tmp_path, old, new):
+    """A kit folder whose Liberty header has one line changed"""
+    root = tmp_path / "sky130A"
+    text = header_text(kit)
+    assert old in text
+    lib = root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    for path in (lib, root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice",
+                 root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef",
+                 root / "libs.tech" / "combined" / "sky130.lib.spice"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    lib.write_text(text.replace(old, new) + '    cell ("stub") {\n    }\n}\n')
+    return tmp_path
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('time_unit : "1ns"', 'time_unit : "1us"', "time_unit '1us' is not a Liberty unit"),
+    ('capacitive_load_unit(1.0000000000, "pf")', 'capacitive_load_unit(1.0000000000, "nf")',
+     "capacitive_load_unit (1, nf) is not in ff or pf"),
+    ('leakage_power_unit : "1nW"', 'leakage_power_unit : "1nJ"', "leakage_power_unit '1nJ'"),
+])
+def test_header_in_other_units_is_refused(kit, tmp_path, old, new, words):
+    with pytest.raises(KitError) as caught:
+        load_kit("sky130A", pdk_root=fake_kit(kit, tmp_path, old, new))
+    print(f"refused: {caught.value}")
+    assert words in str(caught.value)
+    assert "sky130_fd_sc_hd__tt_025C_1v80.lib" in str(caught.value)

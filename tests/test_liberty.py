@@ -14,7 +14,7 @@ def table(pin, edge, slews, loads):
         table_grid.measured[grid.key(s, l)] = (0.02 + s + 10 * l, 0.01 + 20 * l)
     return characterise.Table("NAND2", "baseline", "sky130_fd_sc_hd__nand2_1",
                               decks.Arc(pin, "Y", ((("B" if pin == "A" else "A"), 1),), "negative_unate"),
-                              edge, 1.8, table_grid, "ok")
+                              edge, 1.8, 25, table_grid, "ok")
 
 
 def nand2(name, tops):
@@ -48,7 +48,7 @@ def test_default_max_transition_is_the_smallest_pin_limit(tmp_path):
                                               ("B", "rise"): (0.7, 0.05), ("B", "fall"): (0.8, 0.05)})
     slow = nand2("bisdat_svt__nand2_1", {("A", "rise"): (0.9, 0.05), ("A", "fall"): (0.45, 0.05),
                                          ("B", "rise"): (0.9, 0.05), ("B", "fall"): (0.9, 0.05)})
-    path = liberty.write(tmp_path / "pins.lib", "pins", "tt_025C_1v80", 1.8, 25, kit.header, [fast, slow], "test")
+    path = liberty.write(tmp_path / "pins.lib", "pins", "tt_025C_1v80", 1.8, 25, kit.header, kit.units, [fast, slow], "test")
     text = path.read_text()
     assert re.search(r"default_max_transition : 0\.45;", text)
     assert sorted(float(v) for v in re.findall(r"\n\s+max_transition : ([0-9.e-]+);", text)) == [0.45, 0.5, 0.7, 0.9]

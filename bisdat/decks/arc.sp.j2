@@ -9,13 +9,13 @@ vdd vdd 0 {{ vdd }}
 vss vss 0 0
 
 {% for copy in copies -%}
-* copy {{ copy.index }}: input {{ copy.edge }}, slew {{ copy.slew }} ns, load {{ copy.load }} pF
-vin{{ copy.index }} in{{ copy.index }} 0 pwl(0 {{ copy.v_start }} {{ copy.t_start }}n {{ copy.v_start }} {{ copy.t_end }}n {{ copy.v_end }})
+* copy {{ copy.index }}: input {{ copy.edge }}, slew {{ copy.slew }} s, load {{ copy.load }} F
+vin{{ copy.index }} in{{ copy.index }} 0 pwl(0 {{ copy.v_start }} {{ copy.t_start }} {{ copy.v_start }} {{ copy.t_end }} {{ copy.v_end }})
 x{{ copy.index }} {{ copy.nodes }} {{ subckt }}
-cl{{ copy.index }} out{{ copy.index }} 0 {{ copy.load }}p
+cl{{ copy.index }} out{{ copy.index }} 0 {{ copy.load }}
 .meas tran delay{{ copy.index }} trig v(in{{ copy.index }}) val={{ copy.input_level }} {{ copy.input_edge }}=1 targ v(out{{ copy.index }}) val={{ copy.output_level }} {{ copy.output_edge }}=1
 .meas tran slew{{ copy.index }} trig v(out{{ copy.index }}) val={{ copy.slew_from }} {{ copy.output_edge }}=1 targ v(out{{ copy.index }}) val={{ copy.slew_to }} {{ copy.output_edge }}=1
 
 {% endfor -%}
-.tran {{ step }}n {{ stop }}n
+.tran {{ step }} {{ stop }}
 .end

@@ -9,13 +9,13 @@ vdd vdd 0 {{ vdd }}
 vss vss 0 0
 
 {% for copy in copies -%}
-* copy {{ copy.index }}: pin {{ copy.pin }} rises at {{ rise_at }} ns and falls at {{ fall_at }} ns
-vin{{ copy.index }} in{{ copy.index }} 0 pwl(0 0 {{ rise_at }}n 0 {{ rise_end }}n {{ vdd }} {{ fall_at }}n {{ vdd }} {{ fall_end }}n 0)
+* copy {{ copy.index }}: pin {{ copy.pin }} rises at {{ rise_at }} s and falls at {{ fall_at }} s
+vin{{ copy.index }} in{{ copy.index }} 0 pwl(0 0 {{ rise_at }} 0 {{ rise_end }} {{ vdd }} {{ fall_at }} {{ vdd }} {{ fall_end }} 0)
 x{{ copy.index }} {{ copy.nodes }} {{ subckt }}
-cl{{ copy.index }} out{{ copy.index }} 0 {{ load }}p
-.meas tran qrise{{ copy.index }} integ i(vin{{ copy.index }}) from={{ rise_from }}n to={{ fall_from }}n
-.meas tran qfall{{ copy.index }} integ i(vin{{ copy.index }}) from={{ fall_from }}n to={{ stop }}n
+cl{{ copy.index }} out{{ copy.index }} 0 {{ load }}
+.meas tran qrise{{ copy.index }} integ i(vin{{ copy.index }}) from={{ rise_from }} to={{ fall_from }}
+.meas tran qfall{{ copy.index }} integ i(vin{{ copy.index }}) from={{ fall_from }} to={{ stop }}
 
 {% endfor -%}
-.tran {{ step }}n {{ stop }}n
+.tran {{ step }} {{ stop }}
 .end

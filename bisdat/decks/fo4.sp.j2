@@ -9,7 +9,7 @@ vdd vdd 0 {{ vdd }}
 vss vss 0 0
 
 * two shaping stages and the measured stage, each loaded by four inverters
-vin n0 0 pwl(0 0 {{ rise_at }}n 0 {{ rise_end }}n {{ vdd }} {{ fall_at }}n {{ vdd }} {{ fall_end }}n 0)
+vin n0 0 pwl(0 0 {{ rise_at }} 0 {{ rise_end }} {{ vdd }} {{ fall_at }} {{ vdd }} {{ fall_end }} 0)
 {% for nodes in stage_nodes -%}
 xs{{ loop.index0 }} {{ nodes }} {{ subckt }}
 {% endfor -%}
@@ -20,5 +20,5 @@ xl{{ loop.index0 }} {{ nodes }} {{ subckt }}
 .meas tran rise trig v(n3) val={{ rise_from }} rise=1 targ v(n3) val={{ rise_to }} rise=1
 .meas tran fall trig v(n3) val={{ fall_from }} fall=1 targ v(n3) val={{ fall_to }} fall=1
 
-.tran {{ step }}n {{ stop }}n
+.tran {{ step }} {{ stop }}
 .end

@@ -44,12 +44,14 @@ library ("{{ library }}") {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+{% for waveform in waveforms %}
     normalized_driver_waveform ("driver_waveform_template") {
-        driver_waveform_name : "{{ h.driver_waveform_name }}";
+        driver_waveform_name : "{{ waveform.name }}";
         index_1 ("{{ waveform.slews }}");
         index_2 ("0.0, 0.5, 1.0");
         values ({{ waveform.times }});
     }
+{% endfor %}
 {% for template in templates %}
     lu_table_template ("{{ template.name }}") {
         variable_1 : "input_net_transition";
@@ -63,8 +65,8 @@ library ("{{ library }}") {
         area : {{ cell.area }};
         cell_footprint : "{{ cell.footprint }}";
         cell_leakage_power : {{ cell.cell_leakage }};
-        driver_waveform_rise : "{{ h.driver_waveform_name }}";
-        driver_waveform_fall : "{{ h.driver_waveform_name }}";
+        driver_waveform_rise : "{{ waveform_rise }}";
+        driver_waveform_fall : "{{ waveform_fall }}";
 {% for state in cell.leakage %}
         leakage_power () {
             when : "{{ state.when }}";

@@ -1,0 +1,105 @@
+"""Errors at the command line"""
+
+import shutil
+import tempfile
+
+import pytest
+
+from bisdat import cli, config, flow, pool
+
+
+def one_line_error(capsys, argv) -> str:
+    assert cli.main(argv) == 2
+    captured = capsys.readouterr()
+    lines = captured.err.strip().splitlines()
+    print(f"bisdat {' '.join(argv)}: {lines}")
+    assert len(lines) == 1 and lines[0].startswith("bisdat: ") and "Traceback" not in captured.err
+    return lines[0]
+
+
+@pytest.fixture
+def inverter(tmp_path):
+    path = tmp_path / "inv.toml"
+    path.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [1.8]\n')
+    return path
+
+
+@pytest.fixture
+def stale(tmp_path):
+    """A build folder that holds a Liberty of an earlier run"""
+    lib = tmp_path / "build" / "lib" / "bisdat_tt_025C_0v60.lib"
+    lib.parent.mkdir(parents=True)
+    lib.write_text("library (old) { }\n")
+    return lib
+
+
+def test_configuration_that_is_not_utf8(tmp_path, capsys):
+    path = tmp_path / "latin.toml"
+    path.write_bytes(b'cells = ["INV"]\n# temp\xe9rature\n')
+    assert "not UTF-8" in one_line_error(capsys, ["run", str(path)])
+
+
+@pytest.mark.parametrize("workers", ["100000", "-1", "257"])
+def test_workers_outside_0_to_256(inverter, tmp_path, capsys, workers, stale):
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build"), "--workers", workers])
+    assert f"--workers = {workers} is outside 0 to 256" in line
+    assert stale.exists()
+
+
+def test_workers_limits_themselves_pass():
+    assert config.check_workers(0) == 0 and config.check_workers(256) == 256
+
+
+def test_ngspice_missing_is_found_before_anything_is_emptied(inverter, tmp_path, capsys, monkeypatch, stale):
+    monkeypatch.setattr(pool, "_version", None)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+    assert line == "bisdat: ngspice not found on PATH"
+    assert stale.exists()
+
+
+def test_build_folder_under_a_file(inverter, tmp_path, capsys):
+    (tmp_path / "plain").write_text("")
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "plain" / "build")])
+    assert "lies under a file" in line
+
+
+def test_build_folder_that_is_a_file(inverter, tmp_path, capsys):
+    (tmp_path / "build").write_text("")
+    assert "is a file" in one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+
+
+def test_read_only_build_folder(inverter, tmp_path, capsys, monkeypatch, stale):
+    # root writes into a folder of mode 0555, so the refusal of the file system is planted instead
+    def refuse(*args, **kwargs):
+        raise PermissionError(13, "Permission denied")
+
+    monkeypatch.setattr(tempfile, "TemporaryFile", refuse)
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+    assert "is not writable (Permission denied)" in line
+    assert stale.exists()
+
+
+def test_a_folder_that_cannot_be_emptied_stops_the_run(inverter, tmp_path, capsys, monkeypatch, stale):
+    def refuse(path, *args, **kwargs):
+        raise PermissionError(13, "Permission denied", str(path))
+
+    monkeypatch.setattr(shutil, "rmtree", refuse)
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+    assert line.startswith("bisdat: cannot empty ") and "Permission denied" in line
+
+
+def test_a_cache_entry_that_is_a_folder(inverter, tmp_path, capsys, monkeypatch):
+    cache = tmp_path / "build" / "cache"
+
+    # plant a folder where the first deck's cache entry will be
+    original = pool.deck_key
+
+    def planted(text, folder=None):
+        key = original(text, folder)
+        (cache / key[:2] / f"{key}.json").mkdir(parents=True, exist_ok=True)
+        return key
+
+    monkeypatch.setattr(pool, "deck_key", planted)
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build"), "--quiet"])
+    assert "is a folder, not a file" in line

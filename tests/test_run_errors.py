@@ -1,0 +1,32 @@
+"""A run error planted in one cell of a small run"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def test_a_killed_cell_is_listed_and_the_others_written(tmp_path):
+    real = shutil.which("ngspice")
+    assert real, "ngspice must be on PATH"
+    environment = dict(os.environ, PATH=f"{CASES}{os.pathsep}{os.environ['PATH']}", REAL_NGSPICE=real)
+    build = tmp_path / "build"
+    print("running INV and NAND2 at 1.80 V with every NAND2 arc run killed")
+    completed = subprocess.run(
+        [sys.executable, "-m", "bisdat.cli", "run", str(CASES / "two_cells.toml"), "--build", str(build),
+         "--workers", "2", "--quiet"], env=environment, capture_output=True, text=True, timeout=900)
+    print(completed.stdout)
+    assert completed.returncode == 0, completed.stderr[-2000:]
+
+    # the inverter is written, the NAND2 is left out with the kill named
+    liberty = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in liberty and "nand2" not in liberty
+    misses = (build / "report" / "misses.txt").read_text().splitlines()
+    assert misses and all(line.startswith("sky130_fd_sc_hd__nand2_1/tt_025C_1v80: ") for line in misses)
+    assert all("ngspice run failed" in line and "exit status -9" in line for line in misses)
+    assert "bisdat: wrote build/lib/bisdat_tt_025C_1v80.lib with 1 cells" in completed.stdout
+    assert "bisdat: left out sky130_fd_sc_hd__nand2_1 at tt_025C_1v80: " in completed.stdout
+    assert "Traceback" not in completed.stderr

@@ -7,17 +7,18 @@ is copied from a shipped library.
 
 ## Quick start
 
-On a fresh machine with the sky130A kit in `$PDK_ROOT`, ngspice 45, OpenSTA, Yosys and `signoff`,
-set up and run the main job on the packaged configuration:
+On a fresh machine with Python 3.11 or newer as `python3` (on Debian with `python3-venv`), the
+sky130A kit in `$PDK_ROOT`, ngspice 45, OpenSTA, Yosys and `signoff`, set up and run the main job on
+the packaged configuration:
 
 ```sh
-python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/bisdat run
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/bisdat run
 ```
 
 Set up and run the tests:
 
 ```sh
-python3.11 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/python -m pytest -q tests
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/python -m pytest -q tests
 ```
 
 The Liberty files are judged by `signoff`, a tool the project needs, with
@@ -59,11 +60,12 @@ A run reads one TOML file. `bisdat run` without an argument uses the packaged
 | `kit` | sky130A | a kit under `$PDK_ROOT` |
 | `cells` | INV NAND2 NOR2 | cells that are built |
 | `variants` | baseline svt | variants that are built |
-| `supplies` | 1.80 0.60 | in (0, nom_voltage] V, and built so far: 1.80 and 0.60 |
+| `supplies` | 1.80 0.60 | in (0, nom_voltage] V on a 1 mV grid, and built so far: 1.80 and 0.60 |
 | `temperature` | 25 | -40 to 125 C |
 | `workers` | one per core | 0 to 256 (0 is one per core) |
 
-A value outside its range is refused with the key and the range named. A part that is not built yet
+A value outside its range is refused with the key and the range named, and so is `--workers` on the
+command line. A part that is not built yet
 (a cell, a variant, another supply, or the keys `samples`, `seed`, `throughput` and
 `length_factor`) is refused with the name of its row in `signoff/pending`.
 
@@ -98,9 +100,30 @@ and leakage is the supply current in each input state at `gmin` 1e-15. `tests/te
 compares both, for NAND2 at 1.80 V, with a second simulation (one edge alone, and a DC operating
 point) to 2 %.
 
-Decks are run through a joblib pool with one thread per ngspice run and one run folder per deck. The
-cache in `build/cache` is keyed by the deck text, the ngspice version and every model file that the
-deck reaches. A run that fails is recorded in `build/runs/failures.json` and is never cached.
+Tables are kept in the units of the kit's header. The decks convert them to seconds and farads, and
+the measurements convert back, so a header in other units (time_unit "1ps", capacitive_load_unit
+(1,ff)) gives the same decks and the same Liberty in its own units. A unit that Liberty does not
+allow is refused with its name. Each edge ramps by its own slew thresholds, and a Liberty whose
+edges have different threshold spans carries one driver waveform per edge.
+
+Decks are run through a joblib pool with one run folder per deck. Every run folder holds a
+`.spiceinit` with `set num_threads=1`, because this build of ngspice runs two threads whatever
+`OMP_NUM_THREADS` says. Decks name the netlists by a path relative to the run folder, so a copied
+build keeps its cache. The cache in `build/cache` is keyed by the deck text, the whole `ngspice -v`
+text, the `.spiceinit` and spinit files, and every netlist and model file that the deck reaches. A
+result whose measure failed (an edge that did not settle) is cached as failed, so a rerun goes
+straight to the longer run.
+
+A run that fails (an ngspice error, or an exit status other than 0, such as a run killed by the
+out-of-memory killer) is run once more as it is and then goes through the same longer and finer
+retries as a point that did not settle. If it still fails, its tables fail and its cell is left out
+and listed with the log's last lines, and every other cell is written. A failed run is recorded in
+`build/runs/failures.json` and is never cached. A singular matrix that gmin or source stepping
+recovered from does not fail a run.
+
+Before any output folder is emptied, the configuration, the kit, ngspice and the build folder are
+checked. Such an error, and a cache entry that is a folder, stops the run with one line that names
+the cause.
 
 ## Outputs
 
@@ -113,7 +136,11 @@ deck reaches. A run that fails is recorded in `build/runs/failures.json` and is 
 | build/report/summary.md | every table's index size, worst centre check and worst unseen point |
 
 Every run empties these folders first and keeps the cache, so no Liberty of an earlier configuration
-is judged or shipped.
+is judged or shipped. A folder that cannot be emptied stops the run. The run ends by printing each
+Liberty written with its cell count, each cell or corner left out with its reason, and the path of
+the report. Liberty headers and reports name the configuration by its path in the project or in the
+package, never by the machine's path. Corners are named in hundredths of a volt (tt_025C_0v60), with
+a third digit where the supply needs one (tt_025C_0v455).
 
 ## Results
 
@@ -138,7 +165,10 @@ supplies.
 `.ci/run` installs the package, prints `signoff/pending` with `python -m bisdat.pending` and fails
 when an accuracy item stands on it, characterises `configs/ci.toml` afresh on 2 workers, runs the
 test command above and then `signoff run signoff/bisdat.toml` whole. An accuracy item is a row of a
-check that compares figures (reference, arcs, held-out sigma, timed paths, unseen points) or a cell
-or corner left out (`.../present`). Rows under the project's prefix `unbuilt:` name parts of the
+check that compares figures (reference, arcs, unseen points, held-out sigma, timed paths, kit
+median), or a wildcard or check-level row that could cover one or a cell's presence. A cell or
+corner left out may stand by its full signoff key (`bisdat:liberty:CELL/CORNER/present` or
+`bisdat:liberty:CORNER/present`) with its measured error, because signoff allows such rows at a
+release, and it does not fail CI. Rows under the project's prefix `unbuilt:` name parts of the
 specification that are not built yet, so they have no figure that could miss and do not fail CI,
 but no release is cut while any row stands.
