@@ -291,3 +291,56 @@ the test given.
        declared so that a wheel carries it.
      - ``tests/test_flow.py::test_liberty_names_the_configuration_inside_the_project`` and
        ``tests/test_package.py``.
+
+Cases from the second review of the plan
+----------------------------------------
+
+Four cases were raised by reading the plan. They match findings R26 to R29 of the plan's review,
+and the rules they led to are in the architecture. None of these parts is built yet, so each
+points at its row in ``signoff/pending``. Cases 2 and 4 were simulated here, with ngspice 45 at
+25 C. Cases 1 and 3 need the multiplier and were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - With supplies 1.80 and 1.60 V and 10 MOp/s, the period is met at the lowest grid supply,
+       the yield rule is called binding, and a supply near 0.35 V that misses the period by far is
+       written.
+     - serious
+     - The multiplier is timed below the grid until the period is missed or the yield minimum is
+       reached, and the throughput rule binds only above the yield minimum.
+     - Not built: ``unbuilt:rule:throughput``.
+   * - R27
+     - The NOR2 falling delay at 0.30 V (kit devices, A rising, B low) changes sign inside its
+       table. A direct ngspice sweep gave +2.84 us at 1.1 ms input slew and 0.5 fF, and -30.4 us at
+       4.13 ms and 5 fF, the last slew of a 0.30 V index scaled by a fanout-of-four chain. At these
+       two points 50-sample ``tt_mm`` runs gave a sigma of 132 us to 547 us, 16 to 53 times the
+       nominal delay, and about half of the samples had the other sign. A sigma written as relative
+       sigma times nominal would be near zero there.
+     - serious
+     - Sigma is interpolated as an absolute sigma, bilinear on linear slew and load axes, and a
+       held-out sigma point lies where the delay changes sign.
+     - Not built: ``unbuilt:lvf`` and ``unbuilt:check:heldout-sigma``.
+   * - R28
+     - One log-interpolation step between 1.80 and 0.60 V puts the throughput minimum near 1.26 V,
+       far above the supply where 10 MOp/s is really missed.
+     - serious
+     - Secant steps on log path delay, safeguarded by bisection, to 5 mV, checked against a dense
+       sweep.
+     - Not built: ``unbuilt:rule:throughput``.
+   * - R29
+     - Full-adder Monte Carlo at 200 samples per arc and point does not fit the 8-hour goal. One
+       ``tt_mm`` deck of 200 fa_1 copies (A rising, SUM falling, 1.80 V, ``ngbehavior=hsa``) took
+       162 s of wall time and 3.6 GiB, 0.86 s and 18 MiB for each copy past a 20-copy deck, which
+       took 8.4 s. With ``.option klu`` the 200-copy deck took 78 s.
+     - serious
+     - The full run's cost is measured from such decks and cut by solver, time step and deck size,
+       never by samples. The 8-hour figure is a goal, not a limit.
+     - Not built: ``unbuilt:montecarlo``.
