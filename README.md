@@ -144,10 +144,12 @@ a third digit where the supply needs one (tt_025C_0v455).
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 09df936 (configs/ci.toml,
-2 workers, 2026-12-22), read from `build/signoff/bisdat/report.json` and
+The figures below come from one run of `.ci/run` on a clean clone of commit 6b05517 (configs/ci.toml,
+2 workers, empty HOME, 2026-12-23), read from `build/signoff/bisdat/report.json` and
 `build/report/summary.md` of that run. It ended in SIGNOFF PASS, with all six cells written at both
-supplies.
+supplies. Its Liberty files are byte for byte those of a run of the working tree just before that
+commit, whose entries lay within a relative 2.1e-6 of a run of commit 6e4b7df on the same machine
+(3 workers each), so the repairs changed no figure.
 
 | Figure | tt_025C_1v80 | tt_025C_0v60 |
 |---|---|---|
@@ -157,8 +159,9 @@ supplies.
 
 | Time on 2 workers | Seconds |
 |---|---|
-| `bisdat run configs/ci.toml`, empty cache | 1091 |
-| Whole `.ci/run`, install to signoff verdict | 1157 |
+| `bisdat run configs/ci.toml`, empty cache | 1142 |
+| The same, run again on its cache | 3 |
+| Whole `.ci/run`, install to signoff verdict | 1288 |
 
 ## Continuous integration
 
