@@ -160,7 +160,7 @@ commit, whose entries lay within a relative 2.1e-6 of a run of commit 6e4b7df on
 | Time on 2 workers | Seconds |
 |---|---|
 | `bisdat run configs/ci.toml`, empty cache | 1142 |
-| The same, run again on its cache | 3 |
+| The same, run again on its cache (a run of the working tree before commit 6b05517) | 3 |
 | Whole `.ci/run`, install to signoff verdict | 1288 |
 
 ## Continuous integration
