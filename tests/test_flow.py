@@ -118,8 +118,8 @@ def test_driver_waveform_per_edge_when_thresholds_differ():
     assert (waveforms["fall"]["name"], waveforms["fall"]["times"]) == ("ramp_fall", '"0, 0.375, 0.75"')
 
 
-def test_miss_labels_name_the_run_temperature(tmp_path, fake, monkeypatch):
-    monkeypatch.setattr(FakeRun, "characterise_arcs", failing_arcs)
+def test_miss_labels_name_the_run_temperature(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "Run", FailingRun)
     build = tmp_path / "build"
     config = tmp_path / "cold.toml"
     config.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [1.8]\ntemperature = -40\n')
@@ -129,17 +129,28 @@ def test_miss_labels_name_the_run_temperature(tmp_path, fake, monkeypatch):
     assert "025C" not in misses
 
 
-def failing_arcs(self):
-    tables = FakeRun.plane_tables(self)
-    tables[0].status, tables[0].note = "fail", "ngspice run failed after 3 longer and finer runs: exit status -9"
-    return tables
+class FailingRun(FakeRun):
+    """The first table of the run, at its first supply, fails as a killed run"""
+
+    def characterise_arcs(self):
+        tables = super().characterise_arcs()
+        tables[0].status, tables[0].note = "fail", "ngspice run failed after 3 longer and finer runs: exit status -9"
+        return tables
 
 
-FakeRun.plane_tables = FakeRun.characterise_arcs
+class PicoRun(FakeRun):
+    """The same plane of delays in ps and fF"""
+
+    def characterise_arcs(self):
+        return [scaled(table, 1000.0) for table in super().characterise_arcs()]
+
+    def characterise_pins(self):
+        return {key: {"capacitance": {"A": (2.0, 2.1)}, "leakage": entry["leakage"], "failed": []}
+                for key, entry in super().characterise_pins().items()}
 
 
-def test_a_failing_cell_is_listed_in_the_summary_and_left_out(tmp_path, fake, monkeypatch, capsys):
-    monkeypatch.setattr(FakeRun, "characterise_arcs", failing_arcs)
+def test_a_failing_cell_is_listed_in_the_summary_and_left_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "Run", FailingRun)
     build = tmp_path / "build"
     flow.run(write_config(tmp_path / "two.toml", [1.8, 0.6]), build, 1, False)
     assert [path.name for path in (build / "lib").iterdir()] == ["bisdat_tt_025C_0v60.lib"]
@@ -181,20 +192,13 @@ def test_liberty_in_ps_and_ff_carries_the_same_tables(tmp_path, fake, monkeypatc
     header = dataclasses.replace(kit.header, time_unit="1ps", capacitive_load_unit=(1.0, "ff"))
     units = kit.units.__class__.from_header(header)
     monkeypatch.setattr(flow, "load_kit", lambda name: dataclasses.replace(kit, header=header, units=units))
-    monkeypatch.setattr(FakeRun, "characterise_arcs", lambda self: [
-        scaled(table, 1000.0) for table in FakeRun.plane_tables(self)])
-    monkeypatch.setattr(FakeRun, "characterise_pins", lambda self: {
-        key: {"capacitance": {"A": (2.0, 2.1)}, "leakage": entry["leakage"], "failed": []}
-        for key, entry in FakeRun.plane_pins(self).items()})
+    monkeypatch.setattr(flow, "Run", PicoRun)
     flow.run(write_config(tmp_path / "one.toml", [1.8]), build, 1, False)
     in_ps = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
     assert 'time_unit : "1ps";' in in_ps and "capacitive_load_unit (1.0, \"ff\");" in in_ps
     assert '"40, 130", \\\n                        "130, 220"' in in_ps
     assert "rise_capacitance : 2;" in in_ps
     assert "nom_voltage : 1.8;" in in_ps
-
-
-FakeRun.plane_pins = FakeRun.characterise_pins
 
 
 def scaled(table, factor):

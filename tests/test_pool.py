@@ -258,10 +258,10 @@ def test_init_file_and_version_text_are_in_the_key(models, monkeypatch):
 
 
 def relative_deck(build: Path, values: str) -> str:
+    """An RC deck that names its netlist the way bisdat's decks name a build file"""
     (build / "netlists").mkdir(parents=True)
-    (build / "netlists" / "rc.sp").write_text(f".subckt rc_stage in out\nR1 in out {values}\n.ends\n")
-    return rc_deck(Path("../../netlists")).replace(str(Path("../../netlists") / "rc_stage.sp"),
-                                                  "../../netlists/rc.sp")
+    (build / "netlists" / "rc_stage.sp").write_text(f".subckt rc_stage in out\nR1 in out {values}\n.ends\n")
+    return rc_deck(Path("../../netlists"))
 
 
 def test_a_copied_build_keeps_its_keys_and_follows_the_netlist(tmp_path):
@@ -272,7 +272,7 @@ def test_a_copied_build_keeps_its_keys_and_follows_the_netlist(tmp_path):
     assert deck_key(text, folder(original)) == deck_key(text, folder(copy))
 
     # a changed netlist behind the same deck text changes the key
-    (copy / "netlists" / "rc.sp").write_text(".subckt rc_stage in out\nR1 in out 2k\nC1 out 0 1p\n.ends\n")
+    (copy / "netlists" / "rc_stage.sp").write_text(".subckt rc_stage in out\nR1 in out 2k\nC1 out 0 1p\n.ends\n")
     assert deck_key(text, folder(original)) != deck_key(text, folder(copy))
 
     # the run folder finds the netlist by that relative path
