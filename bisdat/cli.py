@@ -2,13 +2,21 @@
 
 import argparse
 import logging
+import re
 import sys
 from pathlib import Path
 
 from bisdat import flow
-from bisdat.config import ConfigError
+from bisdat.config import MAX_WORKERS, ConfigError, check_workers
 from bisdat.kit import KitError
 from bisdat.pool import PoolError
+
+
+def workers_option(text: str) -> int:
+    # argparse would refuse a bad value with its usage line as well, so the text is checked here
+    if not re.fullmatch(r"[+-]?[0-9]+", text):
+        raise ConfigError(f"--workers must be an integer from 0 to {MAX_WORKERS}, got {text!r}")
+    return check_workers(int(text), "--workers")
 
 
 def main(argv=None) -> int:
@@ -17,13 +25,14 @@ def main(argv=None) -> int:
     run = commands.add_parser("run", help="characterise a configuration and write its views")
     run.add_argument("config", nargs="?", help="TOML configuration (default: the packaged one)")
     run.add_argument("--build", default="build", help="build folder (default: build)")
-    run.add_argument("--workers", type=int, default=0, help="parallel ngspice runs, 0 to 256 (default 0: one per core)")
+    run.add_argument("--workers", default="0", help="parallel ngspice runs, 0 to 256 (default 0: one per core)")
     run.add_argument("--quiet", action="store_true", help="no progress bar")
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="%(name)s: %(message)s")
     try:
-        return flow.run(arguments.config, Path(arguments.build), arguments.workers, not arguments.quiet)
+        workers = workers_option(arguments.workers)
+        return flow.run(arguments.config, Path(arguments.build), workers, not arguments.quiet)
     except (ConfigError, KitError, PoolError, flow.BuildError) as error:
         print(f"bisdat: {error}", file=sys.stderr)
         return 2

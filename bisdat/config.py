@@ -58,6 +58,9 @@ def _in_range(key, value, low, high, unit=""):
 
 
 def check_workers(workers: int, key: str = "workers") -> int:
+    # bool is a subclass of int, so True would pass as one worker
+    if isinstance(workers, bool) or not isinstance(workers, int):
+        raise ConfigError(f"{key} must be an integer from 0 to {MAX_WORKERS}, got {workers!r}")
     _in_range(key, workers, 0, MAX_WORKERS)
     return workers
 
@@ -108,7 +111,7 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
         config.temperature = _number(data, "temperature")
         _in_range("temperature", config.temperature, -40, 125, " C")
     if "workers" in data:
-        config.workers = check_workers(_number(data, "workers", int))
+        config.workers = check_workers(data["workers"])
     if "samples" in data:
         _in_range("samples", _number(data, "samples", int), 50, 1000)
     if "seed" in data:

@@ -1,7 +1,13 @@
 """Process kit readers"""
 
+import contextlib
+import hashlib
+import importlib.metadata
+import json
+import math
 import os
 import re
+import tempfile
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from functools import lru_cache
@@ -75,7 +81,6 @@ SPICE_SCALE = {
     "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18,
 }
 SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
-CELL_START = re.compile(r"^\s*cell\s*\(")
 
 
 def _stamp(path) -> tuple[str, int]:
@@ -116,113 +121,254 @@ def _logical_lines(path):
         yield number, " ".join(parts)
 
 
-# Liberty header
+# Liberty
 
-def _strip_liberty_comments(text: str) -> str:
-    return re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+PLAIN_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+CACHE_FORMAT = 1
+
+
+def _liberty_stamp(path) -> tuple[str, int, int]:
+    path = Path(path)
+    try:
+        status = path.stat()
+        return str(path.resolve()), status.st_size, status.st_mtime_ns
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror}") from None
+
+
+def _plain(value):
+    """Reduce a parsed Liberty value to a number, a string or a list of those"""
+    from liberty.types import WithUnit
+
+    if isinstance(value, list):
+        return [_plain(item) for item in value]
+    if isinstance(value, (int, float)) and not isinstance(value, bool):
+        return value
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    return str(getattr(value, "value", value))
+
+
+def _first_group(group, name: str):
+    for child in group.groups:
+        if child.group_name == name:
+            return child
+        found = _first_group(child, name)
+        if found is not None:
+            return found
+    return None
+
+
+def _index_text(table, name: str) -> str | None:
+    values = table.get_attributes(name)
+    if not values:
+        return None
+    items = values[0] if isinstance(values[0], list) else [values[0]]
+    return ", ".join(str(_plain(item)) for item in items)
+
+
+def _summarise(library) -> dict:
+    # keep values as written, so that every read checks them, cached or not
+    header = {}
+    if library.args:
+        header["library_name"] = _plain(library.args[0])
+    for attribute in HEADER_UNITS + HEADER_NUMBERS + ("capacitive_load_unit",):
+        values = library.get_attributes(attribute)
+        if values:
+            header[attribute] = _plain(values[0])
+    waveforms = library.get_groups("normalized_driver_waveform")
+    if waveforms:
+        names = waveforms[0].get_attributes("driver_waveform_name")
+        if names:
+            header["driver_waveform_name"] = _plain(names[0])
+
+    # take the first cell_rise index of every cell
+    cells = {}
+    for cell in library.get_groups("cell"):
+        if not cell.args:
+            continue
+        table = _first_group(cell, "cell_rise")
+        index = None if table is None else {name: _index_text(table, name) for name in ("index_1", "index_2")}
+        cells.setdefault(str(_plain(cell.args[0])), index)
+    return {"header": header, "cells": cells}
+
+
+def _parse_liberty(path: str):
+    # import here, since the parser pulls in sympy and a cached run never needs it
+    from liberty.parser import LibertyParserError, parse_liberty
+
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        return parse_liberty(text)
+    except LibertyParserError as error:
+        raise KitError(f"{path}: unreadable Liberty: {error}") from None
+
+
+def _cache_folder() -> Path | None:
+    xdg = os.environ.get("XDG_CACHE_HOME")
+    if xdg and os.path.isabs(xdg):
+        return Path(xdg) / "bisdat"
+    home = os.environ.get("HOME")
+    return Path(home) / ".cache" / "bisdat" if home else None
+
+
+def _is_value(value) -> bool:
+    if isinstance(value, list):
+        return all(_is_value(item) for item in value)
+    return isinstance(value, (int, float, str)) and not isinstance(value, bool)
+
+
+def _well_formed(data) -> bool:
+    if not isinstance(data, dict):
+        return False
+    header, cells = data.get("header"), data.get("cells")
+    if not isinstance(header, dict) or not isinstance(cells, dict):
+        return False
+    if not all(_is_value(value) for value in header.values()):
+        return False
+    for index in cells.values():
+        if index is None:
+            continue
+        if not isinstance(index, dict) or set(index) != {"index_1", "index_2"}:
+            return False
+        if not all(text is None or isinstance(text, str) for text in index.values()):
+            return False
+    return True
+
+
+def _load_summary(cache: Path, key: dict) -> dict | None:
+    try:
+        data = json.loads(cache.read_text(encoding="utf-8"))
+    except (OSError, ValueError):
+        return None
+    if not _well_formed(data) or data.get("key") != key:
+        return None
+    return data
+
+
+def _store_summary(cache: Path, data: dict) -> None:
+    # write a temporary file and rename it, because parallel test processes share the cache
+    temporary = None
+    try:
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        with tempfile.NamedTemporaryFile("w", encoding="utf-8", dir=cache.parent, prefix=cache.stem + ".",
+                                         suffix=".tmp", delete=False) as handle:
+            temporary = handle.name
+            json.dump(data, handle)
+        os.replace(temporary, cache)
+    except OSError:
+        # carry on uncached when the folder cannot be written
+        if temporary:
+            with contextlib.suppress(OSError):
+                os.unlink(temporary)
+
+
+@lru_cache(maxsize=4)
+def _liberty_summary(path: str, size: int, mtime_ns: int) -> dict:
+    key = {"format": CACHE_FORMAT, "liberty": path, "size": size, "mtime_ns": mtime_ns,
+           "parser": importlib.metadata.version("liberty-parser")}
+
+    # try the disk cache
+    folder = _cache_folder()
+    cache = None
+    if folder is not None:
+        cache = folder / f"liberty-{hashlib.sha256(path.encode()).hexdigest()[:16]}.json"
+        data = _load_summary(cache, key)
+        if data is not None:
+            return data
+
+    # parse and keep what the run needs
+    data = {"key": key, **_summarise(_parse_liberty(path))}
+    if cache is not None:
+        _store_summary(cache, data)
+    return data
+
+
+def _number(value) -> float | None:
+    """The value as a float, or None unless it is a plain finite number"""
+    if isinstance(value, str) and PLAIN_NUMBER.fullmatch(value.strip()):
+        value = float(value)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    try:
+        number = float(value)
+    except OverflowError:
+        return None
+    return number if math.isfinite(number) else None
 
 
 @lru_cache(maxsize=16)
-def _read_header(path: str, stamp: int) -> Header:
-    # read up to the first cell group
-    lines = []
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        for line in handle:
-            if CELL_START.match(line):
-                break
-            lines.append(line)
-    text = _strip_liberty_comments("".join(lines))
+def _read_header(path: str, size: int, mtime_ns: int) -> Header:
+    raw = _liberty_summary(path, size, mtime_ns)["header"]
 
-    def missing(attribute):
-        return KitError(f"{path}: Liberty header has no {attribute}")
+    def take(attribute, label=None):
+        if attribute not in raw:
+            raise KitError(f"{path}: Liberty header has no {label or attribute}")
+        return raw[attribute]
 
-    def simple(attribute):
-        match = re.search(rf"(?m)^\s*{attribute}\s*:\s*(.+?)\s*;", text)
-        if not match:
-            raise missing(attribute)
-        return match.group(1).strip().strip('"')
+    def text(attribute, label=None):
+        value = take(attribute, label)
+        if isinstance(value, list):
+            raise KitError(f"{path}: {label or attribute} is not a single value: {value!r}")
+        return value if isinstance(value, str) else f"{value:g}"
 
-    values = {}
+    values = {"library_name": text("library_name", "library name"),
+              "driver_waveform_name": text("driver_waveform_name")}
 
-    # take library name and plain attributes
-    match = re.search(r'\blibrary\s*\(\s*"?([^")\s]+)"?\s*\)', text)
-    if not match:
-        raise missing("library name")
-    values["library_name"] = match.group(1)
+    # check units and numbers
     for attribute in HEADER_UNITS:
-        values[attribute] = simple(attribute)
+        values[attribute] = text(attribute)
     for attribute in HEADER_NUMBERS:
-        raw = simple(attribute)
-        try:
-            values[attribute] = float(raw)
-        except ValueError:
-            raise KitError(f"{path}: {attribute} is not a number: {raw!r}") from None
+        value = take(attribute)
+        values[attribute] = _number(value)
+        if values[attribute] is None:
+            raise KitError(f"{path}: {attribute} is not a number: {value!r}")
 
-    # take capacitive load unit
-    match = re.search(r'capacitive_load_unit\s*\(\s*([^,\s]+)\s*,\s*"?(\w+)"?\s*\)', text)
-    if not match:
-        raise missing("capacitive_load_unit")
-    try:
-        values["capacitive_load_unit"] = (float(match.group(1)), match.group(2))
-    except ValueError:
-        raise KitError(f"{path}: capacitive_load_unit scale is not a number: {match.group(1)!r}") from None
-
-    # take driver waveform name from its group
-    match = re.search(r"normalized_driver_waveform\s*\([^)]*\)\s*\{(.*?)\}", text, flags=re.DOTALL)
-    inner = re.search(r'driver_waveform_name\s*:\s*"?([^";\s]+)"?\s*;', match.group(1)) if match else None
-    if not inner:
-        raise missing("driver_waveform_name")
-    values["driver_waveform_name"] = inner.group(1)
+    # check capacitive load unit
+    value = take("capacitive_load_unit")
+    if not (isinstance(value, list) and len(value) == 2 and isinstance(value[1], str)
+            and re.fullmatch(r"\w+", value[1])):
+        raise KitError(f"{path}: capacitive_load_unit is not (scale, unit): {value!r}")
+    scale = _number(value[0])
+    if scale is None:
+        raise KitError(f"{path}: capacitive_load_unit scale is not a number: {value[0]!r}")
+    values["capacitive_load_unit"] = (scale, value[1])
 
     return Header(**values)
 
 
 def read_header(lib_path) -> Header:
-    return _read_header(*_stamp(lib_path))
+    return _read_header(*_liberty_stamp(lib_path))
 
 
-# Liberty tables
-
-def _index_values(text: str, name: str, path: str, cell: str) -> list[float]:
-    match = re.search(rf'\b{name}\s*\(\s*"([^"]*)"\s*\)', text)
-    if not match:
+def _index_values(text: str | None, name: str, path: str, cell: str) -> list[float]:
+    if text is None:
         raise KitError(f"{path}: first cell_rise table of {cell} has no {name}")
-    try:
-        return [float(item) for item in match.group(1).split(",")]
-    except ValueError:
-        raise KitError(f"{path}: {name} of {cell} is not a list of numbers: {match.group(1)!r}") from None
+    values = [_number(item) for item in text.split(",")]
+    if None in values:
+        raise KitError(f"{path}: {name} of {cell} is not a list of numbers: {text!r}")
+    return values
 
 
 @lru_cache(maxsize=64)
-def _read_table_index(path: str, stamp: int, cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    start = re.compile(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)')
-    state, table = "search", []
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        for line in handle:
-            if state == "search":
-                if start.match(line):
-                    state = "cell"
-            elif state == "cell":
-                if CELL_START.match(line):
-                    break
-                if re.match(r"^\s*cell_rise\s*\(", line):
-                    state = "table"
-            else:
-                if re.match(r"^\s*values\s*\(", line) or "}" in line:
-                    break
-                table.append(line)
-    if state == "search":
+def _read_table_index(path: str, size: int, mtime_ns: int, cell: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    cells = _liberty_summary(path, size, mtime_ns)["cells"]
+    if cell not in cells:
         raise KitError(f"{path}: no cell {cell}")
-    if state == "cell":
+    index = cells[cell]
+    if index is None:
         raise KitError(f"{path}: cell {cell} has no cell_rise table")
-    text = "".join(table)
-    slews = _index_values(text, "index_1", path, cell)
-    loads = _index_values(text, "index_2", path, cell)
+    slews = _index_values(index["index_1"], "index_1", path, cell)
+    loads = _index_values(index["index_2"], "index_2", path, cell)
     return tuple(slews), tuple(loads)
 
 
 def read_table_index(lib_path, cell: str) -> tuple[list[float], list[float]]:
-    slews, loads = _read_table_index(*_stamp(lib_path), cell)
+    slews, loads = _read_table_index(*_liberty_stamp(lib_path), cell)
     return list(slews), list(loads)
 
 

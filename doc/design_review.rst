@@ -119,7 +119,7 @@ and it is covered only when that part lands.
      - serious
      - Each variant's slews are scaled by its own INV (at 0.60 V, svt rise x205 and fall x402
        against baseline rise x2360 and fall x1200).
-     - ``tests/test_characterise.py::test_each_variant_scales_by_its_own_inverter``, and the arcs
+     - ``tests/test_slews.py::test_each_variant_scales_by_its_own_inverter``, and the arcs
        check of ``signoff run`` in ``.ci/run``, which judges all six cells at tt_025C_0v60.
    * - R17
      - A pin's ``max_transition`` was the largest slew over its tables. A baseline NOR2 driving four
@@ -161,7 +161,7 @@ and it is covered only when that part lands.
        two thirds in load, in the first, middle and last rectangle along each axis) against the
        arc bound, and a miss leaves the cell out.
      - ``tests/test_grid.py::test_unseen_error_by_hand``,
-       ``tests/test_characterise.py::test_unseen_points_judged_against_the_arc_bound`` (just past
+       ``tests/test_arcs.py::test_unseen_points_judged_against_5_percent`` (just past
        5 %, and the worst in both orders), and the worst unseen error per table in
        ``build/report/summary.md`` of the CI run.
    * - R24
@@ -201,7 +201,7 @@ the test given.
        with the log's last lines, and every other cell is written.
      - ``tests/test_run_errors.py``, which kills every NAND2 arc run of a real INV and NAND2 run,
        ``tests/test_pool.py::test_failed_run_is_run_twice_and_returned_uncached`` and
-       ``tests/test_characterise.py::test_a_run_error_goes_through_the_longer_runs_and_fails_with_its_log_tail``.
+       ``tests/test_arcs.py::test_a_run_error_goes_through_the_longer_runs_and_fails_with_its_log_tail``.
    * - S2
      - With ngspice missing from PATH the run emptied build/lib and then died.
      - serious
@@ -225,7 +225,7 @@ the test given.
        its variant out at that supply, with the reason listed.
      - ``tests/test_cli.py`` (one test per cause; the read-only folder is planted, because root
        writes into a folder of mode 0555) and
-       ``tests/test_characterise.py::test_a_fanout_of_four_that_fails_leaves_its_variant_out``.
+       ``tests/test_slews.py::test_a_fanout_of_four_that_fails_leaves_its_variant_out``.
    * - S5
      - ``--workers 100000`` started about 900 worker processes, and ``-1`` meant every core.
      - minor
@@ -344,3 +344,78 @@ points at its row in ``signoff/pending``. Cases 2 and 4 were simulated here, wit
      - The full run's cost is measured from such decks and cut by solver, time step and deck size,
        never by samples. The 8-hour figure is a goal, not a limit.
      - Not built: ``unbuilt:montecarlo``.
+
+Tests that claimed more than they checked
+-----------------------------------------
+
+The second review of the run read every test and planted faults in a copy of the code. Each test
+below passed with the fault it names. The fix was checked the same way here: every fault in the
+last column was planted in a copy with a one-line replacement, and the named test failed on it and
+passes on main.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The worst centre check "in either order" reversed ``measured``, which ``worst_error``
+       never iterates, so taking the first, the last or the least check still passed.
+     - minor
+     - Three checks whose largest absolute error, largest percentage and largest excess lie at
+       three different points, given in all six orders.
+     - ``tests/test_grid.py::test_worst_error_picks_the_largest_excess_in_either_order`` (faults:
+       first, last or least check kept, excess by one bound alone, ``min`` turned to ``max``).
+   * - T2
+     - The R16 test set the slew ratios by hand, so ``scale_slews`` never ran.
+     - serious
+     - Fanout-of-four answers that differ by variant, supply and edge go through the slew stage.
+     - ``tests/test_slews.py::test_each_variant_scales_by_its_own_inverter`` (faults: the first
+       variant's nominal for all, the rise ratio for both edges, in the stage and in the tables).
+   * - T3
+     - The arc tests replaced the deck batching and the pool together, so the 150-copy chunks, the
+       order by load, the time step, the stop time and ``characterise_arcs`` were never run.
+     - serious
+     - Only the pool call is replaced. ``tests/fakespice.py`` answers each deck from formulas read
+       against the deck's own text, and leaves a copy unmeasured when its output edge ends after
+       the deck's stop time, as ngspice does.
+     - ``tests/test_arcs.py`` (faults: chunks of 151, order by slew, step at the largest load or
+       the slowest edge, settling at the smallest load, no doubling of the stop or halving of the
+       step, the five-step rule at 4 or 6 steps, refinement against 5 %, no split, a failed point
+       failing both edges).
+   * - T4
+     - The pin test wrote the ``failed`` list itself, so a missing capacitance or leakage measure
+       was never shown to reach the miss list.
+     - minor
+     - The pin stage runs on answers with measures left out and with a failed run.
+     - ``tests/test_pins.py::test_each_missing_measure_is_named``,
+       ``tests/test_models.py::test_a_pin_that_fails_leaves_the_cell_out`` (faults: no entry for a
+       missing leakage state, pin failures not passed to the cell).
+   * - T5
+     - The leakage test computed its expectation with the code's own formula, current times supply.
+     - minor
+     - Leakage is compared with the power that ngspice reports for the supply source at an
+       operating point (``@vdd[p]``).
+     - ``tests/test_pins.py::test_leakage_per_state_against_the_source_power_at_an_operating_point``
+       (faults: current written as power, power halved).
+   * - T6
+     - No test covered a slew derate other than 1, the limits just past each bound (2.5 % or 1 ps,
+       2 ps at an unseen point, 4.9 and 5.1 steps, workers 257, -1, 2.5 and true, an empty cell
+       list), ``.temp`` in every deck kind, a garbled header number, a kit Liberty without the
+       cell, an unreadable LEF size, or a failed table through ``flow.run``. ``--workers 2.5`` and
+       ``workers = true`` were accepted or ended in an argparse usage block.
+     - minor
+     - Workers must be an integer from 0 to 256 in the configuration and on the command line, and
+       a bad value is one line. The rest needed only tests.
+     - ``tests/test_arcs.py::test_a_slew_derate_of_one_half_through_deck_measurement_and_writer``,
+       ``tests/test_decks.py::test_slew_derate_scales_every_ramp``,
+       ``tests/test_grid.py::test_centre_just_past_the_refinement_target``,
+       ``tests/test_arcs.py::test_unseen_points_judged_against_2_ps``,
+       ``tests/test_arcs.py::test_an_edge_of_fewer_than_five_steps_is_not_kept``,
+       ``tests/test_config.py``, ``tests/test_cli.py``,
+       ``tests/test_decks.py::test_temperature_is_in_every_deck_and_its_key``, ``tests/test_kit.py``
+       and ``tests/test_flow.py::test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out``.

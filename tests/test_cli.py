@@ -6,6 +6,7 @@ import tempfile
 import pytest
 
 from bisdat import cli, config, flow, pool
+from test_config import BAD_VALUES
 
 
 def one_line_error(capsys, argv) -> str:
@@ -39,14 +40,36 @@ def test_configuration_that_is_not_utf8(tmp_path, capsys):
     assert "not UTF-8" in one_line_error(capsys, ["run", str(path)])
 
 
-@pytest.mark.parametrize("workers", ["100000", "-1", "257"])
-def test_workers_outside_0_to_256(inverter, tmp_path, capsys, workers, stale):
+@pytest.mark.parametrize("workers, words", [
+    ("100000", "--workers = 100000 is outside 0 to 256"),
+    ("-1", "--workers = -1 is outside 0 to 256"),
+    ("257", "--workers = 257 is outside 0 to 256"),
+    ("2.5", "--workers must be an integer from 0 to 256, got '2.5'"),
+    ("true", "--workers must be an integer from 0 to 256, got 'true'"),
+    ("", "--workers must be an integer from 0 to 256, got ''"),
+])
+def test_workers_outside_0_to_256(inverter, tmp_path, capsys, workers, words, stale):
     line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build"), "--workers", workers])
-    assert f"--workers = {workers} is outside 0 to 256" in line
+    assert line == f"bisdat: {words}"
+    assert stale.exists()
+
+
+@pytest.mark.parametrize("text, words", BAD_VALUES)
+def test_configuration_with_a_bad_value(tmp_path, capsys, monkeypatch, text, words, stale):
+    path = tmp_path / "bad.toml"
+    path.write_text(text + "\n")
+
+    # hide ngspice, so that a value let through stops the run at once instead of characterising
+    monkeypatch.setattr(pool, "_version", None)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    line = one_line_error(capsys, ["run", str(path), "--build", str(tmp_path / "build")])
+    assert line == f"bisdat: {words}"
     assert stale.exists()
 
 
 def test_workers_limits_themselves_pass():
+    print("--workers 0 and 256")
+    assert cli.workers_option("0") == 0 and cli.workers_option("256") == 256
     assert config.check_workers(0) == 0 and config.check_workers(256) == 256
 
 

@@ -79,3 +79,41 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ConfigError, match="not found"):
         config.load(tmp_path / "none.toml")
+
+
+# a configuration line with a bad value, and the error it must give
+BAD_VALUES = [
+    ("workers = 257", "workers = 257 is outside 0 to 256"),
+    ("workers = -1", "workers = -1 is outside 0 to 256"),
+    ("workers = 2.5", "workers must be an integer from 0 to 256, got 2.5"),
+    ("workers = true", "workers must be an integer from 0 to 256, got True"),
+    ("cells = []", "cells must be a non-empty list"),
+    ("variants = []", "variants must be a non-empty list"),
+    ("supplies = []", "supplies must be a non-empty list of volts"),
+]
+
+
+@pytest.mark.parametrize("text, words", BAD_VALUES)
+def test_file_with_a_bad_value_fails(tmp_path, text, words):
+    path = tmp_path / "bad.toml"
+    path.write_text(text + "\n")
+    with pytest.raises(ConfigError) as caught:
+        config.load(path)
+    print(f"{text}: {caught.value}")
+    assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("workers", [257, -1, 2.5, 256.0, True, False, "4", None])
+def test_workers_other_than_an_integer_from_0_to_256_fail(workers):
+    with pytest.raises(ConfigError) as caught:
+        config.check_workers(workers)
+    print(f"workers {workers!r}: {caught.value}")
+
+
+@pytest.mark.parametrize("workers", [0, 1, 256])
+def test_workers_from_0_to_256_pass(tmp_path, workers):
+    path = tmp_path / "workers.toml"
+    path.write_text(f"workers = {workers}\n")
+    loaded = config.load(path)
+    print(f"workers = {workers} loads as {loaded.workers!r}")
+    assert loaded.workers == workers and type(loaded.workers) is int

@@ -61,11 +61,41 @@ def test_arc_deck_thresholds_and_title(kit, tmp_path):
     assert ".tran 1e-11 2e-08" in lines
 
 
+def written(kit, tmp_path, cell, variant):
+    subckt = netlist.build_subckt(kit, cell, variant)
+    path = tmp_path / f"{subckt.name}.sp"
+    path.write_text(netlist.netlist_text(subckt))
+    return subckt, path
+
+
+def fo4_text(kit, temperature, tmp_path, header=None):
+    subckt, path = written(kit, tmp_path, "INV", "baseline")
+    setting = decks.Setting(kit.model_lib, temperature, 1.8, header or kit.header, kit.units)
+    return decks.fo4_deck("fo4", setting, subckt, path, 0.1, 0.05, 2.0).text
+
+
+def cap_text(kit, temperature, tmp_path, header=None):
+    subckt, path = written(kit, tmp_path, "NAND2", "baseline")
+    setting = decks.Setting(kit.model_lib, temperature, 0.6, header or kit.header, kit.units)
+    arcs = {arc.pin: arc for arc in decks.arcs(("A", "B"), {"Y": "!(A&B)"})}
+    return decks.cap_deck("c", setting, subckt, path, arcs, 0.3, 0.002, 2.0, 0.1).text
+
+
+def leak_text(kit, temperature, tmp_path):
+    subckt, path = written(kit, tmp_path, "NOR2", "svt")
+    setting = decks.Setting(kit.model_lib, temperature, 1.8, kit.header, kit.units)
+    return decks.leak_deck("l", setting, subckt, path, ("A", "B"))[0].text
+
+
 @pytest.mark.parametrize("temperature", [-40, 125])
-def test_temperature_is_in_every_deck_and_its_key(kit, tmp_path, temperature):
-    text = arc_text(kit, temperature, tmp_path)
-    assert f".temp {temperature}" in text.splitlines()
-    assert deck_key(text) != deck_key(arc_text(kit, 25, tmp_path))
+@pytest.mark.parametrize("kind", ["arc", "fo4", "cap", "leak"])
+def test_temperature_is_in_every_deck_and_its_key(kit, tmp_path, temperature, kind):
+    render = {"arc": arc_text, "fo4": fo4_text, "cap": cap_text, "leak": leak_text}[kind]
+    text = render(kit, temperature, tmp_path)
+    found = [line for line in text.splitlines() if line.startswith(".temp")]
+    print(f"{kind} deck at {temperature} C: {found}")
+    assert found == [f".temp {temperature}"]
+    assert deck_key(text) != deck_key(render(kit, 25, tmp_path))
 
 
 def test_leak_deck_has_every_input_state(kit, tmp_path):
@@ -106,3 +136,37 @@ def test_fanout_of_four_ramps_each_edge_by_its_own_thresholds(kit, tmp_path):
     assert "vin n0 0 pwl(0 0 5e-11 0 2.16667e-10 1.8 2.21667e-09 1.8 2.46667e-09 0)" in text.splitlines()
     assert ".meas tran fall trig v(n3) val=1.26 fall=1 targ v(n3) val=0.54 fall=1" in text.splitlines()
     assert ".meas tran rise trig v(n3) val=0.36 rise=1 targ v(n3) val=1.44 rise=1" in text.splitlines()
+
+
+def ramps(text, source):
+    """Times each edge of a source's PWL takes, in seconds"""
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = [float(word) for word in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    times, volts = values[0::2], values[1::2]
+    return [times[k + 1] - times[k] for k in range(len(times) - 1) if volts[k + 1] != volts[k]]
+
+
+def test_slew_derate_scales_every_ramp(kit, tmp_path):
+    derated = dataclasses.replace(kit.header, slew_derate_from_library=0.5,
+                                  slew_lower_threshold_pct_rise=10.0, slew_upper_threshold_pct_rise=90.0,
+                                  slew_lower_threshold_pct_fall=30.0, slew_upper_threshold_pct_fall=70.0)
+    plain = dataclasses.replace(derated, slew_derate_from_library=1.0)
+
+    # index slew x 0.5 over a span of 80 % rising and 40 % falling, at 0.3 ns in the arc and cap decks and 0.1 ns in fo4
+    expected = {"arc": [0.3e-9 * 0.5 / 0.8, 0.3e-9 * 0.5 / 0.4],
+                "fo4": [0.1e-9 * 0.5 / 0.8, 0.1e-9 * 0.5 / 0.4],
+                "cap": [0.3e-9 * 0.5 / 0.8, 0.3e-9 * 0.5 / 0.4]}
+
+    def every_ramp(header):
+        arc = arc_text(kit, 25, tmp_path, header)
+        return {"arc": ramps(arc, "vin0") + ramps(arc, "vin1"),
+                "fo4": ramps(fo4_text(kit, 25, tmp_path, header), "vin"),
+                "cap": ramps(cap_text(kit, 25, tmp_path, header), "vin0")}
+
+    found = every_ramp(derated)
+    whole = every_ramp(plain)
+    print("rise and fall ramps at derate 0.5: " + ", ".join(
+        f"{kind} {edges[0] * 1e12:.2f} ps and {edges[1] * 1e12:.2f} ps" for kind, edges in found.items()))
+    for kind, edges in found.items():
+        assert edges == pytest.approx(expected[kind], rel=1e-9)
+        assert [w / e for w, e in zip(whole[kind], edges)] == pytest.approx([2.0, 2.0], rel=1e-9)

@@ -8,6 +8,8 @@ import pytest
 from bisdat import characterise, config, decks, flow, grid, liberty
 from bisdat.kit import load_kit
 
+import fakespice
+
 
 class FakeRun:
     """Stands in for the ngspice stages with a plane of delays, so that only the outputs are tested"""
@@ -206,3 +208,35 @@ def scaled(table, factor):
                 for (s, l), (delay, slew) in table.grid.measured.items()}
     table.grid = grid.Grid([s * factor for s in table.grid.slews], [l * factor for l in table.grid.loads], measured)
     return table
+
+
+class KilledRun(fakespice.FakeRun):
+    """Every NAND2 arc run, and the INV arc runs at 0.6 V, killed; the rest answered from formulas"""
+
+    spice = fakespice.Spice(error=lambda deck: "ngspice exit status -9\nKilled" if deck.name.startswith("arc-") and (
+        "nand2" in deck.name or "0v600" in deck.name) else None)
+
+
+def test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "Run", KilledRun)
+    build = tmp_path / "build"
+    config = tmp_path / "two.toml"
+    config.write_text('cells = ["INV", "NAND2"]\nvariants = ["baseline"]\nsupplies = [1.8, 0.6]\n')
+    flow.run(config, build, 1, False)
+    misses = (build / "report" / "misses.txt").read_text().splitlines()
+    print("\n".join(misses))
+
+    # the INV alone at 1.8 V, and no Liberty at 0.6 V
+    assert [path.name for path in (build / "lib").iterdir()] == ["bisdat_tt_025C_1v80.lib"]
+    text = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in text and "nand2" not in text
+    assert "[[corner]]" not in (build / "corners" / "bisdat.corners.toml").read_text()
+
+    # each failed table by name, then the corner left empty
+    assert sorted({line.split(": ")[0] for line in misses}) == [
+        "sky130_fd_sc_hd__inv_1/tt_025C_0v60", "sky130_fd_sc_hd__nand2_1/tt_025C_0v60",
+        "sky130_fd_sc_hd__nand2_1/tt_025C_1v80", "tt_025C_0v60"]
+    assert "sky130_fd_sc_hd__nand2_1/tt_025C_1v80: sky130_fd_sc_hd__nand2_1/B->Y/rise/tt_025C_1v80: ngspice run " \
+           "failed after 3 longer and finer runs: ngspice exit status -9 | Killed" in misses
+    assert len([line for line in misses if line.startswith("sky130_fd_sc_hd__nand2_1/tt_025C_1v80")]) == 4
+    assert misses[-1] == "tt_025C_0v60: no cell characterised, corner not written"

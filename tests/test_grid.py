@@ -1,5 +1,7 @@
 """Table lookup and refinement"""
 
+import itertools
+
 import pytest
 
 from bisdat import grid
@@ -85,11 +87,46 @@ def test_curvature_in_one_axis_splits_only_that_axis():
 
 
 def test_worst_error_picks_the_largest_excess_in_either_order():
-    table = measured_grid(lambda s, l: 1.0 + 3.0 * s * s + 4.0 * l, SLEWS, LOADS)
-    first = table.worst_error(2.5, 0.001)
-    table.measured = dict(reversed(list(table.measured.items())))
-    assert table.worst_error(2.5, 0.001) == first
-    assert first[3][0] == pytest.approx(0.6)
+    # each pair of slews holds its own delay, so each centre below misses on its own
+    table = grid.Grid([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], [0.0, 1.0])
+    delays = {0.0: 10.2, 1.0: 10.2, 2.0: 0.0105, 3.0: 0.0105, 4.0: 1.04, 5.0: 1.04}
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (delays[s], 1.0)
+
+    # 0.2 ns is the largest miss, 5 % the largest percentage and 40 ps at 4 % the largest excess
+    centres = {(0.5, 0.5): 10.0, (2.5, 0.5): 0.01, (4.5, 0.5): 1.0}
+    for point, delay in centres.items():
+        table.measured[grid.key(*point)] = (delay, 1.0)
+
+    orders = list(itertools.permutations(centres))
+    worst = [table.worst_error(2.5, 0.001, list(order)) for order in orders]
+    print(f"worst of {len(orders)} orders at slews {sorted({w[3][0] for w in worst})}")
+    for excess, absolute, relative, picked in worst:
+        assert picked == (4.5, 0.5, "delay")
+        assert absolute == pytest.approx(0.04)
+        assert relative == pytest.approx(4.0)
+        assert excess == pytest.approx(1.6)
+
+
+# the two cases on a limit differ by exactly 0.25 ns and 0.001 ns in binary as well
+@pytest.mark.parametrize("centre, corners, misses", [
+    (10.0, 10.249, False),   # 2.49 % and 249 ps
+    (10.0, 10.25, False),    # 2.5 % and 250 ps
+    (10.0, 10.251, True),    # 2.51 % and 251 ps
+    (0.01, 0.01099, False),  # 0.99 ps and 9.9 %
+    (0.004, 0.005, False),   # 1 ps and 25 %
+    (0.01, 0.01101, True),   # 1.01 ps and 10.1 %
+])
+@pytest.mark.parametrize("column", [0, 1])
+def test_centre_just_past_the_refinement_target(centre, corners, misses, column):
+    table = grid.Grid([0.1, 0.3], [0.002, 0.006])
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (corners, 0.5) if column == 0 else (0.5, corners)
+    (_, _, s, l), = table.checks()
+    table.measured[grid.key(s, l)] = (centre, 0.5) if column == 0 else (0.5, centre)
+    found = table.misses(2.5, 0.001)
+    print(f"{('delay', 'slew')[column]} centre {centre} ns under corners at {corners} ns: split {found}")
+    assert found == (([0], [0]) if misses else ([], []))
 
 
 def test_unseen_points_are_off_the_grid_and_off_the_centres():

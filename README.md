@@ -24,6 +24,26 @@ python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/python 
 The Liberty files are judged by `signoff`, a tool the project needs, with
 `signoff run signoff/bisdat.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
 
+## Packages
+
+The install brings in the packages below, each because a module of the project imports it.
+liberty-parser brings lark, numpy and sympy with it.
+
+| Package | Used for |
+|---|---|
+| jinja2 | the SPICE decks and the Liberty files, rendered from the templates in `bisdat/decks` and `bisdat/templates` |
+| joblib | the process pool that runs the decks (`bisdat/pool.py`) |
+| tqdm | the progress bar of a run's decks |
+| liberty-parser | the kit's Liberty header and table indices (`bisdat/kit.py`), and Liberty read back in the tests |
+| pytest (test) | the tests |
+| setuptools (test) | the wheel that `tests/test_package.py` builds without build isolation |
+
+Parsing the kit's 12.8 MB Liberty takes about 5.5 s, so the header and the first cell_rise index
+of each cell are kept in `$XDG_CACHE_HOME/bisdat`, or in `~/.cache/bisdat` when that variable is
+not set. An entry is used only while the Liberty's path, size, mtime and the liberty-parser version
+match, and an entry that cannot be read is parsed again and rewritten. You can delete the folder at
+any time. When it cannot be written, every process parses the Liberty itself.
+
 ## Cells and variants
 
 | Cell | Kit cell | Inputs | Output | Built |
@@ -96,9 +116,15 @@ beyond a table instead of extrapolating. This matters where variants meet: at 0.
 driver can hand an svt input a slew beyond the svt tables.
 
 Pin capacitance is the charge that the input source delivers over a whole edge, over the supply,
-and leakage is the supply current in each input state at `gmin` 1e-15. `tests/test_pins.py`
-compares both, for NAND2 at 1.80 V, with a second simulation (one edge alone, and a DC operating
-point) to 2 %.
+and leakage is the supply current times the supply in each input state at `gmin` 1e-15.
+`tests/test_pins.py` compares both, for NAND2 at 1.80 V, with a second simulation to 2 %: the charge
+of one edge alone, and the power that ngspice itself reports for the supply source at a DC
+operating point.
+
+The stages are modules of `bisdat.characterise`, in the order a run takes them: `slews` (the
+fanout-of-four scale), `arcs` (deck batching, measurement, refinement and unseen points), `pins`
+(capacitance and leakage) and `models` (the cells written and the misses). Their tests replace only
+the ngspice pool, with answers computed from each deck's own text (`tests/fakespice.py`).
 
 Tables are kept in the units of the kit's header. The decks convert them to seconds and farads, and
 the measurements convert back, so a header in other units (time_unit "1ps", capacitive_load_unit
