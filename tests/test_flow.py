@@ -4,6 +4,7 @@ import dataclasses
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from bisdat import characterise, config, decks, flow, grid, liberty
 from bisdat.kit import load_kit
@@ -93,16 +94,21 @@ def test_supplies_5_mv_apart_get_their_own_corners():
 def test_liberty_tables_and_header(tmp_path, fake):
     build = tmp_path / "build"
     flow.run(write_config(tmp_path / "one.toml", [1.8]), build, 1, False)
-    text = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
-    assert 'library ("bisdat_tt_025C_1v80")' in text
-    assert "nom_voltage : 1.8;" in text and "slew_derate_from_library : 1.0;" in text
-    assert 'driver_waveform_name : "ramp";' in text
+    library = parse_liberty((build / "lib" / "bisdat_tt_025C_1v80.lib").read_text())
+    print(f"read back {library.args[0]}")
+    assert text(library.args[0]) == "bisdat_tt_025C_1v80"
+    assert library["nom_voltage"] == 1.8 and library["slew_derate_from_library"] == 1.0
+    assert text(library.get_groups("normalized_driver_waveform")[0]["driver_waveform_name"]) == "ramp"
+    [cell] = library.get_groups("cell")
+    assert cell["area"] == pytest.approx(3.7536)  # LEF 1.38 um by 2.72 um
+    assert cell["cell_leakage_power"] == 0.002
+    assert [(text(group["when"]), group["value"]) for group in cell.get_groups("leakage_power")] == [
+        ("!A", 0.001), ("A", 0.003)]
+    [pin] = [pin for pin in cell.get_groups("pin") if text(pin["direction"]) == "input"]
+    assert (pin["rise_capacitance"], pin["fall_capacitance"], pin["capacitance"]) == (0.002, 0.0021, 0.00205)
+
     # cell_rise is 0.02 + slew + 10 load: 0.04 at the first corner, 0.22 at the last
-    assert '"0.04, 0.13", \\\n                        "0.13, 0.22"' in text
-    assert 'when : "!A";' in text and "value : 0.003;" in text
-    assert "cell_leakage_power : 0.002;" in text
-    assert "rise_capacitance : 0.002;" in text and "capacitance : 0.00205;" in text
-    assert "area : 3.7536;" in text  # LEF 1.38 um by 2.72 um
+    assert rise_table(cell).flatten().tolist() == pytest.approx([0.04, 0.13, 0.13, 0.22])
 
 
 def test_driver_waveform_is_the_kit_ramp():
@@ -196,11 +202,24 @@ def test_liberty_in_ps_and_ff_carries_the_same_tables(tmp_path, fake, monkeypatc
     monkeypatch.setattr(flow, "load_kit", lambda name: dataclasses.replace(kit, header=header, units=units))
     monkeypatch.setattr(flow, "Run", PicoRun)
     flow.run(write_config(tmp_path / "one.toml", [1.8]), build, 1, False)
-    in_ps = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
-    assert 'time_unit : "1ps";' in in_ps and "capacitive_load_unit (1.0, \"ff\");" in in_ps
-    assert '"40, 130", \\\n                        "130, 220"' in in_ps
-    assert "rise_capacitance : 2;" in in_ps
-    assert "nom_voltage : 1.8;" in in_ps
+    in_ps = parse_liberty((build / "lib" / "bisdat_tt_025C_1v80.lib").read_text())
+    print(f"read back in {in_ps['time_unit']} and {in_ps['capacitive_load_unit']}")
+    assert text(in_ps["time_unit"]) == "1ps" and in_ps["capacitive_load_unit"] == [1.0, "ff"]
+    [cell] = in_ps.get_groups("cell")
+    assert rise_table(cell).flatten().tolist() == pytest.approx([40, 130, 130, 220])
+    [pin] = [pin for pin in cell.get_groups("pin") if text(pin["direction"]) == "input"]
+    assert pin["rise_capacitance"] == 2
+    assert in_ps["nom_voltage"] == 1.8
+
+
+def text(value) -> str:
+    """A parsed Liberty name or string without its quotes"""
+    return str(getattr(value, "value", value))
+
+
+def rise_table(cell):
+    [output] = [pin for pin in cell.get_groups("pin") if text(pin["direction"]) == "output"]
+    return output.get_groups("timing")[0].get_groups("cell_rise")[0].get_array("values")
 
 
 def scaled(table, factor):
@@ -228,8 +247,8 @@ def test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out(tm
 
     # the INV alone at 1.8 V, and no Liberty at 0.6 V
     assert [path.name for path in (build / "lib").iterdir()] == ["bisdat_tt_025C_1v80.lib"]
-    text = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
-    assert 'cell ("sky130_fd_sc_hd__inv_1")' in text and "nand2" not in text
+    library = parse_liberty((build / "lib" / "bisdat_tt_025C_1v80.lib").read_text())
+    assert [text(cell.args[0]) for cell in library.get_groups("cell")] == ["sky130_fd_sc_hd__inv_1"]
     assert "[[corner]]" not in (build / "corners" / "bisdat.corners.toml").read_text()
 
     # each failed table by name, then the corner left empty

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 
@@ -22,8 +24,8 @@ def test_a_killed_cell_is_listed_and_the_others_written(tmp_path):
     assert completed.returncode == 0, completed.stderr[-2000:]
 
     # the inverter is written, the NAND2 is left out with the kill named
-    liberty = (build / "lib" / "bisdat_tt_025C_1v80.lib").read_text()
-    assert 'cell ("sky130_fd_sc_hd__inv_1")' in liberty and "nand2" not in liberty
+    library = parse_liberty((build / "lib" / "bisdat_tt_025C_1v80.lib").read_text())
+    assert [cell.args[0].value for cell in library.get_groups("cell")] == ["sky130_fd_sc_hd__inv_1"]
     misses = (build / "report" / "misses.txt").read_text().splitlines()
     assert misses and all(line.startswith("sky130_fd_sc_hd__nand2_1/tt_025C_1v80: ") for line in misses)
     assert all("ngspice run failed" in line and "exit status -9" in line for line in misses)
