@@ -85,7 +85,7 @@ class Spice:
         return Result(deck.name, "fake", values, failed, False, None, None)
 
 
-class FakeRun(characterise.Run):
+class SpiceRun(characterise.Run):
     """The real stages, with every pool call answered by a Spice"""
 
     spice = None

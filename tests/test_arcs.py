@@ -10,7 +10,7 @@ from bisdat import characterise, decks, grid, liberty
 from bisdat.characterise import arcs, models, pins
 from bisdat.config import Config
 from bisdat.kit import load_kit
-from fakespice import FakeRun, Spice, arc_points
+from fakespice import SpiceRun, Spice, arc_points
 
 INV = "sky130_fd_sc_hd__inv_1"
 
@@ -22,7 +22,7 @@ def kit():
 
 def inverter_run(kit, tmp_path, spice, fo4=None):
     """An INV run at 1.8 V whose fanout-of-four inverter has the given slews in ns"""
-    run = FakeRun(Config(cells=["INV"], variants=["baseline"], supplies=[1.8]), kit, tmp_path, 1, False)
+    run = SpiceRun(Config(cells=["INV"], variants=["baseline"], supplies=[1.8]), kit, tmp_path, 1, False)
     run.spice = spice
     run.write_netlists()
     run.fo4 = {("baseline", 1.8): fo4 or {"rise": 0.05, "fall": 0.04}}

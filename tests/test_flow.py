@@ -58,8 +58,8 @@ def fake(monkeypatch):
     monkeypatch.setattr(flow, "Run", FakeRun)
 
 
-def write_config(path: Path, supplies) -> Path:
-    path.write_text(f'cells = ["INV"]\nvariants = ["baseline"]\nsupplies = {supplies}\n')
+def write_config(path: Path, supplies, cells='["INV"]', more="") -> Path:
+    path.write_text(f'cells = {cells}\nvariants = ["baseline"]\nsupplies = {supplies}\n{more}')
     return path
 
 
@@ -129,9 +129,7 @@ def test_driver_waveform_per_edge_when_thresholds_differ():
 def test_miss_labels_name_the_run_temperature(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "Run", FailingRun)
     build = tmp_path / "build"
-    config = tmp_path / "cold.toml"
-    config.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [1.8]\ntemperature = -40\n')
-    flow.run(config, build, 1, False)
+    flow.run(write_config(tmp_path / "cold.toml", [1.8], more="temperature = -40\n"), build, 1, False)
     misses = (build / "report" / "misses.txt").read_text()
     assert misses.startswith("sky130_fd_sc_hd__inv_1/tt_n40C_1v80: sky130_fd_sc_hd__inv_1/A->Y/fall/tt_n40C_1v80:")
     assert "025C" not in misses
@@ -229,7 +227,7 @@ def scaled(table, factor):
     return table
 
 
-class KilledRun(fakespice.FakeRun):
+class KilledRun(fakespice.SpiceRun):
     """Every NAND2 arc run, and the INV arc runs at 0.6 V, killed; the rest answered from formulas"""
 
     spice = fakespice.Spice(error=lambda deck: "ngspice exit status -9\nKilled" if deck.name.startswith("arc-") and (
@@ -239,9 +237,7 @@ class KilledRun(fakespice.FakeRun):
 def test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "Run", KilledRun)
     build = tmp_path / "build"
-    config = tmp_path / "two.toml"
-    config.write_text('cells = ["INV", "NAND2"]\nvariants = ["baseline"]\nsupplies = [1.8, 0.6]\n')
-    flow.run(config, build, 1, False)
+    flow.run(write_config(tmp_path / "two.toml", [1.8, 0.6], cells='["INV", "NAND2"]'), build, 1, False)
     misses = (build / "report" / "misses.txt").read_text().splitlines()
     print("\n".join(misses))
 

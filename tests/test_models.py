@@ -5,7 +5,7 @@ import pytest
 from bisdat.characterise import arcs, models, pins
 from bisdat.config import Config
 from bisdat.kit import load_kit
-from fakespice import FakeRun, Spice
+from fakespice import SpiceRun, Spice
 
 INV = "sky130_fd_sc_hd__inv_1"
 
@@ -17,7 +17,7 @@ def kit():
 
 def measured_run(kit, tmp_path, spice):
     """An INV run at 1.8 V whose arcs are measured on the kit's index and judged"""
-    run = FakeRun(Config(cells=["INV"], variants=["baseline"], supplies=[1.8]), kit, tmp_path, 1, False)
+    run = SpiceRun(Config(cells=["INV"], variants=["baseline"], supplies=[1.8]), kit, tmp_path, 1, False)
     run.spice = spice
     run.write_netlists()
     run.fo4 = {("baseline", 1.8): {"rise": 0.05, "fall": 0.04}}

@@ -10,7 +10,7 @@ from bisdat.characterise.pins import characterise_pins
 from bisdat.config import Config
 from bisdat.kit import load_kit
 from bisdat.pool import Deck, run_decks
-from fakespice import FakeRun, Spice
+from fakespice import SpiceRun, Spice
 
 CELL = "sky130_fd_sc_hd__nand2_1"
 SUPPLY = 1.8
@@ -112,7 +112,7 @@ def test_leakage_per_state_against_the_source_power_at_an_operating_point(measur
 # pins on answers from formulas
 
 def fake_run(kit, tmp_path, spice):
-    run = FakeRun(Config(cells=["NAND2"], variants=["baseline"], supplies=[SUPPLY]), kit, tmp_path, 1, False)
+    run = SpiceRun(Config(cells=["NAND2"], variants=["baseline"], supplies=[SUPPLY]), kit, tmp_path, 1, False)
     run.spice = spice
     run.write_netlists()
     run.ratios = {("baseline", SUPPLY): {"rise": 1.0, "fall": 1.0}}

@@ -7,7 +7,7 @@ from bisdat.characterise import arcs, models, slews
 from bisdat.config import Config
 from bisdat.kit import load_kit
 from bisdat.pool import Result
-from fakespice import FakeRun, Spice
+from fakespice import SpiceRun, Spice
 
 
 @pytest.fixture(scope="module")
@@ -16,7 +16,7 @@ def kit():
 
 
 def chain_run(kit, tmp_path, spice, variants=("baseline",), supplies=(1.8, 0.6), cells=("INV", "NAND2")):
-    run = FakeRun(Config(cells=list(cells), variants=list(variants), supplies=list(supplies)), kit, tmp_path, 1, False)
+    run = SpiceRun(Config(cells=list(cells), variants=list(variants), supplies=list(supplies)), kit, tmp_path, 1, False)
     run.spice = spice
     return run
 
