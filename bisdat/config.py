@@ -9,7 +9,11 @@ KNOWN_CELLS = ("INV", "NAND2", "NOR2", "AOI21", "MUX2", "FA")
 KNOWN_VARIANTS = ("baseline", "long", "svt")
 BUILT_CELLS = ("INV", "NAND2", "NOR2")
 BUILT_VARIANTS = ("baseline", "svt")
-BUILT_SUPPLIES = (1.80, 0.60)
+# The specification's default supply grid in V, from the kit's nominal supply down
+SUPPLY_GRID = (1.80, 1.60, 1.40, 1.20, 1.00, 0.90, 0.80, 0.70, 0.60, 0.55, 0.50, 0.45, 0.40, 0.35, 0.30)
+
+# Every supply lies on this grid, in mV
+SUPPLY_STEP_MV = 5
 
 # Keys whose parts are not built yet, and the pending row that names each
 UNBUILT_KEYS = {
@@ -33,7 +37,7 @@ class Config:
     kit: str = "sky130A"
     cells: list[str] = field(default_factory=lambda: list(BUILT_CELLS))
     variants: list[str] = field(default_factory=lambda: list(BUILT_VARIANTS))
-    supplies: list[float] = field(default_factory=lambda: list(BUILT_SUPPLIES))
+    supplies: list[float] = field(default_factory=lambda: list(SUPPLY_GRID))
     temperature: float = 25.0
     workers: int = 0
     source: str = "defaults"
@@ -102,9 +106,10 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
                 raise ConfigError(f"supply {supply!r} is not a number")
             if not 0 < supply <= nom_voltage:
                 raise ConfigError(f"supply {supply} V is outside (0, {nom_voltage}] V, the kit's nom_voltage")
-            millivolts = round(supply * 1000)
-            if abs(supply * 1000 - millivolts) > 1e-6:
-                raise ConfigError(f"supply {supply} V is not on the 1 mV grid")
+            steps = round(supply * 1000 / SUPPLY_STEP_MV)
+            if abs(supply * 1000 - steps * SUPPLY_STEP_MV) > 1e-6 or steps < 1:
+                raise ConfigError(f"supply {supply} V is not on the {SUPPLY_STEP_MV} mV grid")
+            millivolts = steps * SUPPLY_STEP_MV
             values.append(millivolts / 1000)
         config.supplies = sorted(set(values), reverse=True)
     if "temperature" in data:
@@ -128,9 +133,6 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
     for variant in config.variants:
         if variant not in BUILT_VARIANTS:
             raise ConfigError(f"variant {variant} is not built yet (pending row unbuilt:variant:{variant})")
-    for supply in config.supplies:
-        if supply not in BUILT_SUPPLIES:
-            raise ConfigError(f"supply {supply} V is not built yet (pending row unbuilt:supplies)")
     for key, row in UNBUILT_KEYS.items():
         if key in data:
             raise ConfigError(f"{key} is not built yet (pending row {row})")

@@ -165,6 +165,10 @@ def fo4_deck(name: str, setting: Setting, subckt, netlist: Path, slew: float, st
         rise_to=number(setting.level("slew_upper_threshold_pct_rise")),
         fall_from=number(setting.level("slew_upper_threshold_pct_fall")),
         fall_to=number(setting.level("slew_lower_threshold_pct_fall")),
+        input_rise=number(setting.level("input_threshold_pct_rise")),
+        input_fall=number(setting.level("input_threshold_pct_fall")),
+        output_rise=number(setting.level("output_threshold_pct_rise")),
+        output_fall=number(setting.level("output_threshold_pct_fall")),
         step=setting.seconds(stop / 2000), stop=setting.seconds(stop)))
 
 

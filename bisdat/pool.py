@@ -5,10 +5,12 @@ import json
 import logging
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -17,7 +19,9 @@ from tqdm import tqdm
 
 log = logging.getLogger(__name__)
 
-stats = {"hits": 0, "runs": 0, "corrupt": 0, "retried": 0}
+# Counts of this process, and the ngspice CPU time and netlist loading time of the runs it made
+stats = {"hits": 0, "runs": 0, "corrupt": 0, "retried": 0, "cpu": 0.0, "wall": 0.0, "load": 0.0,
+         "loaded_wall": 0.0, "unloaded": 0}
 
 MEASURE = re.compile(r"^\s*\.meas(?:ure)?\s+(?:tran|dc|ac)\s+(\S+)", re.I | re.M)
 REFERENCE = re.compile(
@@ -36,8 +40,10 @@ MEASURE_FAILURE = re.compile(r"^\s*(?:error: measure\s|\.meas.*failed!\s*$)", re
 LOG_TAIL = 30
 
 # ngspice reads the .spiceinit of its working folder in place of the one in HOME. This build runs
-# two threads whatever OMP_NUM_THREADS says, so every run folder pins it to one.
-SPICEINIT = "* bisdat run folder\nset num_threads=1\n"
+# two threads whatever OMP_NUM_THREADS says, so every run folder pins it to one. Its acct option
+# prints the netlist loading time, most of which is the model load, by the wall clock.
+SPICEINIT = "* bisdat run folder\nset num_threads=1\noption acct\n"
+LOADING = re.compile(rf"^Netlist loading time = ({NUMBER})\s*$", re.M)
 
 # Every run folder sits at this place under the run folder root, so decks name build files by a
 # path relative to it
@@ -63,6 +69,9 @@ class Result:
     cached: bool
     error: str | None
     log: Path | None
+    cpu: float = 0.0                # ngspice user and system time in s, 0 when cached
+    wall: float = 0.0               # elapsed time of the ngspice run in s, 0 when cached
+    load: float | None = None       # ngspice's netlist loading time in s, None when not reported
 
     def tail(self, lines: int = 3) -> str:
         """Last lines of a failed run's log, joined on one line"""
@@ -224,6 +233,8 @@ def _simulate(deck, key, folder):
     log_path = folder / "ngspice.log"
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.monotonic()
     with open(log_path, "w") as stream:
         try:
             status = subprocess.run(
@@ -232,10 +243,15 @@ def _simulate(deck, key, folder):
             ).returncode
         except FileNotFoundError:
             return Result(deck.name, key, {}, [], False, "ngspice not found on PATH", log_path)
+    wall = time.monotonic() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     log_text = log_path.read_text(errors="replace")
     values, failed = _parse(deck.text, log_text)
-    return Result(deck.name, key, values, failed, False, run_error(log_text, status), log_path)
+    loading = LOADING.search(log_text)
+    return Result(deck.name, key, values, failed, False, run_error(log_text, status), log_path,
+                  cpu, wall, float(loading[1]) if loading else None)
 
 
 def _record_failures(run_dir, ran, failures):
@@ -249,11 +265,23 @@ def _record_failures(run_dir, ran, failures):
         path.unlink(missing_ok=True)
 
 
+def count(result: Result):
+    """Add one run to the process's counts; its loading time counts only beside its own elapsed time"""
+    stats["runs"] += 1
+    stats["cpu"] += result.cpu
+    stats["wall"] += result.wall
+    if result.load is None:
+        stats["unloaded"] += 1
+    else:
+        stats["load"] += result.load
+        stats["loaded_wall"] += result.wall
+
+
 def _run_jobs(jobs, workers, progress, description):
     outputs = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(jobs)
     with tqdm(total=len(jobs), disable=not progress, file=sys.stderr, desc=description) as bar:
         for result in outputs:
-            stats["runs"] += 1
+            count(result)
             bar.update()
             yield result
 

@@ -236,7 +236,7 @@ the test given.
        as 0.60 V.
      - serious
      - Corner names carry a third digit where the supply needs one (tt_025C_0v455), and supplies
-       off the 1 mV grid are refused.
+       off the grid are refused (the 1 mV grid then, 5 mV since the whole supply grid was built).
      - ``tests/test_flow.py::test_supplies_5_mv_apart_get_their_own_corners`` and
        ``tests/test_config.py::test_outside_its_range_fails``.
    * - S7
@@ -419,3 +419,97 @@ passes on main.
        ``tests/test_config.py``, ``tests/test_cli.py``,
        ``tests/test_decks.py::test_temperature_is_in_every_deck_and_its_key``, ``tests/test_kit.py``
        and ``tests/test_flow.py::test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out``.
+
+Review of the supply grid
+-------------------------
+
+The change that carried the characterisation down the whole supply grid was read by one reviewer,
+who worked the cases below through the code and through runs on answers from formulas
+(``tests/fakespice.py``), and planted faults in a copy. The reviewer ran neither ngspice nor
+signoff; V1 comes from reading signoff's source, and was then checked here by the runs named in
+the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With every INV arc run killed at 0.6 V, the corners file had no corner tt_025C_0v60, and the
+       pending rows named the INV at that corner and the corner itself. signoff reports a corner
+       left out only when it is listed without a lib, and judges no cell there, so both rows
+       covered nothing and would fail.
+     - serious
+     - Every supply of the run gets a corner, with a lib only where a Liberty was written. An
+       empty corner gets its own row and no cell rows.
+     - ``tests/test_flow.py::test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out``
+       and ``test_a_chain_that_failed_stands_in_the_curve_with_its_reason``.
+   * - V2
+     - The early stop trusts one pass's excess. A delay with a kink of slope 12 at 0.39745 ns
+       converged in four passes (excess 65.5, 114, 38.0, 276, then 0.0016) and was cut at pass 3,
+       because 276 is over 4 to the power 4.
+     - minor
+     - Kept, because such kinks are not seen in the measured tables. The README says that the stop
+       rests on one pass. A kink of slope 2 at 5/16 of an interval, whose excess also rises before
+       it converges, must stay in.
+     - ``tests/test_arcs.py::test_a_kink_that_four_passes_resolve_is_not_stopped_early`` (fault: a
+       gain of 2 per pass).
+   * - V3
+     - On the synthetic sign-change table, six passes meet the target at ratio 87 by 0.9 %, and at
+       ratios 300 and 500 they end 1.05 ps and 1.73 ps off, so six passes may not bring in the
+       tables of R31.
+     - minor
+     - The CI sample was run at 125 C and -40 C and the outcome recorded under R31.
+     - R31.
+   * - V4
+     - Tables that miss anyway now cost about four times as much: at ratio 500 a table grows to
+       91x105 (22,632 points, 306 decks) against 46x56 (5,737 points, 80 decks) after four passes.
+     - note
+     - The runs of this release state their CPU time (README, Results).
+     - The whole-grid run.
+   * - V5
+     - The loading share divided by the CPU time of every run, also of runs that printed no loading
+       time, and ngspice's loading time is by the wall clock.
+     - minor
+     - The share is the loading time over the elapsed time of the runs that printed it.
+     - ``tests/test_pool.py::test_loading_time_counts_only_beside_the_cpu_time_of_its_own_run``,
+       ``tests/test_flow.py::test_simulation_time_counts_the_loading_share_over_the_runs_that_printed_it``.
+   * - V6
+     - A chain failure reason with " | " broke the summary table, and fo4.csv dropped the reason.
+     - minor
+     - Reasons are escaped in Markdown cells, and the CSV has a reason column.
+     - ``tests/test_flow.py::test_a_chain_that_failed_stands_in_the_curve_with_its_reason``.
+   * - V7
+     - The fanout-of-four report test passed with the rise delay and fall slew columns swapped,
+       because the test's rise delay equalled its fall slew.
+     - minor
+     - The test's delays are 0.3 and 0.7 times the slews.
+     - ``tests/test_flow.py::test_report_holds_the_fanout_of_four_curve_and_the_lowest_supply``.
+   * - V8
+     - An INV left out only at 1.80 V and written at 0.6 and 0.455 V had the lowest supply "none".
+     - note
+     - The lowest supply is the lowest one written, and the supplies above it at which the cell is
+       left out are listed beside it.
+     - ``tests/test_flow.py::test_lowest_supply_and_the_supplies_left_out_above_it``.
+   * - V9
+     - A run answered from the cache reported 0 s of CPU time.
+     - note
+     - The report says that cache hits hold no times.
+     - ``tests/test_flow.py::test_simulation_time_counts_the_loading_share_over_the_runs_that_printed_it``.
+   * - V10
+     - ``supplies = [4e-10]`` rounded to 0 V and was accepted.
+     - note
+     - A supply must be at least one 5 mV step.
+     - ``tests/test_config.py::test_outside_its_range_fails``.
+   * - V11
+     - The architecture's Table grids section says that refinement stops after a fixed number of
+       passes, and does not name the early stop; its Inputs section allows any supply in
+       (0, nominal] without the 5 mV grid. S6 still named the 1 mV grid.
+     - minor
+     - S6 and the README are updated here. The architecture document is not the project's to
+       edit, and stands as it is.
+     - This table.

@@ -42,7 +42,8 @@ class Spice:
                  error=None, drop=None):
         self.delay = delay
         self.slew = slew or (lambda edge, s, l, step: plane_slew(edge, s, l))
-        self.fo4 = fo4 or (lambda variant, supply: {"rise": 0.1e-9, "fall": 0.08e-9})
+        self.fo4 = fo4 or (lambda variant, supply: {"rise": 0.1e-9, "fall": 0.08e-9,
+                                                    "delay_rise": 0.05e-9, "delay_fall": 0.04e-9})
         self.capacitance = capacitance
         self.leakage = leakage
         self.error = error or (lambda deck: None)

@@ -10,7 +10,7 @@ def test_packaged_default_loads():
     loaded = config.load()
     assert loaded.cells == ["INV", "NAND2", "NOR2"]
     assert loaded.variants == ["baseline", "svt"]
-    assert loaded.supplies == [1.8, 0.6]
+    assert loaded.supplies == list(config.SUPPLY_GRID)
 
 
 def test_ci_sample_loads(project_root):
@@ -24,8 +24,13 @@ def test_ci_sample_loads(project_root):
     ({"supplies": [1.8001]}, "outside (0, 1.8]"),
     ({"supplies": [0.0]}, "outside (0, 1.8]"),
     ({"supplies": [-0.6]}, "outside (0, 1.8]"),
-    ({"supplies": [0.6000001]}, "not on the 1 mV grid"),
-    ({"supplies": [0.4555]}, "not on the 1 mV grid"),
+    ({"supplies": [1.805]}, "outside (0, 1.8]"),
+    ({"supplies": [0.6000001]}, "not on the 5 mV grid"),
+    ({"supplies": [0.4555]}, "not on the 5 mV grid"),
+    ({"supplies": [0.454]}, "not on the 5 mV grid"),
+    ({"supplies": [0.456]}, "not on the 5 mV grid"),
+    ({"supplies": [0.004]}, "not on the 5 mV grid"),
+    ({"supplies": [4e-10]}, "not on the 5 mV grid"),
     ({"samples": 49}, "samples"),
     ({"samples": 1001}, "samples"),
     ({"throughput": 9.9e3}, "throughput"),
@@ -46,17 +51,20 @@ def test_outside_its_range_fails(data, words):
 
 @pytest.mark.parametrize("data", [
     {"temperature": -40}, {"temperature": 125}, {"supplies": [1.8]}, {"supplies": [0.6, 1.8]},
+    {"supplies": [0.005]}, {"supplies": [0.455]}, {"supplies": [0.3]},
 ])
 def test_limits_themselves_pass(data):
     check(data)
+
+
+def test_supplies_are_kept_in_millivolts_from_the_highest():
+    assert check({"supplies": [0.455, 1.8, 0.6000000001, 0.3]}).supplies == [1.8, 0.6, 0.455, 0.3]
 
 
 @pytest.mark.parametrize("data, row", [
     ({"cells": ["AOI21"]}, "unbuilt:cell:AOI21"),
     ({"cells": ["INV", "FA"]}, "unbuilt:cell:FA"),
     ({"variants": ["long"]}, "unbuilt:variant:long"),
-    ({"supplies": [0.5]}, "unbuilt:supplies"),
-    ({"supplies": [0.455]}, "unbuilt:supplies"),
     ({"samples": 200}, "unbuilt:montecarlo"),
     ({"seed": 1}, "unbuilt:montecarlo"),
     ({"throughput": 1e5}, "unbuilt:rule:throughput"),

@@ -21,6 +21,10 @@ class FakeRun:
         self.unscaled = {}
         self.ratios = {(variant, supply): {"rise": 1.0, "fall": 1.0}
                        for variant in config.variants for supply in config.supplies}
+        self.fo4 = {(variant, supply): {"rise": 0.02 / supply, "fall": 0.01 / supply}
+                    for variant in config.variants for supply in set(config.supplies) | {1.8}}
+        self.fo4_delays = {key: {"rise": 0.3 * value["rise"], "fall": 0.7 * value["fall"]}
+                           for key, value in self.fo4.items()}
 
     def write_netlists(self):
         pass
@@ -162,8 +166,10 @@ def test_a_failing_cell_is_listed_in_the_summary_and_left_out(tmp_path, monkeypa
     assert [path.name for path in (build / "lib").iterdir()] == ["bisdat_tt_025C_0v60.lib"]
     out = capsys.readouterr().out.splitlines()
     assert out[0] == "bisdat: wrote build/lib/bisdat_tt_025C_0v60.lib with 1 cells"
-    assert out[1].startswith("bisdat: left out sky130_fd_sc_hd__inv_1 at tt_025C_1v80: ") and "-9" in out[1]
-    assert out[2] == "bisdat: left out tt_025C_1v80: no cell characterised, corner not written"
+    assert out[1].startswith("bisdat: left out bisdat:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present: ") \
+        and "-9" in out[1]
+    assert out[2] == "bisdat: left out bisdat:liberty:tt_025C_1v80/present: no cell characterised, corner not written"
+    assert out[3] == "bisdat: lowest supply of sky130_fd_sc_hd__inv_1: 0.600 V (left out above it at 1.800 V)"
     assert out[-1] == "bisdat: report in build/report/summary.md"
 
 
@@ -171,8 +177,9 @@ def test_summary_names_each_liberty_with_its_cell_count(tmp_path, fake, capsys):
     build = tmp_path / "build"
     flow.run(write_config(tmp_path / "two.toml", [1.8, 0.6]), build, 1, False)
     out = capsys.readouterr().out.splitlines()
-    assert out[:2] == ["bisdat: wrote build/lib/bisdat_tt_025C_1v80.lib with 1 cells",
-                       "bisdat: wrote build/lib/bisdat_tt_025C_0v60.lib with 1 cells"]
+    assert out[:3] == ["bisdat: wrote build/lib/bisdat_tt_025C_1v80.lib with 1 cells",
+                       "bisdat: wrote build/lib/bisdat_tt_025C_0v60.lib with 1 cells",
+                       "bisdat: lowest supply of sky130_fd_sc_hd__inv_1: 0.600 V"]
 
 
 def test_liberty_names_the_configuration_inside_the_project(tmp_path, fake, monkeypatch):
@@ -245,7 +252,13 @@ def test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out(tm
     assert [path.name for path in (build / "lib").iterdir()] == ["bisdat_tt_025C_1v80.lib"]
     library = parse_liberty((build / "lib" / "bisdat_tt_025C_1v80.lib").read_text())
     assert [text(cell.args[0]) for cell in library.get_groups("cell")] == ["sky130_fd_sc_hd__inv_1"]
-    assert "[[corner]]" not in (build / "corners" / "bisdat.corners.toml").read_text()
+    # the empty corner stands without a lib, which signoff reports as that corner left out
+    corners = (build / "corners" / "bisdat.corners.toml").read_text()
+    assert corners.count("[[corner]]") == 1 and 'name = "tt_025C_0v60"' in corners and "lib =" not in corners
+    assert (build / "report" / "pending-rows.txt").read_text().splitlines() == [
+        "bisdat:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present  sky130_fd_sc_hd__nand2_1/A->Y/fall/tt_025C_1v80: "
+        "ngspice run failed after 3 longer and finer runs: ngspice exit status -9 | Killed (and 3 more)",
+        "bisdat:liberty:tt_025C_0v60/present  no cell characterised, corner not written"]
 
     # each failed table by name, then the corner left empty
     assert sorted({line.split(": ")[0] for line in misses}) == [
@@ -255,3 +268,83 @@ def test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out(tm
            "failed after 3 longer and finer runs: ngspice exit status -9 | Killed" in misses
     assert len([line for line in misses if line.startswith("sky130_fd_sc_hd__nand2_1/tt_025C_1v80")]) == 4
     assert misses[-1] == "tt_025C_0v60: no cell characterised, corner not written"
+
+
+def test_pending_rows_name_each_cell_and_corner_left_out_once():
+    misses = [("sky130_fd_sc_hd__inv_1", "tt_025C_0v30", "inv_1/A->Y/rise/tt_025C_0v30: delay misses: 7.80 ps"),
+              ("sky130_fd_sc_hd__inv_1", "tt_025C_0v30", "inv_1/A->Y/fall/tt_025C_0v30: slew misses: 3.10 ps"),
+              ("bisdat_svt__inv_1", "tt_025C_0v30", "bisdat_svt__inv_1/A->Y/rise/tt_025C_0v30: 9.1 ps"),
+              ("", "tt_025C_0v25", "no cell characterised, corner not written")]
+    assert flow.pending_rows(misses) == [
+        "bisdat:liberty:sky130_fd_sc_hd__inv_1/tt_025C_0v30/present  inv_1/A->Y/rise/tt_025C_0v30: delay misses: "
+        "7.80 ps (and 1 more)",
+        "bisdat:liberty:bisdat_svt__inv_1/tt_025C_0v30/present  bisdat_svt__inv_1/A->Y/rise/tt_025C_0v30: 9.1 ps",
+        "bisdat:liberty:tt_025C_0v25/present  no cell characterised, corner not written"]
+
+
+def test_lowest_supply_and_the_supplies_left_out_above_it():
+    run = config.Config(cells=["INV", "NAND2"], variants=["baseline"], supplies=[0.3, 1.8, 0.6, 0.45])
+    inv, nand2 = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"
+    # the INV misses at 0.45 V but is written again at 0.3 V; the NAND2 misses at the top only
+    written = {1.8: {inv: 1}, 0.6: {inv: 1, nand2: 1}, 0.45: {nand2: 1}, 0.3: {inv: 1}}
+    lowest = flow.lowest_supplies(run, written)
+    assert lowest == {inv: (0.3, [0.45]), nand2: (0.45, [1.8])}
+    assert flow.supply_text(lowest[inv]) == "0.300 V (left out above it at 0.450 V)"
+    written[0.45][inv] = 1
+    assert flow.lowest_supplies(run, written)[inv] == (0.3, [])
+    assert flow.lowest_supplies(run, {1.8: {}, 0.6: {}, 0.45: {}, 0.3: {}})[inv] == (None, [])
+    assert flow.supply_text((None, [])) == "none"
+
+
+def test_report_holds_the_fanout_of_four_curve_and_the_lowest_supply(tmp_path, fake):
+    build = tmp_path / "build"
+    flow.run(write_config(tmp_path / "two.toml", [1.8, 0.6]), build, 1, False)
+    rows = (build / "report" / "fo4.csv").read_text().splitlines()
+    print("\n".join(rows))
+    assert rows[0].startswith("# Generated by bisdat run")
+    # delays 0.3 and 0.7 times the slews 0.02 / V and 0.01 / V, in ns
+    assert rows[1:] == ["variant,supply_v,delay_rise_ns,delay_fall_ns,slew_rise_ns,slew_fall_ns,reason",
+                        "baseline,1.800,0.00333333,0.00388889,0.0111111,0.00555556,",
+                        "baseline,0.600,0.01,0.0116667,0.0333333,0.0166667,"]
+    report = (build / "report" / "summary.md").read_text()
+    assert "| baseline | 0.600 | 0.01 | 0.01167 | 0.03333 | 0.01667 |" in report
+    assert "| sky130_fd_sc_hd__inv_1 | 0.600 V |  |" in report
+    assert "0 ngspice runs and 0 cache hits." in report
+    assert (build / "report" / "pending-rows.txt").read_text() == ""
+
+
+class UnscaledRun(FakeRun):
+    """The baseline chain never settles at 0.6 V"""
+
+    def __init__(self, *arguments):
+        super().__init__(*arguments)
+        del self.fo4["baseline", 0.6], self.fo4_delays["baseline", 0.6], self.ratios["baseline", 0.6]
+        self.unscaled["baseline", 0.6] = "fanout-of-four run failed 4 times: exit status -9 | Killed"
+
+    def characterise_arcs(self):
+        return [table for table in super().characterise_arcs() if table.supply != 0.6]
+
+
+def test_a_chain_that_failed_stands_in_the_curve_with_its_reason(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "Run", UnscaledRun)
+    build = tmp_path / "build"
+    flow.run(write_config(tmp_path / "two.toml", [1.8, 0.6]), build, 1, False)
+    assert (build / "report" / "fo4.csv").read_text().splitlines()[-1] == \
+        'baseline,0.600,,,,,"fanout-of-four run failed 4 times: exit status -9 | Killed"'
+    report = (build / "report" / "summary.md").read_text()
+    assert "| baseline | 0.600 | fanout-of-four run failed 4 times: exit status -9 \\| Killed | | | |" in report
+    assert "| sky130_fd_sc_hd__inv_1 | 1.800 V |  |" in report
+
+    # the corner with no Liberty stands alone, because signoff judges no cell there
+    assert (build / "report" / "pending-rows.txt").read_text().splitlines() == [
+        "bisdat:liberty:tt_025C_0v60/present  no cell characterised, corner not written"]
+
+
+def test_simulation_time_counts_the_loading_share_over_the_runs_that_printed_it():
+    counts = {"runs": 2, "hits": 0, "cpu": 19.0, "wall": 20.0, "load": 4.0, "loaded_wall": 10.0, "unloaded": 1}
+    text = flow.simulation_text(counts)
+    print(text)
+    assert "was 4 s of their 10 s elapsed, a share of 40.0 %" in text and "1 runs printed no loading time" in text
+    none = flow.simulation_text({"runs": 3, "hits": 2, "cpu": 9.0, "wall": 9.5, "load": 0.0, "loaded_wall": 0.0,
+                                 "unloaded": 3})
+    assert "its share is not known" in none and "Cache hits hold no times" in none

@@ -14,7 +14,7 @@ import pytest
 
 from bisdat import decks, netlist, pool
 from bisdat.kit import load_kit
-from bisdat.pool import Deck, PoolError, deck_key, run_decks
+from bisdat.pool import Deck, PoolError, Result, deck_key, run_decks
 
 CASES = Path(__file__).parent / "cases" / "pool"
 
@@ -294,3 +294,50 @@ def test_missing_ngspice_is_one_error(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(PoolError, match="ngspice not found on PATH"):
         pool.ngspice_version()
+
+
+def models_only_deck(kit) -> str:
+    return f"""* model load alone
+.lib "{kit.model_lib}" tt
+v1 a 0 1
+r1 a 0 1k
+.tran 1n 2n
+.meas tran va find v(a) at=1n
+.end
+"""
+
+
+def test_cpu_elapsed_and_netlist_loading_time_of_a_run(dirs):
+    # a deck that only loads the models spends nearly all of its elapsed time loading them, and
+    # ngspice's loading time is by the wall clock, so it is compared with the elapsed time
+    kit = load_kit("sky130A")
+    before = dict(pool.stats)
+    result = run(models_only_deck(kit), dirs, name="load")
+    print(f"cpu {result.cpu:.2f} s, elapsed {result.wall:.2f} s, netlist loading {result.load:.2f} s")
+    assert result.error is None and result.values["va"] == pytest.approx(1.0)
+    assert result.load > 1.0 and 0.85 <= result.load / result.wall <= 1.0
+    assert 0.5 * result.wall < result.cpu <= 1.05 * result.wall
+    assert pool.stats["cpu"] - before["cpu"] == pytest.approx(result.cpu)
+    assert pool.stats["load"] - before["load"] == pytest.approx(result.load)
+    assert pool.stats["loaded_wall"] - before["loaded_wall"] == pytest.approx(result.wall)
+
+    # a cached result was not run and adds nothing
+    again = run(models_only_deck(kit), dirs, name="load")
+    assert again.cached and again.cpu == 0.0 and again.wall == 0.0 and again.load is None
+    assert pool.stats["cpu"] - before["cpu"] == pytest.approx(result.cpu)
+
+
+def test_a_log_without_the_loading_time_counts_the_run_as_unloaded(models, dirs, monkeypatch):
+    monkeypatch.setattr(pool, "SPICEINIT", "* bisdat run folder\nset num_threads=1\n")
+    unloaded, load = pool.stats["unloaded"], pool.stats["load"]
+    result = run(rc_deck(models), dirs)
+    assert result.error is None and result.load is None and result.cpu > 0
+    assert pool.stats["unloaded"] == unloaded + 1 and pool.stats["load"] == load
+
+
+def test_loading_time_counts_only_beside_the_cpu_time_of_its_own_run(monkeypatch):
+    monkeypatch.setattr(pool, "stats", dict.fromkeys(pool.stats, 0))
+    pool.count(Result("a", "k", {}, [], False, None, None, 9.0, 10.0, 4.0))
+    pool.count(Result("b", "k", {}, [], False, "exit status -9", None, 9.5, 12.0, None))
+    assert (pool.stats["cpu"], pool.stats["wall"], pool.stats["load"], pool.stats["loaded_wall"],
+            pool.stats["unloaded"]) == (18.5, 22.0, 4.0, 10.0, 1)

@@ -30,5 +30,6 @@ def test_a_killed_cell_is_listed_and_the_others_written(tmp_path):
     assert misses and all(line.startswith("sky130_fd_sc_hd__nand2_1/tt_025C_1v80: ") for line in misses)
     assert all("ngspice run failed" in line and "exit status -9" in line for line in misses)
     assert "bisdat: wrote build/lib/bisdat_tt_025C_1v80.lib with 1 cells" in completed.stdout
-    assert "bisdat: left out sky130_fd_sc_hd__nand2_1 at tt_025C_1v80: " in completed.stdout
+    assert "bisdat: left out bisdat:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present: " in completed.stdout
+    assert "bisdat: lowest supply of sky130_fd_sc_hd__nand2_1: none" in completed.stdout
     assert "Traceback" not in completed.stderr

@@ -45,6 +45,7 @@ class Context:
         self.netlists = {}
         self.subckts = {}
         self.fo4 = {}
+        self.fo4_delays = {}
         self.ratios = {}
         self.unscaled = {}
 

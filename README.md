@@ -72,7 +72,8 @@ spans the kit's Vt choice in the other direction.
 ## Configuration
 
 A run reads one TOML file. `bisdat run` without an argument uses the packaged
-`bisdat/configs/default.toml`, which holds every cell, variant and supply built so far.
+`bisdat/configs/default.toml`, which holds every cell and variant built so far at the whole supply
+grid of the specification.
 `configs/ci.toml` is the CI sample.
 
 | Key | Default | Allowed |
@@ -80,14 +81,13 @@ A run reads one TOML file. `bisdat run` without an argument uses the packaged
 | `kit` | sky130A | a kit under `$PDK_ROOT` |
 | `cells` | INV NAND2 NOR2 | cells that are built |
 | `variants` | baseline svt | variants that are built |
-| `supplies` | 1.80 0.60 | in (0, nom_voltage] V on a 1 mV grid, and built so far: 1.80 and 0.60 |
+| `supplies` | 1.80 1.60 1.40 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 0.40 0.35 0.30 | in (0, nom_voltage] V on a 5 mV grid |
 | `temperature` | 25 | -40 to 125 C |
 | `workers` | one per core | 0 to 256 (0 is one per core) |
 
 A value outside its range is refused with the key and the range named, and so is `--workers` on the
-command line. A part that is not built yet
-(a cell, a variant, another supply, or the keys `samples`, `seed`, `throughput` and
-`length_factor`) is refused with the name of its row in `signoff/pending`.
+command line. A part that is not built yet (a cell, a variant, or the keys `samples`, `seed`,
+`throughput` and `length_factor`) is refused with the name of its row in `signoff/pending`.
 
 ## Method
 
@@ -104,11 +104,23 @@ threshold far less than the high-Vt one (at 0.60 V the baseline inverter's risin
 2,400 times and the svt inverter's about 200 times, in the CI run of this release). A table is
 refined where the bilinear value at a rectangle centre, checked by a direct run, misses by more than
 half of the arc bound (2.5 % or 1 ps). Refinement splits the axis whose curvature explains the miss,
-for at most four passes. A refined table is then measured at fixed unseen points, which neither a
+for at most six passes. A refined table is then measured at fixed unseen points, which neither a
 grid point nor a centre check holds: a third of the way in slew and two thirds in load of the first,
 middle and last rectangle along each axis. There it must meet the arc bound itself (5 % or 2 ps). A
 table that still misses, or misses at an unseen point, and a point whose measurement fails, leave
 their cell out of that supply's Liberty, and the run lists them in `build/report/misses.txt`.
+
+Near threshold the delay of a table can change sign inside it. At large slews and small loads the
+output of a cell whose switching point lies away from half the supply crosses its threshold before
+the input does, so the delay is negative there and passes through zero along a line across the
+table. Along that line only the 1 ps target applies, and it takes many more index values than
+elsewhere, which is why refinement runs up to six passes. Each pass halves the intervals that miss
+and so cuts the error of a smooth table about four times. A table whose worst centre still misses
+by more than 4 to the power of the passes left plus one, times its target, cannot be brought in by
+the passes left, so it stops there and is left out with its measured error. This keeps a table
+whose edges last microseconds from growing to thousands of points that would still miss. Note that
+the stop rests on one pass's worst centre: a sharp kink that a later split happens to land on
+converges faster than four times per pass, and may be cut.
 
 Each input pin's `max_transition` is the smallest last index slew over the pin's tables, and each
 output's `max_capacitance` the smallest last index load, so that OpenSTA reports a slew or load
@@ -155,18 +167,26 @@ the cause.
 
 | File | Contents |
 |---|---|
-| build/lib/bisdat_tt_025C_1v80.lib | Liberty at the nominal supply, every cell and variant |
-| build/lib/bisdat_tt_025C_0v60.lib | Liberty at 0.60 V |
+| build/lib/bisdat_tt_025C_0v60.lib | one Liberty per supply and the run's temperature, every cell and variant written there |
 | build/corners/bisdat.corners.toml | one signoff corner per Liberty written, less tt_025C_1v80 |
 | build/netlists/CELL.sp | the netlist of every cell, which signoff simulates too |
-| build/report/summary.md | every table's index size, worst centre check and worst unseen point |
+| build/report/summary.md | simulation time, the fanout-of-four curve, each cell's lowest supply, and every table's index size, worst centre check and worst unseen point |
+| build/report/fo4.csv | delay and slew of each variant's fanout-of-four inverter at every supply, the datasheet's delay-against-supply curve |
+| build/report/misses.txt | every table or pin that left its cell out, with its measured error |
+| build/report/pending-rows.txt | one `signoff/pending` row per cell or corner left out, by its signoff key |
 
 Every run empties these folders first and keeps the cache, so no Liberty of an earlier configuration
 is judged or shipped. A folder that cannot be emptied stops the run. The run ends by printing each
 Liberty written with its cell count, each cell or corner left out with its reason, and the path of
 the report. Liberty headers and reports name the configuration by its path in the project or in the
-package, never by the machine's path. Corners are named in hundredths of a volt (tt_025C_0v60), with
-a third digit where the supply needs one (tt_025C_0v455).
+package, never by the machine's path. Corners are named by temperature and supply, in hundredths of
+a volt (tt_025C_0v60, tt_n40C_1v80), with a third digit where the supply needs one (tt_025C_0v455).
+
+A cell's lowest supply is the lowest one down to which it is written at every supply of the run,
+from the highest. Below it, each cell left out stands in `build/report/pending-rows.txt` under the
+key that signoff reports for it (`bisdat:liberty:CELL/CORNER/present`), with its first measured
+error. signoff judges every cell of `signoff/bisdat.toml` at every corner, so a run that leaves a
+cell out is signed off OPEN once those rows are in `signoff/pending`.
 
 ## Results
 
