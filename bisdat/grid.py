@@ -5,16 +5,7 @@ from math import prod
 from dataclasses import dataclass, field
 
 # Refinement stops after this many passes of centre checks
-PASSES = 6
-
-# Halving every interval cuts a smooth table's error at a centre about this many times
-PASS_GAIN = 4.0
-
-
-def can_still_meet(excess: float, number: int) -> bool:
-    """Whether a table whose worst centre misses by `excess` times its target after pass `number`
-    could still meet it in the passes left, at one pass of slack beyond PASS_GAIN per pass"""
-    return excess <= PASS_GAIN ** (PASSES - number + 1)
+PASSES = 4
 
 
 def bilinear(x_index, y_index, table, x: float, y: float) -> float:

@@ -420,14 +420,44 @@ passes on main.
        ``tests/test_decks.py::test_temperature_is_in_every_deck_and_its_key``, ``tests/test_kit.py``
        and ``tests/test_flow.py::test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out``.
 
+Tables whose delay changes sign
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The CI sample at 125 C leaves the svt INV, NAND2 and NOR2 out at 0.60 V. Five rise tables
+       miss half the arc bound after four passes by 8.00 ps to 14.76 ps at 39x45 to 52x53 points
+       (run of ``configs/ci125.toml``). The misses lie along the line where the delay changes sign,
+       from 14 ns slew at 0.5 fF to 131 ns at 12 fF, where only the 1 ps target applies. The delay
+       is smooth there (a spline through the 52x53 points of the INV gives the same 10.4 ps miss).
+       Refinement on that spline needs six passes and 97x103 points to meet the target for the
+       INV, and six passes leave both NAND2 tables and one NOR2 table 1.03 ps to 2.44 ps off.
+     - serious
+     - Not fixed. Index values placed at the sign change do not help a bilinear table whose zero
+       line runs diagonally, and the density that the line needs costs too much across the grid
+       (V4). The cells are left out with their measured error, and no wider bound is used.
+     - ``tests/test_arcs.py::test_a_delay_that_changes_sign_inside_the_table_is_refined_until_it_meets_the_bound``
+       (ratio 10, met in four passes), the listed miss
+       ``test_a_delay_that_changes_sign_at_the_time_scale_of_125_c_meets_the_bound`` (ratio 87), the
+       row ``open:R31`` in ``signoff/pending``, and the runs at -40 C (all written) and 125 C.
+
 Review of the supply grid
 -------------------------
 
 The change that carried the characterisation down the whole supply grid was read by one reviewer,
 who worked the cases below through the code and through runs on answers from formulas
 (``tests/fakespice.py``), and planted faults in a copy. The reviewer ran neither ngspice nor
-signoff; V1 comes from reading signoff's source, and was then checked here by the runs named in
-the last column.
+signoff; V1 comes from reading signoff's source. The change then had six refinement passes and an
+early stop, which were taken out again after the whole-grid run (V4), so V2 and V3 describe a
+design that did not land.
 
 .. list-table::
    :header-rows: 1
@@ -449,28 +479,31 @@ the last column.
      - ``tests/test_flow.py::test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out``
        and ``test_a_chain_that_failed_stands_in_the_curve_with_its_reason``.
    * - V2
-     - The early stop trusts one pass's excess. A delay with a kink of slope 12 at 0.39745 ns
+     - The early stop trusted one pass's excess. A delay with a kink of slope 12 at 0.39745 ns
        converged in four passes (excess 65.5, 114, 38.0, 276, then 0.0016) and was cut at pass 3,
        because 276 is over 4 to the power 4.
      - minor
-     - Kept, because such kinks are not seen in the measured tables. The README says that the stop
-       rests on one pass. A kink of slope 2 at 5/16 of an interval, whose excess also rises before
-       it converges, must stay in.
-     - ``tests/test_arcs.py::test_a_kink_that_four_passes_resolve_is_not_stopped_early`` (fault: a
-       gain of 2 per pass).
+     - The early stop was taken out with the six passes (V4).
+     - ``tests/test_arcs.py::test_a_kink_that_no_pass_resolves_is_a_miss`` keeps the four-pass
+       behaviour.
    * - V3
-     - On the synthetic sign-change table, six passes meet the target at ratio 87 by 0.9 %, and at
-       ratios 300 and 500 they end 1.05 ps and 1.73 ps off, so six passes may not bring in the
+     - On the synthetic sign-change table, six passes met the target at ratio 87 by 0.9 %, and at
+       ratios 300 and 500 they ended 1.05 ps and 1.73 ps off, so six passes might not bring in the
        tables of R31.
      - minor
-     - The CI sample was run at 125 C and -40 C and the outcome recorded under R31.
+     - Confirmed in part: in the 125 C run at six passes all five R31 tables were still open after
+       pass 5. That run was stopped during pass 6. See R31.
      - R31.
    * - V4
-     - Tables that miss anyway now cost about four times as much: at ratio 500 a table grows to
-       91x105 (22,632 points, 306 decks) against 46x56 (5,737 points, 80 decks) after four passes.
-     - note
-     - The runs of this release state their CPU time (README, Results).
-     - The whole-grid run.
+     - Tables that miss anyway cost about four times as much per extra pass: at ratio 500 a table
+       grew to 91x105 (22,632 points, 306 decks) against 46x56 (5,737 points, 80 decks) after four
+       passes. The whole-grid run at six passes had 30 tables open at pass 4, one arc of which
+       (svt nor2_1 A at 0.40 V) took 31 decks of 150 copies in that pass alone, and passes 5 and 6
+       would have cost about 4 and 16 times as much.
+     - serious
+     - Back to four passes without the early stop. The tables that six passes would have brought
+       in stay left out and listed.
+     - The whole-grid run (README, Results).
    * - V5
      - The loading share divided by the CPU time of every run, also of runs that printed no loading
        time, and ngspice's loading time is by the wall clock.

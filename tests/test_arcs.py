@@ -192,34 +192,20 @@ def test_curvature_in_slew_is_refined_until_the_centres_meet_the_target(kit, tmp
 
 
 def test_a_kink_that_no_pass_resolves_is_a_miss(kit, tmp_path):
-    # the delay turns sharply at 0.4051 ns, a third of the way into the kit's interval from 0.2823 ns
-    # to 0.6507 ns, which no halving of the index reaches
-    kink = lambda edge, slew, load: 10e-12 + 2.0 * abs(slew - 0.4051e-9) + 5e3 * load
+    # the delay turns sharply at 0.3337 ns, which no halving of the index reaches
+    kink = lambda edge, slew, load: 10e-12 + 2.0 * abs(slew - 0.3337e-9) + 5e3 * load
     run = inverter_run(kit, tmp_path, Spice(delay=kink))
     tables = arcs.characterise_arcs(run)
     print(tables[0].note)
     assert [table.status for table in tables] == ["miss", "miss"]
-    assert tables[0].note.startswith("delay between points misses half the arc bound after 6 passes: ")
-    assert tables[0].passes == grid.PASSES
-
-
-def test_a_kink_that_four_passes_resolve_is_not_stopped_early(kit, tmp_path):
-    # a kink at 5/16 of the kit's interval from 0.2823 ns to 0.6507 ns, which the fourth halving
-    # reaches; its excess rises from pass 2 to pass 3 before it meets the target at pass 4, so a
-    # stop that trusted a gain of 2 per pass would have cut it
-    at = 0.282311e-9 + 5.0 / 16.0 * (0.650743e-9 - 0.282311e-9)
-    kink = lambda edge, slew, load: 10e-12 + 2.0 * abs(slew - at) + 5e3 * load
-    run = inverter_run(kit, tmp_path, Spice(delay=kink))
-    tables = arcs.characterise_arcs(run)
-    print(f"{[table.status for table in tables]} after {run.rounds} rounds, {len(tables[0].grid.slews)} slews")
-    assert [table.status for table in tables] == ["ok", "ok"] and len(tables[0].grid.slews) == 11
+    assert "delay between points misses half the arc bound after 4 passes" in tables[0].note
 
 
 def sign_change_run(kit, tmp_path, ratio):
     """An INV at 1.8 V whose index slews are the kit's times ratio, with a delay in ns of
     ratio (0.002 - 0.1 s / ratio + sqrt(l s / ratio)) for s in ns and l in pF: negative at large
     slews and small loads, and zero along a line across the table, as the svt rise tables at
-    0.60 V and 125 C were"""
+    0.60 V and 125 C are"""
 
     def delay(edge, slew, load):
         s, l = slew * 1e9, load * 1e12
@@ -231,33 +217,29 @@ def sign_change_run(kit, tmp_path, ratio):
     return run
 
 
-def test_a_delay_that_changes_sign_inside_the_table_is_refined_until_it_meets_the_bound(kit, tmp_path):
-    run = sign_change_run(kit, tmp_path, 87.0)
+def sign_change_outcome(kit, tmp_path, ratio):
+    run = sign_change_run(kit, tmp_path, ratio)
     tables = arcs.characterise_arcs(run)
     table = tables[0]
     delays = [delay for delay, _ in table.grid.measured.values()]
     excess, absolute, relative, _ = table.worst
-    print(f"{table.label}: {table.status} after {run.rounds - 1} rounds of centre checks, {len(table.grid.slews)}x"
+    print(f"ratio {ratio:g}: {table.label} {table.status} after {run.rounds} rounds, {len(table.grid.slews)}x"
           f"{len(table.grid.loads)}, delays {min(delays):.3g} to {max(delays):.3g} ns, worst centre "
-          f"{relative:.3f} % ({absolute:.3f} ps), worst unseen {table.unseen[2]:.3f} % ({table.unseen[1]:.3f} ps)")
-    assert min(delays) < -1.0 and max(delays) > 1.0
-    # four passes did not reach the target along the line of zero delay; six do
-    assert run.rounds - 1 == grid.PASSES + 1
-    assert [t.status for t in tables] == ["ok", "ok"] and excess <= 1.0 and table.unseen[0] <= 1.0
+          f"{relative:.3f} % ({absolute:.3f} ps)")
+    assert min(delays) < -0.1 * ratio / 10 and max(delays) > 0.1 * ratio / 10
+    return tables, excess
 
 
-def test_a_table_that_the_passes_left_cannot_bring_in_stops_early(kit, tmp_path):
-    # the same table, a hundred times slower, misses along the line of zero delay by more than
-    # halving every interval in the passes left could remove
-    run = sign_change_run(kit, tmp_path, 8700.0)
-    tables = arcs.characterise_arcs(run)
-    table = tables[0]
-    print(f"stopped after {run.rounds} rounds: {table.note}")
-    assert [t.status for t in tables] == ["miss", "miss"]
-    assert table.passes == run.rounds - 1 < grid.PASSES
-    assert table.worst[0] > grid.PASS_GAIN ** (grid.PASSES - table.passes + 1)
-    assert table.note.startswith(f"delay between points misses half the arc bound after pass {table.passes} of 6, ")
-    assert "times the target, more than the passes left can remove: " in table.note
+def test_a_delay_that_changes_sign_inside_the_table_is_refined_until_it_meets_the_bound(kit, tmp_path):
+    tables, excess = sign_change_outcome(kit, tmp_path, 10.0)
+    assert [t.status for t in tables] == ["ok", "ok"] and excess <= 1.0 and tables[0].unseen[0] <= 1.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (R31): along the line of zero delay only the 1 ps target "
+                   "applies, and four passes leave this table about 4.7 ps off; it needs about six")
+def test_a_delay_that_changes_sign_at_the_time_scale_of_125_c_meets_the_bound(kit, tmp_path):
+    tables, excess = sign_change_outcome(kit, tmp_path, 87.0)
+    assert [t.status for t in tables] == ["ok", "ok"] and excess <= 1.0
 
 
 # unseen points

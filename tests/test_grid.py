@@ -152,10 +152,3 @@ def test_unseen_error_by_hand():
     assert absolute == pytest.approx(1 / 3 - 1 / 9)
     assert relative == pytest.approx(200.0)
     assert excess == pytest.approx(40.0)
-
-
-@pytest.mark.parametrize("number, limit", [(0, 4.0 ** 7), (3, 4.0 ** 4), (5, 16.0)])
-def test_a_table_stops_just_past_what_the_passes_left_can_remove(number, limit):
-    assert grid.can_still_meet(limit, number)
-    assert grid.can_still_meet(limit * 0.999, number)
-    assert not grid.can_still_meet(limit * 1.001, number)

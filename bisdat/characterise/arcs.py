@@ -43,7 +43,6 @@ class Table:
     note: str = ""
     worst: tuple | None = None
     unseen: tuple | None = None
-    passes: int = 0
 
     @property
     def label(self) -> str:
@@ -179,24 +178,16 @@ def characterise_arcs(context) -> list[Table]:
             slew_intervals, load_intervals = table.grid.misses(TARGET_PCT, target_bound)
             if not slew_intervals and not load_intervals:
                 table.status = "ok"
-                continue
-            excess = table.grid.worst_error(TARGET_PCT, target_bound)[0]
-            if number == grid.PASSES or not grid.can_still_meet(excess, number):
+            elif number == grid.PASSES:
                 table.status = "miss"
-                table.passes = number
             else:
                 table.grid.split(slew_intervals, load_intervals)
     for table in tables:
         if table.status in ("ok", "miss"):
             table.worst = in_ps(context, table.grid.worst_error(TARGET_PCT, target_bound))
         if table.status == "miss":
-            excess, absolute, relative, (s, l, kind) = table.worst
-            if table.passes < grid.PASSES:
-                why = (f"after pass {table.passes} of {grid.PASSES}, {excess:.4g} times the target, more than "
-                       f"the passes left can remove")
-            else:
-                why = f"after {grid.PASSES} passes"
-            table.note = (f"{kind} between points misses half the arc bound {why}: "
+            _, absolute, relative, (s, l, kind) = table.worst
+            table.note = (f"{kind} between points misses half the arc bound after {grid.PASSES} passes: "
                           f"{relative:.2f} % ({absolute:.2f} ps) at {context.units.where(s, l)}")
 
     # judge the refined tables at fixed unseen points against the arc bound itself

@@ -104,7 +104,7 @@ threshold far less than the high-Vt one (at 0.60 V the baseline inverter's risin
 2,400 times and the svt inverter's about 200 times, in the CI run of this release). A table is
 refined where the bilinear value at a rectangle centre, checked by a direct run, misses by more than
 half of the arc bound (2.5 % or 1 ps). Refinement splits the axis whose curvature explains the miss,
-for at most six passes. A refined table is then measured at fixed unseen points, which neither a
+for at most four passes. A refined table is then measured at fixed unseen points, which neither a
 grid point nor a centre check holds: a third of the way in slew and two thirds in load of the first,
 middle and last rectangle along each axis. There it must meet the arc bound itself (5 % or 2 ps). A
 table that still misses, or misses at an unseen point, and a point whose measurement fails, leave
@@ -113,14 +113,12 @@ their cell out of that supply's Liberty, and the run lists them in `build/report
 Near threshold the delay of a table can change sign inside it. At large slews and small loads the
 output of a cell whose switching point lies away from half the supply crosses its threshold before
 the input does, so the delay is negative there and passes through zero along a line across the
-table. Along that line only the 1 ps target applies, and it takes many more index values than
-elsewhere, which is why refinement runs up to six passes. Each pass halves the intervals that miss
-and so cuts the error of a smooth table about four times. A table whose worst centre still misses
-by more than 4 to the power of the passes left plus one, times its target, cannot be brought in by
-the passes left, so it stops there and is left out with its measured error. This keeps a table
-whose edges last microseconds from growing to thousands of points that would still miss. Note that
-the stop rests on one pass's worst centre: a sharp kink that a later split happens to land on
-converges faster than four times per pass, and may be cut.
+table. Along that line only the 1 ps target applies, and because the line runs diagonally across
+the index, every slew and every load interval near it must be fine. In the svt rise tables at
+0.60 V and 125 C that takes about a hundred values on each axis (design review finding R31 in `doc/design_review.rst`), so those tables
+miss after four passes and their cells are left out. A table that changes sign on a shorter time
+scale is refined within four passes (`tests/test_arcs.py`, a synthetic table whose delay runs from
+-1.2 ns to 3.7 ns).
 
 Each input pin's `max_transition` is the smallest last index slew over the pin's tables, and each
 output's `max_capacitance` the smallest last index load, so that OpenSTA reports a slew or load
@@ -190,24 +188,66 @@ cell out is signed off OPEN once those rows are in `signoff/pending`.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 6b05517 (configs/ci.toml,
-2 workers, empty HOME, 2026-12-23), read from `build/signoff/bisdat/report.json` and
-`build/report/summary.md` of that run. It ended in SIGNOFF PASS, with all six cells written at both
-supplies. Its Liberty files are byte for byte those of a run of the working tree just before that
-commit, whose entries lay within a relative 2.1e-6 of a run of commit 6e4b7df on the same machine
-(3 workers each), so the repairs changed no figure.
+Every figure below names its run. Arc errors are the worst of signoff's delay and slew items at
+that corner (grid points and points between them, bound 5 % or 2 ps), ranked by how close each
+comes to the bound, and read from `build/signoff/bisdat/report.json`. Unseen-point errors are the
+worst of bisdat's own unseen points over the corner's tables, ranked the same way, from
+`build/report/summary.md`. The kit median is signoff's reference figure, which exists only at
+tt_025C_1v80.
 
-| Figure | tt_025C_1v80 | tt_025C_0v60 |
-|---|---|---|
-| Kit median error of the baseline cells (signoff reference, bound 25 %) | 7.58 % over 3230 entries, inv_1 furthest at 9.39 % | no kit tables at 0.60 V |
-| Worst delay or slew error of signoff's 80 arc items (bound 5 % or 2 ps) | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 2.09 % (983 ps), svt inv_1 falling slew between points |
-| Worst relative error at bisdat's unseen points (bound 5 % or 2 ps) | 9.67 % at 0.38 ps, nand2_1 A falling | 1.92 % (2217 ps), svt nand2_1 B rising |
+### 25 C, CI sample
 
-| Time on 2 workers | Seconds |
-|---|---|
-| `bisdat run configs/ci.toml`, empty cache | 1142 |
-| The same, run again on its cache (a run of the working tree before commit 6b05517) | 3 |
-| Whole `.ci/run`, install to signoff verdict | 1288 |
+Run: `.ci/run` on a clean clone of commit 84cd736 (configs/ci.toml, 2 workers, empty HOME), which
+ended in SIGNOFF PASS. Both Liberty files are byte for byte those of the CI run of commit 6b05517,
+so the six refinement passes, the early stop and the other changes of this release moved no table
+of the sample.
+
+| Supply | Cells written | Kit median (bound 25 %) | Worst arc error | Worst unseen-point error |
+|---|---|---|---|---|
+| 1.80 V | 6 of 6 | 7.58 % | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 5.07 % (0.87 ps), svt nor2_1 B falling |
+| 0.60 V | 6 of 6 | | 2.09 % (983 ps), svt inv_1 falling slew between points | 1.92 % (2217 ps), svt nand2_1 B rising |
+
+### -40 C, CI sample
+
+Run: `bisdat run configs/ci-40.toml --workers 1` from an empty cache, by the working tree of this
+release before its review, rerun on its cache by the tree of the final commit to write the corners
+and report (no deck changed), then
+`signoff run signoff/bisdat.toml` with the 25 C sample's tt_025C_1v80 Liberty beside it, which
+ended in SIGNOFF PASS (332 arc items).
+
+| Supply | Cells written | Worst arc error | Worst unseen-point error |
+|---|---|---|---|
+| 1.80 V | 6 of 6 | 1.63 % (2.64 ps), nand2_1 A rising slew between points | 1.90 % (6.77 ps), nor2_1 A rising |
+| 0.60 V | 6 of 6 | 1.93 % (38792 ps), inv_1 falling slew between points | 2.19 % (40814 ps), nor2_1 A falling |
+
+### 125 C, CI sample
+
+Run: `bisdat run configs/ci125.toml` from an empty cache (2 workers, then 3 from pass 5 on the same
+cache, with six refinement passes), rerun on its cache by the tree of the final commit (four
+passes, 158 s), then `signoff run signoff/bisdat.toml` with the 25 C sample's tt_025C_1v80 Liberty
+beside it and the run's `build/report/pending-rows.txt` added to `signoff/pending`. It ended in
+SIGNOFF OPEN, open only on the three cells left out.
+
+| Supply | Cells written | Worst arc error | Worst unseen-point error |
+|---|---|---|---|
+| 1.80 V | 6 of 6 | 2.51 % (2.37 ps), nor2_1 A rising slew between points | 1.78 % (0.68 ps), svt nor2_1 B falling |
+| 0.60 V | 3 of 6, the baseline cells | 1.57 % (23.7 ps), inv_1 rising slew between points | 1.62 % (462 ps), inv_1 rising |
+
+The svt INV, NAND2 and NOR2 are left out at 0.60 V, each for its rise tables, which miss half the
+arc bound after four passes by 10.43 ps (INV), 8.00 ps and 9.40 ps (NAND2) and 8.37 ps and
+14.76 ps (NOR2). Their delay changes sign along a line across each table (finding R31).
+
+### Time
+
+| Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
+|---|---|---|---|---|
+| `.ci/run` at 84cd736, install to signoff verdict | 2 | 2419 s | | |
+| its `bisdat run configs/ci.toml`, empty cache | 2 | 2149 s | 3047 s | 34.9 % of 4149 s elapsed |
+| `bisdat run configs/ci-40.toml`, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
+
+The CI run shared the machine's 8 cores with the runs below it, so its times are longer than on
+an idle machine (1288 s for the whole of `.ci/run` at 6b05517). The netlist loading time is
+ngspice's own (option acct, by the wall clock), and most of it is the model load.
 
 ## Continuous integration
 
@@ -220,4 +260,16 @@ corner left out may stand by its full signoff key (`bisdat:liberty:CELL/CORNER/p
 `bisdat:liberty:CORNER/present`) with its measured error, because signoff allows such rows at a
 release, and it does not fail CI. Rows under the project's prefix `unbuilt:` name parts of the
 specification that are not built yet, so they have no figure that could miss and do not fail CI,
-but no release is cut while any row stands.
+but no release is cut while any row stands. Rows under `open:` name measured misses of runs outside
+CI, such as the cells left out at 125 C.
+
+The CI sample is the baseline and svt INV, NAND2 and NOR2 at 1.80 V and 0.60 V and 25 C. It has no
+supply at or below 0.40 V yet (row `unbuilt:ci:low-supply`). signoff judges every cell of
+`signoff/bisdat.toml` at every corner and fails a Liberty that holds cells its `[library]` does
+not list, and every configuration must include the locked limits, whose corner is the six-cell
+1.80 V Liberty. A corner with the baseline INV alone therefore cannot be signed off, and the six
+cells at 0.40 V would take CI past its 40-minute limit on 2 workers.
+
+`configs/ci-40.toml` and `configs/ci125.toml` are the same sample at -40 C and 125 C. The kit
+corner tt_025C_1v80 of the locked limits is at 25 C, so such a run is signed off with the 25 C
+sample's `build/lib/bisdat_tt_025C_1v80.lib` copied next to its own Liberty files.
