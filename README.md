@@ -15,6 +15,9 @@ the packaged configuration:
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/bisdat run
 ```
 
+The packaged configuration is the whole supply grid, about 13.6 hours of ngspice time on one core
+(see Results), so you may want to run `configs/ci.toml` first.
+
 Set up and run the tests:
 
 ```sh
@@ -115,10 +118,10 @@ output of a cell whose switching point lies away from half the supply crosses it
 the input does, so the delay is negative there and passes through zero along a line across the
 table. Along that line only the 1 ps target applies, and because the line runs diagonally across
 the index, every slew and every load interval near it must be fine. In the svt rise tables at
-0.60 V and 125 C that takes about a hundred values on each axis (design review finding R31 in `doc/design_review.rst`), so those tables
-miss after four passes and their cells are left out. A table that changes sign on a shorter time
-scale is refined within four passes (`tests/test_arcs.py`, a synthetic table whose delay runs from
--1.2 ns to 3.7 ns).
+0.60 V and 125 C that takes about a hundred values on each axis (finding R31 of the design review
+findings, section Tables whose delay changes sign), so those tables miss after four passes and
+their cells are left out. A table that changes sign on a shorter time scale is refined within four
+passes (`tests/test_arcs.py`, a synthetic table whose delay runs from -1.2 ns to 3.7 ns).
 
 Each input pin's `max_transition` is the smallest last index slew over the pin's tables, and each
 output's `max_capacitance` the smallest last index load, so that OpenSTA reports a slew or load
@@ -197,10 +200,10 @@ tt_025C_1v80.
 
 ### 25 C, CI sample
 
-Run: `.ci/run` on a clean clone of commit 84cd736 (configs/ci.toml, 2 workers, empty HOME), which
-ended in SIGNOFF PASS. Both Liberty files are byte for byte those of the CI run of commit 6b05517,
-so the six refinement passes, the early stop and the other changes of this release moved no table
-of the sample.
+Run: `.ci/run` on a clean clone of commit 5495b69 (configs/ci.toml, 2 workers, empty HOME), which
+ended in SIGNOFF PASS. Both Liberty files are byte for byte those of the CI runs of commits 6b05517
+and 84cd736 (the latter with six refinement passes), so no change of this release moved a table of
+the sample.
 
 | Supply | Cells written | Kit median (bound 25 %) | Worst arc error | Worst unseen-point error |
 |---|---|---|---|---|
@@ -235,18 +238,75 @@ SIGNOFF OPEN, open only on the three cells left out.
 
 The svt INV, NAND2 and NOR2 are left out at 0.60 V, each for its rise tables, which miss half the
 arc bound after four passes by 10.43 ps (INV), 8.00 ps and 9.40 ps (NAND2) and 8.37 ps and
-14.76 ps (NOR2). Their delay changes sign along a line across each table (finding R31).
+14.76 ps (NOR2). Their delay changes sign along a line across each table (finding R31 of the
+design review findings).
+
+### 25 C, whole supply grid
+
+Run: `bisdat run` with the packaged configuration (the whole grid) by the tree of commit 5495b69,
+on a cache that an earlier run of the same grid had filled up to refinement pass 4 (six workers,
+stopped there because six passes would have cost many hours), then `signoff run
+signoff/bisdat.toml` with the run's `build/report/pending-rows.txt` added to `signoff/pending`. It
+ended in SIGNOFF OPEN, open only on the 17 cells and the one corner left out. Every one of
+signoff's 1228 arc items passed.
+
+| Supply | Cells written | Kit median (bound 25 %) | Worst arc error | Worst unseen-point error |
+|---|---|---|---|---|
+| 1.80 V | 6 of 6 | 7.58 % | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 5.07 % (0.87 ps), svt nor2_1 B falling |
+| 1.60 V | 6 of 6 | | 1.72 % (5.25 ps), svt inv_1 rising slew between points | 1.89 % (1.17 ps), svt inv_1 rising |
+| 1.40 V | 6 of 6 | | 1.67 % (6.59 ps), svt nor2_1 B falling slew between points | 2.18 % (12.6 ps), nor2_1 A rising |
+| 1.20 V | 6 of 6 | | 1.86 % (3.16 ps), nand2_1 A falling slew between points | 1.87 % (2.77 ps), svt inv_1 falling |
+| 1.00 V | 6 of 6 | | 1.81 % (8.98 ps), svt inv_1 falling slew | 1.88 % (3.78 ps), svt nor2_1 B falling |
+| 0.90 V | 6 of 6 | | 1.83 % (47.0 ps), nand2_1 A falling slew | 1.98 % (13.7 ps), inv_1 rising |
+| 0.80 V | 6 of 6 | | 1.67 % (342 ps), inv_1 falling slew | 1.98 % (3.79 ps), inv_1 falling |
+| 0.70 V | 6 of 6 | | 2.46 % (141 ps), svt inv_1 falling slew between points | 1.90 % (16.2 ps), inv_1 falling |
+| 0.60 V | 6 of 6 | | 2.09 % (983 ps), svt inv_1 falling slew between points | 1.92 % (2217 ps), svt nand2_1 B rising |
+| 0.55 V | 3 of 6, the baseline cells | | 2.44 % (29.4 ns), nor2_1 A falling slew between points | 1.82 % (3.41 ns), inv_1 rising |
+| 0.50 V | 3 of 6, the baseline cells | | 2.51 % (117 ns), inv_1 falling slew between points | 1.90 % (1.12 ns), nor2_1 B falling |
+| 0.45 V | 3 of 6, the baseline cells | | 2.14 % (329 ns), inv_1 falling slew between points | 2.11 % (4.30 ns), nor2_1 B falling |
+| 0.40 V | 3 of 6, the baseline cells | | 1.76 % (1.19 us), nand2_1 A falling slew | 1.94 % (1.09 us), nand2_1 B falling |
+| 0.35 V | 1 of 6, the baseline NAND2 | | 1.38 % (1.40 us), nand2_1 A falling delay | 2.20 % (693 ns), nand2_1 A rising |
+| 0.30 V | none | | | |
+
+All six cells are written from 1.80 V down to 0.60 V. Below it every svt cell is left out for its
+rise tables, whose delay changes sign inside the table as in finding R31 (at 0.55 V they miss by
+108 ps to 228 ps after four passes, at 0.40 V by 0.91 ns to 4.70 ns). The baseline INV and NOR2
+are written down to 0.40 V and the baseline NAND2 down to 0.35 V. At 0.35 V the INV and NOR2 falling
+tables miss by 106 ns and 44.9 ns, and at 0.30 V no cell is written.
+
+The fanout-of-four inverter of each variant gives the delay against supply, in ns
+(`build/report/fo4.csv` of this run):
+
+| Supply | baseline rise | baseline fall | svt rise | svt fall |
+|---|---|---|---|---|
+| 1.80 V | 0.0995 | 0.0672 | 0.0760 | 0.0664 |
+| 1.40 V | 0.161 | 0.132 | 0.116 | 0.114 |
+| 1.00 V | 0.783 | 0.806 | 0.346 | 0.400 |
+| 0.80 V | 7.52 | 9.13 | 1.52 | 1.95 |
+| 0.60 V | 168 | 220 | 31.8 | 33.4 |
+| 0.50 V | 1274 | 1594 | 214 | 220 |
+| 0.40 V | 15278 | 16804 | 1153 | 2618 |
+| 0.30 V | 236680 | 187194 | 80.6 | 33114 |
+
+Note that the svt rise delay at 0.30 V is short because the svt inverter's switching point lies
+far above half the supply there, so its output starts to rise early on the slow falling edge
+(12.5 us rise slew against 80.6 ns delay).
 
 ### Time
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
-| `.ci/run` at 84cd736, install to signoff verdict | 2 | 2419 s | | |
-| its `bisdat run configs/ci.toml`, empty cache | 2 | 2149 s | 3047 s | 34.9 % of 4149 s elapsed |
+| `.ci/run` at 5495b69, install to signoff verdict | 2 | 1406 s | | |
+| its `bisdat run configs/ci.toml`, empty cache | 2 | 1230 s | 2354 s | 38.6 % (911 s of 2357 s elapsed) |
 | `bisdat run configs/ci-40.toml`, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
+| `bisdat run configs/ci125.toml` | 2, then 3 | not timed as one run, because it was restarted twice on its cache | | |
+| `bisdat run`, whole grid, the run that finished | 5 | 2668 s | 12806 s for its 1009 runs | 33.9 % (4346 s of 12832 s elapsed) |
+| `bisdat run`, whole grid, the earlier run on the same cache | 6 | about 7500 s, stopped in pass 4 | not recorded, because it was stopped | 33.5 % (12084 s of 36108 s loading and analysis, from its 2058 logs) |
 
-The CI run shared the machine's 8 cores with the runs below it, so its times are longer than on
-an idle machine (1288 s for the whole of `.ci/run` at 6b05517). The netlist loading time is
+The runs shared the machine's 8 cores with each other, so their times are longer than on an idle
+machine (1288 s for the whole of `.ci/run` at 6b05517). The whole grid took about 49,000 s of
+ngspice time in the two runs together, about 13.6 hours on one core or 2.8 hours of wall time on
+5 to 6 workers, and the packaged `bisdat run` costs about that from an empty cache. The netlist loading time is
 ngspice's own (option acct, by the wall clock), and most of it is the model load.
 
 ## Continuous integration
@@ -268,7 +328,8 @@ supply at or below 0.40 V yet (row `unbuilt:ci:low-supply`). signoff judges ever
 `signoff/bisdat.toml` at every corner and fails a Liberty that holds cells its `[library]` does
 not list, and every configuration must include the locked limits, whose corner is the six-cell
 1.80 V Liberty. A corner with the baseline INV alone therefore cannot be signed off, and the six
-cells at 0.40 V would take CI past its 40-minute limit on 2 workers.
+cells at 0.40 V took about 7,260 s of ngspice time in the whole-grid run, about an hour on 2
+workers, past the 40-minute CI limit.
 
 `configs/ci-40.toml` and `configs/ci125.toml` are the same sample at -40 C and 125 C. The kit
 corner tt_025C_1v80 of the locked limits is at 25 C, so such a run is signed off with the 25 C
