@@ -27,12 +27,15 @@ def main(argv=None) -> int:
     run.add_argument("--build", default="build", help="build folder (default: build)")
     run.add_argument("--workers", default="0", help="parallel ngspice runs, 0 to 256 (default 0: one per core)")
     run.add_argument("--quiet", action="store_true", help="no progress bar")
+    run.add_argument("--check-step", action="store_true",
+                     help="run the corners of every written table again at a four times finer step")
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="%(name)s: %(message)s")
     try:
         workers = workers_option(arguments.workers)
-        return flow.run(arguments.config, Path(arguments.build), workers, not arguments.quiet)
+        return flow.run(arguments.config, Path(arguments.build), workers, not arguments.quiet,
+                        arguments.check_step)
     except (ConfigError, KitError, PoolError, flow.BuildError) as error:
         print(f"bisdat: {error}", file=sys.stderr)
         return 2

@@ -8,13 +8,13 @@ import time
 from pathlib import Path
 
 from bisdat import config as configuration
-from bisdat import liberty, netlist, pool
-from bisdat.characterise import ARC_PCT, ARC_PS, TARGET_PCT, TARGET_PS, Run, corner_name
+from bisdat import liberty, modellib, netlist, pool
+from bisdat.characterise import ARC_PCT, ARC_PS, TARGET_PCT, TARGET_PS, Run, corner_name, stepcheck
 from bisdat.kit import load_kit
 
 log = logging.getLogger("bisdat")
 
-OUTPUTS = ("lib", "corners", "netlists", "report", "runs")
+OUTPUTS = ("lib", "corners", "models", "netlists", "report", "runs")
 
 # The locked limits file names this corner itself
 LOCKED_CORNER = "tt_025C_1v80"
@@ -240,7 +240,18 @@ def summary(written, misses, build: Path, lowest=None) -> str:
     return "\n".join(lines)
 
 
-def run(config_path=None, build: Path = Path("build"), workers: int = 0, progress: bool = True) -> int:
+def write_step_check(path: Path, context, comparisons, misses, cost):
+    lines = ["# bisdat time step check", ""] + stepcheck.report_lines(context, comparisons, misses)
+    lines += ["", f"The check made {cost['runs']} ngspice runs and {cost['hits']} cache hits, which took "
+                  f"{cost['cpu']:.0f} s of ngspice CPU time and {cost['wall']:.0f} s of elapsed time."]
+    if misses:
+        lines += ["", "## Missed", ""] + [f"- {stepcheck.miss_line(context, miss)}" for miss in misses]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(config_path=None, build: Path = Path("build"), workers: int = 0, progress: bool = True,
+        check_step: bool = False) -> int:
     started = time.time()
     config, kit = read_config(config_path)
     workers = configuration.check_workers(workers, "--workers")
@@ -254,14 +265,30 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
 
     before = dict(pool.stats)
     stages = Run(config, kit, build, workers, progress)
+    log.info("writing the reduced model library")
+    model_lib = modellib.write(kit, build / "models")
     log.info("writing netlists")
     stages.write_netlists()
+
+    # stop before any ngspice run when a netlist needs a device that the reduced library lacks
+    missing = modellib.undefined_devices(sorted((build / "netlists").glob("*.sp")), model_lib)
+    if missing:
+        path, device = missing[0]
+        more = f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""
+        raise BuildError(f"netlist {path.relative_to(build.parent)} instantiates {device}, which the reduced model "
+                         f"library {model_lib.relative_to(build.parent)} does not define{more}")
+
     log.info("scaling slews by the fanout-of-four inverter")
     stages.scale_slews()
     for (variant, supply), ratio in stages.ratios.items():
         log.info("  %s %.3f V: rise x%.3g, fall x%.3g", variant, supply, ratio["rise"], ratio["fall"])
     log.info("characterising arcs")
     tables = stages.characterise_arcs()
+    if check_step:
+        log.info("checking the time step at the corners of every written table")
+        check_before = dict(pool.stats)
+        comparisons, step_misses = stages.check_steps(tables)
+        check_cost = {name: pool.stats[name] - check_before[name] for name in ("runs", "hits", "cpu", "wall")}
     log.info("characterising pin capacitance and leakage")
     pins = stages.characterise_pins()
     models, misses = stages.models(tables, pins)
@@ -290,4 +317,15 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
     (build / "report" / "pending-rows.txt").write_text("".join(f"{row}\n" for row in pending_rows(misses)))
     log.info("done in %.0f s", time.time() - started)
     print(summary(written, misses, build, lowest), flush=True)
+    if check_step:
+        write_step_check(build / "report" / "step-check.md", stages, comparisons, step_misses, check_cost)
+        for miss in step_misses:
+            print(f"bisdat: step check missed: {stepcheck.miss_line(stages, miss)}", flush=True)
+        if step_misses or not comparisons:
+            print(f"bisdat: step check failed: {len(step_misses)} of {len(comparisons)} corner values differ "
+                  f"from a {stepcheck.FINER} times finer step by more than {stepcheck.STEP_PCT:g} % and "
+                  f"{stepcheck.STEP_PS:g} ps", flush=True)
+            return 1
+        print(f"bisdat: step check passed: {len(comparisons)} corner values within {stepcheck.STEP_PCT:g} % or "
+              f"{stepcheck.STEP_PS:g} ps of a {stepcheck.FINER} times finer step", flush=True)
     return 0

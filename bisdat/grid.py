@@ -1,11 +1,41 @@
 """Table grids and refinement"""
 
 import bisect
-from math import prod
+from math import isfinite, prod
 from dataclasses import dataclass, field
 
 # Refinement stops after this many passes of centre checks
 PASSES = 4
+
+
+def stop_early(history, passes: int) -> str | None:
+    """Why a table should stop refining now, from the worst centre excess measured after each
+    pass so far (pass 0 first), or None while its last drop could still bring it in"""
+    if not history:
+        raise ValueError("no worst centre excess measured yet")
+    if len(history) > passes + 1:
+        raise ValueError(f"{len(history)} worst centre excesses for {passes} passes")
+    for excess in history:
+        if isinstance(excess, bool) or not isinstance(excess, (int, float)) or not isfinite(excess) or excess < 0:
+            raise ValueError(f"worst centre excess {excess!r} is not a finite excess")
+
+    number = len(history) - 1
+    miss = history[-1]
+    if number == 0 or miss <= 1.0:
+        return None
+
+    # repeat the last drop over the passes left, so a drop of 1 or less always stops
+    previous = history[-2]
+    left = passes - number
+    try:
+        reach = miss * (miss / previous) ** left if previous else float("inf")
+    except OverflowError:
+        reach = float("inf")
+    if reach <= 1.0:
+        return None
+    drop = previous / miss
+    return (f"went from {previous:.3g} to {miss:.3g} times the target in pass {number}, a drop of "
+            f"{drop:.3g} that over the {left} passes left would reach {reach:.3g} times")
 
 
 def bilinear(x_index, y_index, table, x: float, y: float) -> float:
@@ -141,3 +171,9 @@ class Grid:
                 if worst is None or excess > worst[0]:
                     worst = (excess, absolute, relative, (s, l, ("delay", "slew")[column]))
         return worst
+
+    def earlier_excess(self, slews, loads, pct: float, bound: float) -> float:
+        """Worst excess of an earlier index of this grid over its own centres and this grid's"""
+        earlier = Grid(list(slews), list(loads), self.measured)
+        points = [(s, l) for _, _, s, l in earlier.checks() + self.checks()]
+        return earlier.worst_error(pct, bound, points)[0]

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # accuracy checks that fail CI when they stand on the list
-ACCURACY = {"reference", "arcs", "heldout-sigma", "paths", "unseen", "kit-median"}
+ACCURACY = {"reference", "arcs", "heldout-sigma", "paths", "unseen", "kit-median", "step"}
 UNBUILT = "unbuilt:"
 # a left-out cell at a corner, or a whole corner: the only presence rows allowed
 LEFT_OUT = re.compile(r"^(?:[^/]+/)?[^/]+/present$")

@@ -152,3 +152,172 @@ def test_unseen_error_by_hand():
     assert absolute == pytest.approx(1 / 3 - 1 / 9)
     assert relative == pytest.approx(200.0)
     assert excess == pytest.approx(40.0)
+
+
+# early stop
+
+@pytest.mark.parametrize("history, stops", [
+    # halving every pass just reaches the target from 8 after pass 1, 4 after pass 2 and 2 after pass 3
+    ([16.0, 7.99], False),
+    ([16.0, 8.0], False),
+    ([16.0, 8.01], True),
+    ([16.0, 8.0, 3.99], False),
+    ([16.0, 8.0, 4.0], False),
+    ([16.0, 8.0, 4.01], True),
+    ([16.0, 8.0, 4.0, 1.99], False),
+    ([16.0, 8.0, 4.0, 2.0], False),
+    ([16.0, 8.0, 4.0, 2.01], True),
+])
+def test_early_stop_on_either_side_of_a_drop_that_just_reaches_the_target(history, stops):
+    reason = grid.stop_early(history, 4)
+    print(f"{history}: {reason}")
+    assert bool(reason) == stops
+    if stops:
+        assert f"in pass {len(history) - 1}, a drop of " in reason
+
+
+def test_early_stop_assumes_no_fixed_gain_per_pass():
+    # a knee split in pass 3 cuts 60 times the target to 5, and pass 4 brings it in; four
+    # times a pass would give up on 5 with one pass left
+    knee = [3800.0, 480.0, 60.0, 5.0, 0.4]
+    for number in range(len(knee)):
+        assert grid.stop_early(knee[:number + 1], 4) is None
+    # a knee that pass 2 puts on an index value, measured through tests/test_arcs.py
+    assert grid.stop_early([2.997, 1.998], 4) is None
+    assert grid.stop_early([2.997, 1.998, 0.0], 4) is None
+    # the same table judged on its own pass 0 centres alone looks stuck
+    assert grid.stop_early([1.998, 1.998], 4)
+
+
+@pytest.mark.parametrize("history, drop", [
+    ([3.0, 3.0], "1"),        # stuck
+    ([3.0, 4.0], "0.75"),     # rose
+    ([0.5, 4.0], "0.125"),    # rose from a pass 0 that met the target at its own centres
+    ([0.0, 4.0], "0"),
+])
+def test_a_miss_that_did_not_fall_stops_at_once(history, drop):
+    for passes in (1, 4, 40):
+        reason = grid.stop_early(history, passes)
+        print(f"{history} of {passes} passes: {reason}")
+        assert reason.startswith(f"went from {history[0]:.3g} to {history[1]:.3g} times the target in pass 1, "
+                                 f"a drop of {drop} that over the {passes - 1} passes left would reach ")
+
+
+def test_a_table_at_or_inside_the_target_is_never_stopped():
+    for history in ([1000.0], [2.0, 1.0], [2.0, 0.2], [1.0, 1.0], [0.5, 0.9, 1.0], [64.0, 32.0, 16.0, 8.0, 1.0]):
+        assert grid.stop_early(history, 4) is None
+    # pass 0 gives no evidence however far out it is
+    assert grid.stop_early([1e9], 4) is None
+
+
+def test_the_last_pass_has_no_passes_left():
+    assert grid.stop_early([16.0, 8.0, 4.0, 2.0, 1.01], 4) == (
+        "went from 2 to 1.01 times the target in pass 4, a drop of 1.98 that over the 0 passes left "
+        "would reach 1.01 times")
+
+
+@pytest.mark.parametrize("history", [
+    [], [float("nan")], [3.0, float("nan")], [float("nan"), 3.0], [float("inf"), 3.0], [3.0, float("inf")],
+    [3.0, -1.0], ["3.0", 2.0], [None], [3.0, True], [8.0, 4.0, 2.0, 1.5, 1.2, 1.1],
+])
+def test_garbled_history_fails(history):
+    with pytest.raises(ValueError):
+        grid.stop_early(history, 4)
+
+
+def test_a_huge_drop_or_rise_does_not_overflow():
+    assert grid.stop_early([1e300, 2.0], 4) is None
+    assert "would reach inf times" in grid.stop_early([1e-300, 2.0], 4)
+
+
+@pytest.mark.parametrize("knee, expected", [
+    (0.25, 3.75),   # a new centre finds the earlier index worse than its own centre did
+    (0.5, 5.0),     # the earlier index's own centre is its worst
+])
+def test_earlier_index_judged_on_its_own_and_the_new_centres(knee, expected):
+    # delay turns at the knee; the earlier index is [0, 1] in slew and the current one adds 0.5
+    table = grid.Grid([0.0, 0.5, 1.0], [0.0, 1.0])
+    for s in (0.0, 0.25, 0.5, 0.75, 1.0):
+        table.measured[grid.key(s, 0.5)] = (abs(s - knee), 1.0)
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (abs(s - knee), 1.0)
+    excess = table.earlier_excess([0.0, 1.0], [0.0, 1.0], 2.5, 0.1)
+    print(f"knee at {knee}: earlier index {excess:.3f} times off")
+    assert excess == pytest.approx(expected)
+
+
+def test_earlier_index_over_missing_points_fails():
+    table = grid.Grid([0.0, 0.5, 1.0], [0.0, 1.0])
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (s, 1.0)
+    with pytest.raises(KeyError):
+        table.earlier_excess([0.0, 1.0], [0.0, 1.0], 2.5, 0.1)
+
+
+# delay and slew columns
+
+@pytest.mark.parametrize("delay_high, slew_high, kind", [
+    (0.06, 0.08, "slew"),
+    (0.08, 0.06, "delay"),
+])
+def test_worst_of_delay_and_slew_at_one_point_in_either_order(delay_high, slew_high, kind):
+    table = grid.Grid([0.1, 0.3], [0.002, 0.006])
+    plane = lambda s, l: 0.5 + s + 10.0 * l
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (plane(s, l), 2.0 * plane(s, l))
+    (s, l), = table.unseen()
+    table.measured[grid.key(s, l)] = (plane(s, l) / (1 + delay_high), 2.0 * plane(s, l) / (1 + slew_high))
+    excess, absolute, relative, where = table.worst_error(5.0, 0.002, [(s, l)])
+    print(f"delay {delay_high:.0%} and slew {slew_high:.0%} high: worst {where[2]} at {relative:.2f} %")
+    assert where == (s, l, kind)
+    assert relative == pytest.approx(100 * max(delay_high, slew_high))
+    assert excess == pytest.approx(100 * max(delay_high, slew_high) / 5.0)
+
+
+def test_a_slew_that_misses_alone_is_found():
+    table = grid.Grid([0.1, 0.3], [0.002, 0.006])
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (1.0, 0.2)
+    (_, _, s, l), = table.checks()
+    table.measured[grid.key(s, l)] = (1.0, 0.25)
+    assert table.worst_error(2.5, 0.001)[3] == (s, l, "slew")
+    assert table.misses(2.5, 0.001) == ([0], [0])
+
+
+def test_error_against_a_zero_reference():
+    # a zero reference has no relative error to speak of, so only the absolute bound can hold it
+    assert grid.error(0.003, 0.0) == (pytest.approx(0.003), float("inf"))
+    assert grid.error(-0.003, 0.0) == (pytest.approx(0.003), float("inf"))
+    assert grid.error(0.0, 0.0) == (0.0, float("inf"))
+    assert grid.error(0.0, 0.004) == (pytest.approx(0.004), pytest.approx(100.0))
+    assert grid.error(0.0, -0.004) == (pytest.approx(0.004), pytest.approx(100.0))
+    assert grid.within(0.0, 0.0, 2.5, 0.001)
+    assert grid.within(0.00099, 0.0, 2.5, 0.001)
+    assert not grid.within(0.00101, 0.0, 2.5, 0.001)
+    assert not grid.within(-0.00101, 0.0, 2.5, 0.001)
+
+
+def test_worst_error_at_a_zero_reference_ranks_by_the_absolute_part():
+    table = grid.Grid([0.0, 1.0], [0.0, 1.0])
+    for s, l in table.points():
+        table.measured[grid.key(s, l)] = (0.003, 0.5)
+    (_, _, s, l), = table.checks()
+    table.measured[grid.key(s, l)] = (0.0, 0.5)
+    excess, absolute, relative, where = table.worst_error(2.5, 0.001)
+    assert where == (s, l, "delay") and relative == float("inf")
+    assert absolute == pytest.approx(0.003) and excess == pytest.approx(3.0)
+
+
+# 6.25 % of 64 is 4 and 0.5 of 8 is 6.25 %, so the values on each bound are exact in binary
+@pytest.mark.parametrize("value, reference, pct, inside", [
+    # held by the percentage alone, 4 being far past the bound of 0.5
+    (68.0, 64.0, 6.25, True), (68.0 - 1e-9, 64.0, 6.25, True), (68.0 + 1e-9, 64.0, 6.25, False),
+    (60.0, 64.0, 6.25, True), (60.0 + 1e-9, 64.0, 6.25, True), (60.0 - 1e-9, 64.0, 6.25, False),
+    # held by the bound of 0.5 alone, 6.25 % being past 5 %
+    (8.5, 8.0, 5.0, True), (8.5 - 1e-12, 8.0, 5.0, True), (8.5 + 1e-12, 8.0, 5.0, False),
+    (7.5, 8.0, 5.0, True), (7.5 + 1e-12, 8.0, 5.0, True), (7.5 - 1e-12, 8.0, 5.0, False),
+])
+def test_within_on_each_side_of_the_percent_and_the_absolute_bound(value, reference, pct, inside):
+    absolute, relative = grid.error(value, reference)
+    print(f"{value!r} against {reference}: {absolute!r}, {relative!r} %")
+    assert grid.within(value, reference, pct, 0.5) == inside

@@ -36,6 +36,7 @@ def test_allowed_rows_pass(tmp_path, capsys, key):
     ("bisdat:reference", "accuracy check reference"),
     ("bisdat:arcs:bisdat_nand2_1", "accuracy check arcs"),
     ("bisdat:unseen:x", "accuracy check unseen"),
+    ("open:step:tt_025C_0v60", "accuracy check step"),
     ("check:heldout-sigma", "accuracy check heldout-sigma"),
     ("bisdat:paths", "accuracy check paths"),
     ("bisdat:kit-median:tt_025C_1v80", "accuracy check kit-median"),

@@ -1,7 +1,8 @@
 """Arc tables: batching, measurement, refinement and unseen points"""
 
 import logging
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 
 from bisdat import decks, grid, netlist
 from bisdat.characterise.context import RETRIES, T_START, corner_name, tag
@@ -14,17 +15,41 @@ ARC_PS = 2.0
 TARGET_PCT = ARC_PCT / 2
 TARGET_PS = ARC_PS / 2
 
-# Copies per arc deck, taken in order of slew so that each deck's edges end close together
+# Copies per arc deck at most. A deck holds copies whose own time steps lie within a factor of
+# DECK_SPAN, and so do their transient lengths, so that no copy runs far finer or longer than it
+# needs.
 COPIES = 150
+DECK_SPAN = 2.0
 
 # Load of the fanout-of-four inverter in F, about four inverter inputs
 FO4_LOAD = 10e-15
 
-# Drain capacitance of a small cell's own output in F, which bounds its fastest edge
-OWN_LOAD = 2e-15
+# A small cell's fastest output edge at load C, with a step at its input, is no shorter than the
+# fanout-of-four inverter's faster slew times (C + EDGE_OWN) / EDGE_LOAD. Every copy of the CI
+# sample at 1.80 V and 0.60 V lies above this line, the baseline INV at 0.60 V by a factor of 1.2.
+EDGE_OWN = 0.5e-15
+EDGE_LOAD = 25e-15
 
-# An output edge of fewer time steps than this is measured too coarsely to keep
-MIN_STEPS = 5
+# An output edge is also no shorter than this share of the input ramp: the CI sample's output
+# slews were at least 0.047 of their full input ramp.
+RAMP_SHARE = 0.025
+
+# Time steps across the fastest output edge and the input ramp. Output slews of the CI sample moved
+# by up to 0.39 % at 6 to 8 steps, 0.24 % at 10 to 12 and 0.08 % at 16 to 20 against a run at an
+# eight times finer step.
+EDGE_STEPS = 16
+RAMP_STEPS = 10
+
+# A measured output edge of fewer steps than this runs again at a step of its own slew over
+# EDGE_STEPS
+MIN_STEPS = 10
+
+# Settling time after the slowest ramp, in slowest fanout-of-four slews: at least SETTLE_MIN, and
+# one per SETTLE_LOAD of load and own output. The CI sample's outputs ended within 0.53 slews per
+# fF of load plus 1 fF.
+SETTLE_MIN = 4.0
+SETTLE_OWN = 1e-15
+SETTLE_LOAD = 1.7e-15
 
 
 @dataclass
@@ -43,6 +68,10 @@ class Table:
     note: str = ""
     worst: tuple | None = None
     unseen: tuple | None = None
+    steps: dict = field(default_factory=dict)
+    # worst centre excess after each pass, and why refinement stopped early
+    history: list[float] = field(default_factory=list)
+    stopped: str = ""
 
     @property
     def label(self) -> str:
@@ -73,45 +102,87 @@ def make_tables(context) -> list[Table]:
 
 
 def settle(context, variant: str, supply: float, loads) -> float:
-    """Transient time after the slowest ramp for the outputs to cross their thresholds,
-    from the fanout-of-four inverter's slowest slew scaled to the largest load"""
+    """Transient time after the slowest ramp for every output to cross its thresholds"""
     slowest = max(context.fo4[variant, supply].values())
-    return max(3.0 * slowest * max(loads) / context.capacitance(FO4_LOAD), 20.0 * slowest)
+    load = (max(loads) + context.capacitance(SETTLE_OWN)) / context.capacitance(SETTLE_LOAD)
+    return slowest * max(SETTLE_MIN, load)
 
 
-def step(context, variant: str, supply: float, load: float) -> float:
-    """Largest time step: a tenth of the fastest output edge expected at this load"""
+def copy_step(context, variant: str, supply: float, point, spread: float = 1.0) -> float:
+    """Largest time step for one copy (input edge, index slew, load): a share of its input ramp
+    and of the fastest output edge possible at its load and ramp. spread is how many times faster
+    than nominal a sample may switch."""
+    edge, slew, load = point
     fastest = min(context.fo4[variant, supply].values())
-    fo4_load = context.capacitance(FO4_LOAD)
-    return fastest * min(load + context.capacitance(OWN_LOAD), fo4_load) / fo4_load / 10.0
+    ramp = decks.ramp_time(slew, context.header, edge)
+    output = max(fastest * (load + context.capacitance(EDGE_OWN)) / context.capacitance(EDGE_LOAD),
+                 RAMP_SHARE * ramp)
+    return min(output / EDGE_STEPS, ramp / RAMP_STEPS) / spread
 
 
-def arc_decks(context, groups, factor: float):
-    """Decks of at most COPIES points, taken in order of load and then slew, so that one
-    deck's time step suits all of its copies"""
+def copy_length(context, variant: str, supply: float, point) -> float:
+    """Transient time one copy needs after its input edge starts"""
+    edge, slew, load = point
+    return decks.ramp_time(slew, context.header, edge) + settle(context, variant, supply, [load])
+
+
+def step(context, variant: str, supply: float, points, spread: float = 1.0) -> float:
+    """Largest time step of a deck: the smallest of its copies'"""
+    return min(copy_step(context, variant, supply, point, spread) for point in points)
+
+
+def chunks(points, own_step, own_length):
+    """Copies of alike step and length, each within a factor DECK_SPAN, in decks of at most
+    COPIES, fastest first"""
+    def band(value):
+        return math.floor(math.log(value) / math.log(DECK_SPAN))
+
+    buckets = {}
+    for point in points:
+        buckets.setdefault((band(own_step(point)), band(own_length(point))), []).append(point)
+    found = []
+    for bucket in sorted(buckets):
+        ordered = sorted(buckets[bucket], key=lambda point: (own_step(point), point[2], point[1], point[0]))
+        found += [ordered[first:first + COPIES] for first in range(0, len(ordered), COPIES)]
+    return found
+
+
+def arc_decks(context, groups, lengths=None, limits=None, finer: float = 1.0):
+    """Decks of alike copies (see chunks). lengths scales a point's settling time and limits caps
+    its step (both by (group key, point)); finer divides every step."""
+    lengths = lengths or {}
+    limits = limits or {}
     deck_list, owners = [], []
     t_start = context.time(T_START)
     for (name, supply, arc), (tables, points) in groups.items():
-        ordered = sorted(points, key=lambda point: (point[2], point[1], point[0]))
-        for first in range(0, len(ordered), COPIES):
-            chunk = ordered[first:first + COPIES]
+        variant = tables[0].variant
+
+        def own_step(point):
+            rule = copy_step(context, variant, supply, point)
+            return min(rule, limits.get(((name, supply, arc), point), rule))
+
+        def own_length(point):
+            return copy_length(context, variant, supply, point) * lengths.get(((name, supply, arc), point), 1.0)
+
+        for number, chunk in enumerate(chunks(points, own_step, own_length)):
             ramps = [decks.ramp_time(slew, context.header, edge) for edge, slew, _ in chunk]
             loads = [load for *_, load in chunk]
-            variant = tables[0].variant
-            stop = t_start + max(ramps) + settle(context, variant, supply, loads) * factor
-            time_step = step(context, variant, supply, min(loads)) / factor
+            length = max(lengths.get(((name, supply, arc), point), 1.0) for point in chunk)
+            stop = t_start + max(ramps) + settle(context, variant, supply, loads) * length
+            time_step = min(own_step(point) for point in chunk) / finer
             side = "-".join(f"{pin}{level}" for pin, level in arc.side)
             deck_list.append(decks.arc_deck(
-                f"arc-{name}-{arc.pin}-{arc.output}-{side}-{tag(supply)}-{first // COPIES}",
+                f"arc-{name}-{arc.pin}-{arc.output}-{side}-{tag(supply)}-{number}",
                 context.setting(supply), context.subckts[name], context.deck_path(context.netlists[name]), arc,
                 chunk, t_start, stop, time_step))
             owners.append(((name, supply, arc), tables, chunk, time_step))
     return deck_list, owners
 
 
-def measure(context, tables: list[Table], wanted=None):
-    """Measure every missing point of the tables, or the points that wanted(table) names,
-    one deck per arc"""
+def measure(context, tables: list[Table], wanted=None, finer: float = 1.0):
+    """Measure every missing point of the tables, or the points that wanted(table) names, one
+    deck per arc. A copy that did not settle runs again twice as long, one whose output edge
+    spans too few steps again at a step of its own, and one whose run failed both."""
     groups = {}
     for table in tables:
         entry = groups.setdefault((table.name, table.supply, table.arc), ([], []))
@@ -122,11 +193,18 @@ def measure(context, tables: list[Table], wanted=None):
             points = [point for point in wanted(table) if grid.key(*point) not in table.grid.measured]
         entry[1].extend((table.edge, s, l) for s, l in points)
     groups = {k: v for k, v in groups.items() if v[1]}
-    factor = 1.0
+    # a point measured before is measured again no coarser than its recorded step
+    lengths, limits = {}, {}
+    for group_key, (group_tables, points) in groups.items():
+        for table in group_tables:
+            for point in points:
+                recorded = table.steps.get(grid.key(point[1], point[2]))
+                if point[0] == table.edge and recorded is not None:
+                    limits[group_key, point] = recorded
     for attempt in range(RETRIES + 1):
         if not groups:
             return
-        deck_list, owners = arc_decks(context, groups, factor)
+        deck_list, owners = arc_decks(context, groups, lengths, limits, finer)
         results = context.run(deck_list)
         retry, errors = {}, {}
         for (group_key, group_tables, points, time_step), result in zip(owners, results):
@@ -134,22 +212,31 @@ def measure(context, tables: list[Table], wanted=None):
             if result.error:
                 errors[group_key] = result.tail()
                 failed_points.extend(points)
+                for point in points:
+                    lengths[group_key, point] = 2.0 * lengths.get((group_key, point), 1.0)
+                    limits[group_key, point] = time_step / 2.0 * finer
                 retry[group_key] = (group_tables, failed_points)
                 continue
-            for index, (edge, slew, load) in enumerate(points):
+            for index, point in enumerate(points):
+                edge, slew, load = point
                 delay = result.values.get(f"delay{index}")
                 slew_out = result.values.get(f"slew{index}")
-                if delay is None or slew_out is None or context.time(slew_out) < MIN_STEPS * time_step:
-                    failed_points.append((edge, slew, load))
+                if delay is None or slew_out is None:
+                    failed_points.append(point)
+                    lengths[group_key, point] = 2.0 * lengths.get((group_key, point), 1.0)
+                    continue
+                if context.time(slew_out) < MIN_STEPS * time_step:
+                    failed_points.append(point)
+                    limits[group_key, point] = context.time(slew_out) / EDGE_STEPS * finer
                     continue
                 for table in group_tables:
                     if table.edge == edge:
                         table.grid.measured[grid.key(slew, load)] = (
                             context.time(delay), context.time(slew_out) / context.header.slew_derate_from_library)
+                        table.steps[grid.key(slew, load)] = time_step
             if failed_points:
                 retry[group_key] = (group_tables, failed_points)
         groups = retry
-        factor *= 2
     for group_key, (group_tables, points) in groups.items():
         for table in group_tables:
             if any(edge == table.edge for edge, _, _ in points):
@@ -159,13 +246,14 @@ def measure(context, tables: list[Table], wanted=None):
                                   f"{errors[group_key]}")
                     continue
                 table.note = (f"{len(points)} points did not settle or resolve after {RETRIES} "
-                              f"longer and finer runs, "
+                              f"longer or finer runs, "
                               f"first at {context.units.where(points[0][1], points[0][2])}")
 
 
 def characterise_arcs(context) -> list[Table]:
     tables = make_tables(context)
     target_bound = context.time(TARGET_PS * 1e-12)
+    earlier = {}
     for number in range(grid.PASSES + 1):
         open_tables = [table for table in tables if table.status == "open"]
         if not open_tables:
@@ -178,17 +266,37 @@ def characterise_arcs(context) -> list[Table]:
             slew_intervals, load_intervals = table.grid.misses(TARGET_PCT, target_bound)
             if not slew_intervals and not load_intervals:
                 table.status = "ok"
-            elif number == grid.PASSES:
+                continue
+            table.history.append(table.grid.worst_error(TARGET_PCT, target_bound)[0])
+            if number == grid.PASSES:
                 table.status = "miss"
-            else:
-                table.grid.split(slew_intervals, load_intervals)
+                continue
+
+            # judge the last drop on the new centres too, because the earlier table's worst was
+            # taken over fewer points and a new centre often finds it worse than that
+            if number:
+                table.history[-2] = table.grid.earlier_excess(*earlier[id(table)], TARGET_PCT, target_bound)
+            table.stopped = grid.stop_early(table.history, grid.PASSES) or ""
+            if table.stopped:
+                table.status = "miss"
+                continue
+            earlier[id(table)] = (list(table.grid.slews), list(table.grid.loads))
+            table.grid.split(slew_intervals, load_intervals)
+        stopped = [table for table in open_tables if table.stopped]
+        if stopped:
+            log.info("pass %d: %d tables stopped early", number, len(stopped))
     for table in tables:
         if table.status in ("ok", "miss"):
             table.worst = in_ps(context, table.grid.worst_error(TARGET_PCT, target_bound))
         if table.status == "miss":
             _, absolute, relative, (s, l, kind) = table.worst
-            table.note = (f"{kind} between points misses half the arc bound after {grid.PASSES} passes: "
-                          f"{relative:.2f} % ({absolute:.2f} ps) at {context.units.where(s, l)}")
+            figure = f"{relative:.2f} % ({absolute:.2f} ps) at {context.units.where(s, l)}"
+            if table.stopped:
+                table.note = (f"{kind} between points misses half the arc bound after pass "
+                              f"{len(table.history) - 1} of {grid.PASSES}: {figure}, stopped early because "
+                              f"its worst centre {table.stopped}")
+            else:
+                table.note = f"{kind} between points misses half the arc bound after {grid.PASSES} passes: {figure}"
 
     # judge the refined tables at fixed unseen points against the arc bound itself
     refined = [table for table in tables if table.status == "ok"]

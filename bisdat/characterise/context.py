@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from bisdat import decks, netlist
+from bisdat import decks, modellib, netlist
 from bisdat.pool import FOLDER_DEPTH, Deck, run_decks
 
 # A copy whose output has not settled at the end of its transient, or whose run failed twice, is
@@ -48,9 +48,21 @@ class Context:
         self.fo4_delays = {}
         self.ratios = {}
         self.unscaled = {}
+        self.reduced_lib = None
 
     def setting(self, supply: float) -> decks.Setting:
-        return decks.Setting(self.kit.model_lib, self.config.temperature, supply, self.header, self.units)
+        return decks.Setting(self.deck_path(self.model_file()), self.config.temperature, supply, self.header,
+                             self.units)
+
+    def model_file(self) -> Path:
+        """The build's reduced model library, which the flow writes first. A context used on its own
+        writes it at its first deck when the file is missing."""
+        if self.reduced_lib is None:
+            path = self.build / "models" / modellib.NAME
+            if not path.is_file():
+                modellib.write(self.kit, path.parent)
+            self.reduced_lib = path
+        return self.reduced_lib
 
     def time(self, seconds: float) -> float:
         return seconds / self.units.time

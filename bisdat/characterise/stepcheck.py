@@ -1,0 +1,130 @@
+"""Time step check at table corners"""
+
+import logging
+import math
+from dataclasses import dataclass, replace
+
+from bisdat import grid
+from bisdat.characterise import arcs
+
+log = logging.getLogger("bisdat")
+
+# The corner copies run again at this many times finer a step, and must agree within a fifth of
+# the refinement target
+FINER = 4
+STEP_PCT = arcs.TARGET_PCT / 5
+STEP_PS = arcs.TARGET_PS / 5
+
+COLUMNS = ("delay", "slew")
+
+
+@dataclass
+class Comparison:
+    """One corner value of one table at its own step and at the finer one"""
+
+    table: arcs.Table
+    slew: float
+    load: float
+    kind: str
+    coarse: float
+    fine: float | None
+    step: float
+
+    def excess(self, bound: float) -> float:
+        """How far past the check's bound the two values lie, in units of the bound; a value the
+        finer run did not measure is infinitely far"""
+        if self.fine is None or not math.isfinite(self.fine) or not math.isfinite(self.coarse):
+            return math.inf
+        absolute, relative = grid.error(self.coarse, self.fine)
+        return min(absolute / bound, relative / STEP_PCT)
+
+
+def corners(table: arcs.Table) -> list[tuple[float, float]]:
+    slews, loads = table.grid.slews, table.grid.loads
+    return [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
+
+
+def finer_tables(tables: list[arcs.Table]) -> list[arcs.Table]:
+    """A copy of each table that holds its corners only, with the steps they were measured at"""
+    copies = []
+    for table in tables:
+        points = corners(table)
+        missing = [point for point in points if grid.key(*point) not in table.steps]
+        if missing:
+            raise ValueError(f"{table.label}: no time step recorded at {missing[0]}")
+        shadow = grid.Grid(sorted({s for s, _ in points}), sorted({l for _, l in points}))
+        copies.append(replace(table, grid=shadow, status="open", note="",
+                              steps={grid.key(*point): table.steps[grid.key(*point)] for point in points}))
+    return copies
+
+
+def compare(tables: list[arcs.Table], finer: list[arcs.Table]) -> list[Comparison]:
+    found = []
+    for table, shadow in zip(tables, finer):
+        for slew, load in corners(table):
+            point = grid.key(slew, load)
+            coarse = table.grid.measured[point]
+            fine = shadow.grid.measured.get(point)
+            for column, kind in enumerate(COLUMNS):
+                found.append(Comparison(table, slew, load, kind, coarse[column],
+                                        None if fine is None else fine[column], table.steps[point]))
+    return found
+
+
+def worst(comparisons: list[Comparison], bound: float) -> Comparison | None:
+    result = None
+    for comparison in comparisons:
+        if result is None or comparison.excess(bound) > result.excess(bound):
+            result = comparison
+    return result
+
+
+def check_steps(context, tables: list[arcs.Table]) -> tuple[list[Comparison], list[Comparison]]:
+    """Run the corners of every written table again at a four times finer step: every comparison,
+    and those that miss"""
+    written = [table for table in tables if table.status == "ok"]
+    finer = finer_tables(written)
+    log.info("step check: %d corners of %d tables at a %d times finer step", 4 * len(finer), len(finer), FINER)
+    arcs.measure(context, finer, lambda table: corners(table), finer=FINER)
+    bound = context.time(STEP_PS * 1e-12)
+    comparisons = compare(written, finer)
+    return comparisons, [comparison for comparison in comparisons if comparison.excess(bound) > 1.0]
+
+
+def report_lines(context, comparisons: list[Comparison], misses: list[Comparison]) -> list[str]:
+    bound = context.time(STEP_PS * 1e-12)
+    lines = [f"Every corner of every written table was run again at a {FINER} times finer step, and its",
+             f"delay and slew must agree within {STEP_PCT:g} % or {STEP_PS:g} ps.", ""]
+    if not comparisons:
+        return lines + ["No table was written, so no corner was compared, and the check fails."]
+    tables = len({comparison.table.label for comparison in comparisons})
+    lines.append(f"{len(comparisons)} values at {len(comparisons) // 2} corners of {tables} tables compared, "
+                 f"{len(misses)} missed.")
+    lines += ["", "| Table | Worst corner | Value | Step (ps) | At its step | At the finer step | Difference |",
+              "|---|---|---|---|---|---|---|"]
+    by_table = {}
+    for comparison in comparisons:
+        by_table.setdefault(comparison.table.label, []).append(comparison)
+    for label, group in by_table.items():
+        found = worst(group, bound)
+        lines.append(f"| {label} | {context.units.where(found.slew, found.load)} | {found.kind} | "
+                     f"{context.units.ps(found.step):.4g} | {value_text(context, found.coarse)} | "
+                     f"{value_text(context, found.fine)} | {difference_text(context, found)} |")
+    return lines
+
+
+def value_text(context, value) -> str:
+    return "not measured" if value is None else f"{context.units.ps(value):.6g} ps"
+
+
+def difference_text(context, comparison: Comparison) -> str:
+    if comparison.fine is None:
+        return "not measured"
+    absolute, relative = grid.error(comparison.coarse, comparison.fine)
+    return f"{relative:.3f} % ({context.units.ps(absolute):.3g} ps)"
+
+
+def miss_line(context, comparison: Comparison) -> str:
+    return (f"{comparison.table.label}: {comparison.kind} at {context.units.where(comparison.slew, comparison.load)} "
+            f"is {value_text(context, comparison.coarse)} at its step and {value_text(context, comparison.fine)} "
+            f"at a {FINER} times finer one ({difference_text(context, comparison)})")

@@ -1,0 +1,2 @@
+* a parameter after the definitions
+.param tail = {gain+1}

@@ -1,0 +1,5 @@
+* bisdat_thick__inv_1
+.subckt bisdat_thick__inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.65 l=0.5
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends

@@ -107,11 +107,34 @@ threshold far less than the high-Vt one (at 0.60 V the baseline inverter's risin
 2,400 times and the svt inverter's about 200 times, in the CI run of this release). A table is
 refined where the bilinear value at a rectangle centre, checked by a direct run, misses by more than
 half of the arc bound (2.5 % or 1 ps). Refinement splits the axis whose curvature explains the miss,
-for at most four passes. A refined table is then measured at fixed unseen points, which neither a
+for at most four passes. A table also stops early, and is left out with its miss, when its worst
+centre miss fell over the last pass by a factor that, repeated over the passes left, cannot reach
+the target, and at once when the miss did not fall. The miss before the pass is taken over the
+earlier index's own centres and the new ones, because a finer index often finds a worse spot that
+the coarser centres never sampled. No fixed gain per pass is assumed, and a delay that changes sign
+inside the table is no reason to stop. A refined table is then measured at fixed unseen points, which neither a
 grid point nor a centre check holds: a third of the way in slew and two thirds in load of the first,
 middle and last rectangle along each axis. There it must meet the arc bound itself (5 % or 2 ps). A
 table that still misses, or misses at an unseen point, and a point whose measurement fails, leave
 their cell out of that supply's Liberty, and the run lists them in `build/report/misses.txt`.
+
+Each arc's copies are grouped into decks of alike copies. A copy's time step is the smaller of a
+tenth of its input ramp and a sixteenth of the fastest output edge it can have, which is the larger
+of the fanout-of-four inverter's faster slew times (load + 0.5 fF) / 25 fF and 0.025 of the input
+ramp. Every output edge of the CI sample was longer than both figures. A deck holds at most 150
+copies whose steps, and whose transient lengths, lie within a factor of two, and it runs at its
+fastest copy's step. A measured output edge of fewer than ten steps runs again at a step of its own
+slew over 16, and an edge that did not settle runs again twice as long. At ten steps an output slew
+lies within about 0.25 % of a run at an eight times finer step, and at 16 to 20 steps within
+0.08 %.
+
+The rule is checked, not assumed. `bisdat run --check-step` runs the four corners of every written
+table again, in decks that hold only those copies, at a quarter of the step at which each value was
+measured, and fails the run (exit status 1) when a delay or slew differs by more than 0.5 % and
+0.2 ps, a fifth of the refinement target. A corner that the finer run does not measure fails it
+too. The comparison of every table is in `build/report/step-check.md`. A Monte Carlo deck will size
+its step for a sample three times faster than nominal, and the check gains a `tt_mm` deck then (row
+`unbuilt:montecarlo`).
 
 Near threshold the delay of a table can change sign inside it. At large slews and small loads the
 output of a cell whose switching point lies away from half the supply crosses its threshold before
@@ -152,6 +175,17 @@ build keeps its cache. The cache in `build/cache` is keyed by the deck text, the
 text, the `.spiceinit` and spinit files, and every netlist and model file that the deck reaches. A
 result whose measure failed (an edge that did not settle) is cached as failed, so a rerun goes
 straight to the longer run.
+
+Each run writes a reduced copy of the kit's model library to `build/models/sky130.reduced.lib.spice`,
+and every deck of the run loads that copy. It holds the kit's `tt` and `tt_mm` sections with their
+include files read in place, every `.param` and `.option` statement, and only the definitions of the
+transistors that the variants use (nfet_01v8, pfet_01v8 and pfet_01v8_hvt), whichever variants the
+run builds. ngspice otherwise spends about 3.5 s of every run loading devices that the cells never
+instantiate, and loading the copy takes about 0.1 s. Its content is part of every deck's cache key,
+and a netlist that needs a device the copy lacks stops the run before any ngspice run, with the
+device named. signoff simulates with the kit's full library. `tests/test_modellib.py` runs one NAND2
+arc deck against both libraries, at `tt` and at `tt_mm` with a fixed seed, and requires identical
+measurements.
 
 A run that fails (an ngspice error, or an exit status other than 0, such as a run killed by the
 out-of-memory killer) is run once more as it is and then goes through the same longer and finer
