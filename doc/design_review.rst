@@ -404,8 +404,8 @@ passes on main.
        (faults: current written as power, power halved).
    * - T6
      - No test covered a slew derate other than 1, the limits just past each bound (2.5 % or 1 ps,
-       2 ps at an unseen point, 4.9 and 5.1 steps, workers 257, -1, 2.5 and true, an empty cell
-       list), ``.temp`` in every deck kind, a garbled header number, a kit Liberty without the
+       2 ps at an unseen point, 4.9 and 5.1 steps, now 9.9 and 10.1, workers 257, -1, 2.5 and
+       true, an empty cell list), ``.temp`` in every deck kind, a garbled header number, a kit Liberty without the
        cell, an unreadable LEF size, or a failed table through ``flow.run``. ``--workers 2.5`` and
        ``workers = true`` were accepted or ended in an argparse usage block.
      - minor
@@ -415,7 +415,7 @@ passes on main.
        ``tests/test_decks.py::test_slew_derate_scales_every_ramp``,
        ``tests/test_grid.py::test_centre_just_past_the_refinement_target``,
        ``tests/test_arcs.py::test_unseen_points_judged_against_2_ps``,
-       ``tests/test_arcs.py::test_an_edge_of_fewer_than_five_steps_is_not_kept``,
+       ``tests/test_arcs.py::test_an_edge_of_fewer_than_ten_steps_is_not_kept``,
        ``tests/test_config.py``, ``tests/test_cli.py``,
        ``tests/test_decks.py::test_temperature_is_in_every_deck_and_its_key``, ``tests/test_kit.py``
        and ``tests/test_flow.py::test_a_failing_table_through_the_run_leaves_its_cell_and_empty_corner_out``.
@@ -546,3 +546,111 @@ design that did not land.
      - S6 and the README are updated here. The architecture document is not the project's to
        edit, and stands as it is.
      - This table.
+
+Third round, after the supply grid
+----------------------------------
+
+The third round of the plan's review came from probes run against the landed project (the cost of
+the CI sample's 207 runs, the line where the svt rise delay changes sign, supplies of 0.65 V and
+0.75 V that no run had used), a reading of the landed code and a new user's run with bad inputs.
+One reviewer then read the changed plan. The findings keep their identifiers from the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The CI sample spent 923 s of its 2,429 s of ngspice time loading the combined model library,
+       about 3.5 s a run, almost all of it for device definitions that the cells never use.
+     - serious
+     - Each run writes a reduced copy of the ``tt`` and ``tt_mm`` sections with every ``.param``
+       and ``.option`` and only the three transistors of the variants, and every deck loads it.
+       Its content is in every cache key, and a netlist that needs another device stops the run.
+     - ``tests/test_modellib.py::test_full_and_reduced_library_measure_alike_tt``,
+       ``test_full_and_reduced_library_measure_alike_tt_mm``, ``test_missing_device_names_it``,
+       ``test_reduced_library_keeps_every_param_and_option_and_only_the_wanted_devices``, and
+       the CI sample before and after (README, Time).
+   * - R33
+     - Two 150-copy decks at 0.60 V run at a four times finer step moved an INV output slew by
+       3.3 %, and the same copies in other decks moved by up to 2.2 %, almost all at the smallest
+       index slew.
+     - serious
+     - A copy's step is a tenth of its input ramp or a sixteenth of the fastest output edge it can
+       have at its load and ramp, decks hold copies of alike step and length, and an edge of fewer
+       than ten steps runs again at a step of its own. The corners of every CI table are run again
+       at a quarter of their step and must agree within 0.5 % or 0.2 ps.
+     - ``tests/test_stepcheck.py``, ``tests/test_arcs.py::test_step_and_stop_by_hand``,
+       ``test_decks_hold_copies_of_alike_step_and_length``,
+       ``test_an_edge_of_fewer_than_ten_steps_is_not_kept``, and ``bisdat run configs/ci.toml
+       --check-step`` in ``.ci/run``.
+   * - R34
+     - The whole-grid run spent most of its time on tables that were left out after four passes.
+     - serious
+     - A table whose worst centre miss, falling by its last measured drop over the passes left,
+       cannot reach the target stops and is left out with its miss.
+     - ``tests/test_grid.py::test_early_stop_on_either_side_of_a_drop_that_just_reaches_the_target``,
+       ``tests/test_arcs.py::test_a_step_that_halving_cannot_resolve_stops_after_pass_1``, and
+       the whole-grid run (README, Results).
+   * - R35
+     - The line where the svt rise delay changes sign lies inside the slews that the library's
+       own cells drive into their larger loads (14 ns at 0.60 V and 125 C to 3.6 us at 0.40 V and
+       25 C), so a table that stopped short of it would be extrapolated in use.
+     - serious
+     - No cap on the slew index. The svt rise tables are left out where they miss and listed
+       with their error, and no wider bound is used.
+     - The rows ``open:R31`` and ``open:low-supply`` in ``signoff/pending``.
+   * - R36
+     - ``worst_error`` cut to the delay table passed the whole suite, and a table whose slew was
+       10 % high at every unseen point would be written.
+     - serious
+     - Tests that offset the slew alone, and that miss delay and slew by different amounts at one
+       point in either order.
+     - ``tests/test_arcs.py::test_a_slew_10_percent_high_at_every_unseen_point_is_left_out``,
+       ``test_unseen_delay_and_slew_at_one_point_in_either_order``,
+       ``tests/test_grid.py::test_worst_of_delay_and_slew_at_one_point_in_either_order``,
+       ``test_a_slew_that_misses_alone_is_found`` and ``test_error_against_a_zero_reference``.
+       Each slew test fails with the cut applied to a copy.
+   * - R37
+     - Two runs started together on one build folder: one died after emptying the other's
+       folders, and a cache entry that is a folder was found after ``build/lib`` was emptied.
+     - serious
+     - A lock on the build folder, every check before any folder is emptied, and emptying all
+       or nothing.
+     - Not built: ``unbuilt:R37``, the next issue.
+   * - R38
+     - A rule that left out every table whose delay changes sign would leave out the svt rise
+       tables at 0.60 V and 25 C, which meet the target in CI (the INV's delay reaches -132 ns).
+     - serious
+     - A table is left out only when it misses.
+     - The 0.60 V svt tables of the CI sample, and
+       ``tests/test_arcs.py::test_a_delay_that_changes_sign_is_not_stopped_by_a_worse_centre_in_pass_1``.
+   * - R39
+     - An early stop that assumes at most a fourfold gain per pass drops a 12 % miss next to a
+       knee that the next split resolves, and never stops a table stuck at 6 %.
+     - serious
+     - Stop only on the measured drop over the last pass, repeated over the passes left; a miss
+       that did not fall stops at once.
+     - ``tests/test_arcs.py::test_a_knee_that_the_next_pass_splits_is_refined_and_written``,
+       ``test_a_step_that_halving_cannot_resolve_stops_after_pass_1``,
+       ``test_a_miss_that_rose_in_pass_1_stops_there`` and
+       ``tests/test_grid.py::test_early_stop_assumes_no_fixed_gain_per_pass``.
+   * - R40
+     - At 0.60 V the fastest of 200 samples can be about three times faster than nominal, so a
+       Monte Carlo step sized for nominal under-resolves it, and the held-out sigma check shares
+       the rule and cannot see it.
+     - serious
+     - ``copy_step`` takes the samples' spread and divides the step by it; the step check gains
+       a ``tt_mm`` corner deck at 0.60 V with Monte Carlo.
+     - ``tests/test_arcs.py::test_a_monte_carlo_spread_divides_the_step``. The ``tt_mm`` deck is
+       not built: ``unbuilt:montecarlo``.
+   * - R41
+     - A reduced library built from the run's own variant list changes every cache key when a run
+       drops a variant.
+     - minor
+     - The reduced library holds the devices of every variant of the project.
+     - ``tests/test_modellib.py::test_variant_lists_share_cache_keys``.

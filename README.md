@@ -188,8 +188,8 @@ arc deck against both libraries, at `tt` and at `tt_mm` with a fixed seed, and r
 measurements.
 
 A run that fails (an ngspice error, or an exit status other than 0, such as a run killed by the
-out-of-memory killer) is run once more as it is and then goes through the same longer and finer
-retries as a point that did not settle. If it still fails, its tables fail and its cell is left out
+out-of-memory killer) is run once more as it is and then runs again up to three times, each time
+twice as long and at half the step. If it still fails, its tables fail and its cell is left out
 and listed with the log's last lines, and every other cell is written. A failed run is recorded in
 `build/runs/failures.json` and is never cached. A singular matrix that gmin or source stepping
 recovered from does not fail a run.
