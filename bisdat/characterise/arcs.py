@@ -21,9 +21,6 @@ TARGET_PS = ARC_PS / 2
 COPIES = 150
 DECK_SPAN = 2.0
 
-# Load of the fanout-of-four inverter in F, about four inverter inputs
-FO4_LOAD = 10e-15
-
 # A small cell's fastest output edge at load C, with a step at its input, is no shorter than the
 # fanout-of-four inverter's faster slew times (C + EDGE_OWN) / EDGE_LOAD. Every copy of the CI
 # sample at 1.80 V and 0.60 V lies above this line, the baseline INV at 0.60 V by a factor of 1.2.
@@ -34,9 +31,9 @@ EDGE_LOAD = 25e-15
 # slews were at least 0.047 of their full input ramp.
 RAMP_SHARE = 0.025
 
-# Time steps across the fastest output edge and the input ramp. Output slews of the CI sample moved
-# by up to 0.39 % at 6 to 8 steps, 0.24 % at 10 to 12 and 0.08 % at 16 to 20 against a run at an
-# eight times finer step.
+# Time steps across the fastest output edge and the input ramp. In one 150-copy INV deck of the CI
+# sample at 0.60 V, output slews of 6 to 8 steps were up to 0.39 % off the same deck at an eight
+# times finer step, of 10 to 12 steps 0.24 % and of 16 to 20 steps 0.08 %.
 EDGE_STEPS = 16
 RAMP_STEPS = 10
 
@@ -124,11 +121,6 @@ def copy_length(context, variant: str, supply: float, point) -> float:
     """Transient time one copy needs after its input edge starts"""
     edge, slew, load = point
     return decks.ramp_time(slew, context.header, edge) + settle(context, variant, supply, [load])
-
-
-def step(context, variant: str, supply: float, points, spread: float = 1.0) -> float:
-    """Largest time step of a deck: the smallest of its copies'"""
-    return min(copy_step(context, variant, supply, point, spread) for point in points)
 
 
 def chunks(points, own_step, own_length):

@@ -15,8 +15,8 @@ the packaged configuration:
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/bisdat run
 ```
 
-The packaged configuration is the whole supply grid, about 13.6 hours of ngspice time on one core
-(see Results), so you may want to run `configs/ci.toml` first.
+The packaged configuration is the whole supply grid, about 5,600 s of ngspice time, or 12 minutes
+on 8 workers (see Results), so you may want to run `configs/ci.toml` first.
 
 Set up and run the tests:
 
@@ -124,9 +124,9 @@ of the fanout-of-four inverter's faster slew times (load + 0.5 fF) / 25 fF and 0
 ramp. Every output edge of the CI sample was longer than both figures. A deck holds at most 150
 copies whose steps, and whose transient lengths, lie within a factor of two, and it runs at its
 fastest copy's step. A measured output edge of fewer than ten steps runs again at a step of its own
-slew over 16, and an edge that did not settle runs again twice as long. At ten steps an output slew
-lies within about 0.25 % of a run at an eight times finer step, and at 16 to 20 steps within
-0.08 %.
+slew over 16, and an edge that did not settle runs again twice as long. In a probe of one 150-copy INV deck of the CI sample at 0.60 V, run at one, two, four and eight
+times finer steps, an output slew of about ten steps lay within 0.25 % of the finest run, and one of
+16 to 20 steps within 0.08 %.
 
 The rule is checked, not assumed. `bisdat run --check-step` runs the four corners of every written
 table again, in decks that hold only those copies, at a quarter of the step at which each value was
@@ -205,10 +205,12 @@ the cause.
 | build/lib/bisdat_tt_025C_0v60.lib | one Liberty per supply and the run's temperature, every cell and variant written there |
 | build/corners/bisdat.corners.toml | one signoff corner per Liberty written, less tt_025C_1v80 |
 | build/netlists/CELL.sp | the netlist of every cell, which signoff simulates too |
+| build/models/sky130.reduced.lib.spice | the kit's `tt` and `tt_mm` sections with only the variants' transistors, which every deck loads |
 | build/report/summary.md | simulation time, the fanout-of-four curve, each cell's lowest supply, and every table's index size, worst centre check and worst unseen point |
 | build/report/fo4.csv | delay and slew of each variant's fanout-of-four inverter at every supply, the datasheet's delay-against-supply curve |
 | build/report/misses.txt | every table or pin that left its cell out, with its measured error |
 | build/report/pending-rows.txt | one `signoff/pending` row per cell or corner left out, by its signoff key |
+| build/report/step-check.md | with `--check-step`: each written table's worst corner against a four times finer step |
 
 Every run empties these folders first and keeps the cache, so no Liberty of an earlier configuration
 is judged or shipped. A folder that cannot be emptied stops the run. The run ends by printing each
@@ -234,15 +236,24 @@ tt_025C_1v80.
 
 ### 25 C, CI sample
 
-Run: `.ci/run` on a clean clone of commit 5495b69 (configs/ci.toml, 2 workers, empty HOME), which
-ended in SIGNOFF PASS. Both Liberty files are byte for byte those of the CI runs of commits 6b05517
-and 84cd736 (the latter with six refinement passes), so no change of this release moved a table of
-the sample.
+Run: `bisdat run configs/ci.toml --workers 2 --check-step` on a clean clone of commit b2dd2db (the
+code of e6f029f) from an empty cache, then `signoff run signoff/bisdat.toml`, which ended in
+SIGNOFF PASS (219 arc items). The step check passed, with all 320 corner values of the 40 tables
+within 0.5 % or 0.2 ps of a four times finer step; the worst was a baseline NOR2 falling slew at
+0.60 V, 0.12 % off.
 
 | Supply | Cells written | Kit median (bound 25 %) | Worst arc error | Worst unseen-point error |
 |---|---|---|---|---|
-| 1.80 V | 6 of 6 | 7.58 % | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 5.07 % (0.87 ps), svt nor2_1 B falling |
-| 0.60 V | 6 of 6 | | 2.09 % (983 ps), svt inv_1 falling slew between points | 1.92 % (2217 ps), svt nand2_1 B rising |
+| 1.80 V | 6 of 6 | 7.57 % | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 5.08 % (0.87 ps), svt nor2_1 B falling |
+| 0.60 V | 6 of 6 | | 2.09 % (982 ps), svt inv_1 falling slew between points | 1.92 % (119 ps), nor2_1 A falling |
+
+Against the same sample by commit 8bb8b78, run beside it, the tables moved where the earlier time
+step had been too coarse. At 0.60 V the delays at the smallest index slew moved by up to 1.62 %
+(985 ps, baseline NOR2 B falling at 23.6 ns and 0.021 pF), and at 1.80 V the fast falling slews by
+up to 0.65 % (0.18 ps). Every other common table point moved by less than 0.5 % or 0.2 ps.
+
+The runs at -40 C and 125 C below were made by commit 5495b69, with the time step and the full
+model library of that release, and have not been run again since.
 
 ### -40 C, CI sample
 
@@ -277,36 +288,45 @@ design review findings).
 
 ### 25 C, whole supply grid
 
-Run: `bisdat run` with the packaged configuration (the whole grid) by the tree of commit 5495b69,
-on a cache that an earlier run of the same grid had filled up to refinement pass 4 (six workers,
-stopped there because six passes would have cost many hours), then `signoff run
-signoff/bisdat.toml` with the run's `build/report/pending-rows.txt` added to `signoff/pending`. It
-ended in SIGNOFF OPEN, open only on the 17 cells and the one corner left out. Every one of
-signoff's 1228 arc items passed.
+Run: `bisdat run --workers 8` with the packaged configuration (the whole grid) by commit e6f029f,
+from an empty cache, then `signoff run signoff/bisdat.toml` with the run's
+`build/report/pending-rows.txt` added to `signoff/pending`. It ended in SIGNOFF OPEN, open only on
+the 17 cells and the one corner left out. Every one of signoff's 1228 arc items passed.
 
 | Supply | Cells written | Kit median (bound 25 %) | Worst arc error | Worst unseen-point error |
 |---|---|---|---|---|
-| 1.80 V | 6 of 6 | 7.58 % | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 5.07 % (0.87 ps), svt nor2_1 B falling |
-| 1.60 V | 6 of 6 | | 1.72 % (5.25 ps), svt inv_1 rising slew between points | 1.89 % (1.17 ps), svt inv_1 rising |
+| 1.80 V | 6 of 6 | 7.57 % | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 5.08 % (0.87 ps), svt nor2_1 B falling |
+| 1.60 V | 6 of 6 | | 1.72 % (5.24 ps), svt inv_1 rising slew between points | 1.89 % (1.17 ps), svt inv_1 rising |
 | 1.40 V | 6 of 6 | | 1.67 % (6.59 ps), svt nor2_1 B falling slew between points | 2.18 % (12.6 ps), nor2_1 A rising |
-| 1.20 V | 6 of 6 | | 1.86 % (3.16 ps), nand2_1 A falling slew between points | 1.87 % (2.77 ps), svt inv_1 falling |
-| 1.00 V | 6 of 6 | | 1.81 % (8.98 ps), svt inv_1 falling slew | 1.88 % (3.78 ps), svt nor2_1 B falling |
-| 0.90 V | 6 of 6 | | 1.83 % (47.0 ps), nand2_1 A falling slew | 1.98 % (13.7 ps), inv_1 rising |
-| 0.80 V | 6 of 6 | | 1.67 % (342 ps), inv_1 falling slew | 1.98 % (3.79 ps), inv_1 falling |
-| 0.70 V | 6 of 6 | | 2.46 % (141 ps), svt inv_1 falling slew between points | 1.90 % (16.2 ps), inv_1 falling |
-| 0.60 V | 6 of 6 | | 2.09 % (983 ps), svt inv_1 falling slew between points | 1.92 % (2217 ps), svt nand2_1 B rising |
-| 0.55 V | 3 of 6, the baseline cells | | 2.44 % (29.4 ns), nor2_1 A falling slew between points | 1.82 % (3.41 ns), inv_1 rising |
-| 0.50 V | 3 of 6, the baseline cells | | 2.51 % (117 ns), inv_1 falling slew between points | 1.90 % (1.12 ns), nor2_1 B falling |
-| 0.45 V | 3 of 6, the baseline cells | | 2.14 % (329 ns), inv_1 falling slew between points | 2.11 % (4.30 ns), nor2_1 B falling |
-| 0.40 V | 3 of 6, the baseline cells | | 1.76 % (1.19 us), nand2_1 A falling slew | 1.94 % (1.09 us), nand2_1 B falling |
-| 0.35 V | 1 of 6, the baseline NAND2 | | 1.38 % (1.40 us), nand2_1 A falling delay | 2.20 % (693 ns), nand2_1 A rising |
+| 1.20 V | 6 of 6 | | 1.86 % (3.16 ps), nand2_1 A falling slew between points | 4.91 % (0.72 ps), inv_1 falling |
+| 1.00 V | 6 of 6 | | 1.77 % (3.97 ps), nand2_1 B falling slew between points | 1.82 % (3.66 ps), svt nor2_1 B falling |
+| 0.90 V | 6 of 6 | | 1.82 % (46.9 ps), nand2_1 A falling slew | 2.03 % (1.42 ps), nor2_1 A falling |
+| 0.80 V | 6 of 6 | | 1.72 % (350 ps), nor2_1 A falling slew between points | 2.06 % (777 ps), nor2_1 A falling |
+| 0.70 V | 6 of 6 | | 2.65 % (1.49 ns), nor2_1 A falling slew between points | 1.78 % (247 ps), inv_1 rising |
+| 0.60 V | 6 of 6 | | 2.09 % (982 ps), svt inv_1 falling slew between points | 1.92 % (119 ps), nor2_1 A falling |
+| 0.55 V | 3 of 6, the baseline cells | | 2.49 % (2.69 ns), inv_1 falling slew between points | 1.92 % (342 ps), nor2_1 B falling |
+| 0.50 V | 3 of 6, the baseline cells | | 2.52 % (118 ns), inv_1 falling slew between points | 1.93 % (3.07 ns), svt nand2_1 A falling |
+| 0.45 V | 3 of 6, the baseline cells | | 2.14 % (329 ns), inv_1 falling slew between points | 1.96 % (70.1 ns), nor2_1 B rising |
+| 0.40 V | 3 of 6, the baseline cells | | 2.07 % (504 ns), nand2_1 A falling slew | 2.03 % (13.4 ns), nor2_1 B falling |
+| 0.35 V | 1 of 6, the baseline NAND2 | | 1.39 % (1.41 us), nand2_1 A falling delay | 2.17 % (683 ns), nand2_1 A rising |
 | 0.30 V | none | | | |
 
-All six cells are written from 1.80 V down to 0.60 V. Below it every svt cell is left out for its
-rise tables, whose delay changes sign inside the table as in finding R31 (at 0.55 V they miss by
-108 ps to 228 ps after four passes, at 0.40 V by 0.91 ns to 4.70 ns). The baseline INV and NOR2
-are written down to 0.40 V and the baseline NAND2 down to 0.35 V. At 0.35 V the INV and NOR2 falling
-tables miss by 106 ns and 44.9 ns, and at 0.30 V no cell is written.
+The run writes exactly the cells at the supplies that the earlier whole-grid run (commit 5495b69)
+wrote. All six cells are written from 1.80 V down to 0.60 V. Below it every svt cell is left out for
+its rise tables, whose delay changes sign inside the table as in finding R31. The baseline INV and
+NOR2 are written down to 0.40 V and the baseline NAND2 down to 0.35 V, and at 0.30 V no cell is
+written. Of the 36 tables left out, 35 stopped early, 24 of them after pass 1: at 0.55 V the svt
+INV and NAND2 rise tables stopped 9.02 ns and 2.09 ns off half the arc bound, and the svt NOR2 rise
+table missed by 108 ps after four passes, as before. At 0.35 V the baseline INV and NOR2 falling
+tables stopped 4.08 us and 176 ns off, where the earlier run left them out 106 ns and 44.9 ns off
+after four passes. Each such miss is listed in `build/report/misses.txt` with its pass, drop and
+reach.
+
+`bisdat run --workers 8 --check-step` on the cache of that run, with nothing simulated again,
+ran the corners of all 264 written tables at a four times finer step. The check passed: all 2,112
+values lay within 0.5 % or 0.2 ps. The worst was the baseline NAND2 B falling delay at 0.35 V, at
+a 1.09 ms slew and 0.0005 pF, 0.40 % off (-3.029 us against -3.042 us). The check took 322 s of
+ngspice time in 762 runs.
 
 The fanout-of-four inverter of each variant gives the delay against supply, in ns
 (`build/report/fo4.csv` of this run):
@@ -330,26 +350,29 @@ far above half the supply there, so its output starts to rise early on the slow 
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
-| `.ci/run` at 5495b69, install to signoff verdict | 2 | 1406 s | | |
-| its `bisdat run configs/ci.toml`, empty cache | 2 | 1230 s | 2354 s | 38.6 % (911 s of 2357 s elapsed) |
-| `bisdat run configs/ci-40.toml`, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
-| `bisdat run configs/ci125.toml` | 2, then 3 | not timed as one run, because it was restarted twice on its cache | | |
-| `bisdat run`, whole grid, the run that finished | 5 | 2668 s | 12806 s for its 1009 runs | 33.9 % (4346 s of 12832 s elapsed) |
-| `bisdat run`, whole grid, the earlier run on the same cache | 6 | about 7500 s, stopped in pass 4 | not recorded, because it was stopped | 33.5 % (12084 s of 36108 s loading and analysis, from its 2058 logs) |
+| `bisdat run configs/ci.toml --check-step` at b2dd2db, empty cache | 2 | 391 s | 760 s for its 1386 runs, 39 s of them the step check's 104 runs | 18.5 % (142 s of 765 s elapsed) |
+| `bisdat run configs/ci.toml` at 8bb8b78, empty cache, beside it | 2 | 1021 s | 1977 s for its 207 runs | 38.5 % (764 s of 1981 s elapsed) |
+| `bisdat run --workers 8`, whole grid at e6f029f, empty cache | 8 | 738 s | 5555 s for its 8860 runs | 16.5 % (937 s of 5693 s elapsed) |
+| `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
+| `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
 
-The runs shared the machine's 8 cores with each other, so their times are longer than on an idle
-machine (1288 s for the whole of `.ci/run` at 6b05517). The whole grid took about 49,000 s of
-ngspice time in the two runs together, about 13.6 hours on one core or 2.8 hours of wall time on
-5 to 6 workers, and the packaged `bisdat run` costs about that from an empty cache. The netlist loading time is
-ngspice's own (option acct, by the wall clock), and most of it is the model load.
+The two CI sample runs were started together on the machine's 8 cores, with a load average of 4.4
+at their start, 4.2 when the newer one ended and 2.0 when the older one ended. The newer one took
+0.38 times the ngspice CPU time of the older, 0.36 times without the step check. The reduced model
+library cut the loading from 3.7 s to 0.10 s a run, and decks of alike copies let the many more,
+smaller decks run each at the step and length it needs. The whole-grid run started at a load
+average of 1.0 with nothing else running and ended at 8.2. It cost 0.11 times the ngspice time of
+the two earlier whole-grid runs. This release changed the model load, the decks and the early stop
+together, so the share of each in that saving was not measured. The netlist loading time is ngspice's own (option acct, by the wall clock), and most of
+it is the model load.
 
 ## Continuous integration
 
 `.ci/run` installs the package, prints `signoff/pending` with `python -m bisdat.pending` and fails
-when an accuracy item stands on it, characterises `configs/ci.toml` afresh on 2 workers, runs the
-test command above and then `signoff run signoff/bisdat.toml` whole. An accuracy item is a row of a
-check that compares figures (reference, arcs, unseen points, held-out sigma, timed paths, kit
-median), or a wildcard or check-level row that could cover one or a cell's presence. A cell or
+when an accuracy item stands on it, characterises `configs/ci.toml` afresh on 2 workers with the
+step check, runs the test command above and then `signoff run signoff/bisdat.toml` whole. A step
+check that misses fails CI. An accuracy item is a row of a check that compares figures (reference,
+arcs, unseen points, time step, held-out sigma, timed paths, kit median), or a wildcard or check-level row that could cover one or a cell's presence. A cell or
 corner left out may stand by its full signoff key (`bisdat:liberty:CELL/CORNER/present` or
 `bisdat:liberty:CORNER/present`) with its measured error, because signoff allows such rows at a
 release, and it does not fail CI. Rows under the project's prefix `unbuilt:` name parts of the
@@ -358,12 +381,10 @@ but no release is cut while any row stands. Rows under `open:` name measured mis
 CI, such as the cells left out at 125 C.
 
 The CI sample is the baseline and svt INV, NAND2 and NOR2 at 1.80 V and 0.60 V and 25 C. It has no
-supply at or below 0.40 V yet (row `unbuilt:ci:low-supply`). signoff judges every cell of
-`signoff/bisdat.toml` at every corner and fails a Liberty that holds cells its `[library]` does
-not list, and every configuration must include the locked limits, whose corner is the six-cell
-1.80 V Liberty. A corner with the baseline INV alone therefore cannot be signed off, and the six
-cells at 0.40 V took about 7,260 s of ngspice time in the whole-grid run, about an hour on 2
-workers, past the 40-minute CI limit.
+supply at or below 0.40 V yet (row `unbuilt:ci:low-supply`). Every svt cell is left out at 0.40 V,
+so a sample with that supply is signed off OPEN on their rows rather than PASS. Its cost no longer
+keeps it out: the six cells at 0.40 V took 445 s of ngspice time in the whole-grid run of commit
+e6f029f, about 4 minutes on 2 workers.
 
 `configs/ci-40.toml` and `configs/ci125.toml` are the same sample at -40 C and 125 C. The kit
 corner tt_025C_1v80 of the locked limits is at 25 C, so such a run is signed off with the 25 C
