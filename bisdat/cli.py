@@ -28,7 +28,8 @@ def main(argv=None) -> int:
     run.add_argument("--workers", default="0", help="parallel ngspice runs, 0 to 256 (default 0: one per core)")
     run.add_argument("--quiet", action="store_true", help="no progress bar")
     run.add_argument("--check-step", action="store_true",
-                     help="run the corners of every written table again at a four times finer step")
+                     help="run the corners and least-resolved points of every written table again "
+                          "at a four times finer step")
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="%(name)s: %(message)s")

@@ -285,7 +285,7 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
     log.info("characterising arcs")
     tables = stages.characterise_arcs()
     if check_step:
-        log.info("checking the time step at the corners of every written table")
+        log.info("checking the time step at the corners and least-resolved points of every written table")
         check_before = dict(pool.stats)
         comparisons, step_misses = stages.check_steps(tables)
         check_cost = {name: pool.stats[name] - check_before[name] for name in ("runs", "hits", "cpu", "wall")}
@@ -322,10 +322,10 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
         for miss in step_misses:
             print(f"bisdat: step check missed: {stepcheck.miss_line(stages, miss)}", flush=True)
         if step_misses or not comparisons:
-            print(f"bisdat: step check failed: {len(step_misses)} of {len(comparisons)} corner values differ "
+            print(f"bisdat: step check failed: {len(step_misses)} of {len(comparisons)} values differ "
                   f"from a {stepcheck.FINER} times finer step by more than {stepcheck.STEP_PCT:g} % and "
                   f"{stepcheck.STEP_PS:g} ps", flush=True)
             return 1
-        print(f"bisdat: step check passed: {len(comparisons)} corner values within {stepcheck.STEP_PCT:g} % or "
+        print(f"bisdat: step check passed: {len(comparisons)} values within {stepcheck.STEP_PCT:g} % or "
               f"{stepcheck.STEP_PS:g} ps of a {stepcheck.FINER} times finer step", flush=True)
     return 0

@@ -7,6 +7,12 @@ from dataclasses import dataclass, field
 # Refinement stops after this many passes of centre checks
 PASSES = 4
 
+# Least drop of the worst centre miss per pass that an early stop assumes for the passes left, and
+# the drop below which a miss counts as not fallen (a step in the delay leaves the same miss beside
+# it after every halving, equal to rounding)
+MIN_DROP = 2.0
+NO_FALL = 1.01
+
 
 def stop_early(history, passes: int) -> str | None:
     """Why a table should stop refining now, from the worst centre excess measured after each
@@ -24,16 +30,23 @@ def stop_early(history, passes: int) -> str | None:
     if number == 0 or miss <= 1.0:
         return None
 
-    # repeat the last drop over the passes left, so a drop of 1 or less always stops
+    # a miss that did not fall stops at once
     previous = history[-2]
+    drop = previous / miss
+    if drop < NO_FALL:
+        return (f"went from {previous:.3g} to {miss:.3g} times the target in pass {number}, a drop of "
+                f"{drop:.3g}, so it did not fall")
+
+    # Repeat the last drop over the passes left, but never less than twofold: halving the
+    # interval around a kink halves its miss, and a kink's miss falls by 1.5 to 4 from pass to
+    # pass depending on where it sits, so one slow pass says little about the next.
     left = passes - number
     try:
-        reach = miss * (miss / previous) ** left if previous else float("inf")
+        reach = miss / max(drop, MIN_DROP) ** left
     except OverflowError:
-        reach = float("inf")
+        reach = 0.0
     if reach <= 1.0:
         return None
-    drop = previous / miss
     return (f"went from {previous:.3g} to {miss:.3g} times the target in pass {number}, a drop of "
             f"{drop:.3g} that over the {left} passes left would reach {reach:.3g} times")
 

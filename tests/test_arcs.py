@@ -78,12 +78,13 @@ def test_step_and_stop_by_hand(kit, tmp_path):
     cases = [
         # loads 0.001 to 0.01 pF. At 0.01 ns and 0.001 pF the output edge sets the step,
         # 0.04 ns x (0.001 + 0.0005) / 0.025 / 16, and the settling time is the floor, 4 x 0.05 ns.
-        # At 0.01 pF the step is 0.04 ns x (0.01 + 0.0005) / 0.025 / 16 and the settling time
-        # 0.05 ns x (0.01 + 0.001) / 0.0017 after the 0.1 ns ramp
-        ((0.001, 0.01), [".tran 1.5e-13 2.66667e-10", ".tran 1.05e-12 5.40196e-10"]),
-        # loads 0.02 to 0.2 pF: the 0.01 ns ramp sets the step, 0.01 / 0.6 ns / 10, and the settling
+        # At 0.01 ns and 0.01 pF the ramp sets it, 0.01 / 0.6 ns / 16 against 0.04 ns x
+        # (0.01 + 0.0005) / 0.025 / 16, and the settling time is 0.05 ns x (0.01 + 0.001) / 0.0017
+        # after the 0.1 ns ramp
+        ((0.001, 0.01), [".tran 1.5e-13 2.66667e-10", ".tran 1.04167e-12 5.40196e-10"]),
+        # loads 0.02 to 0.2 pF: the 0.01 ns ramp sets the step, 0.01 / 0.6 ns / 16, and the settling
         # time is 0.05 ns x (0.02 + 0.001) / 0.0017 or 0.05 ns x (0.2 + 0.001) / 0.0017
-        ((0.02, 0.2), [".tran 1.66667e-12 6.84314e-10", ".tran 1.66667e-12 5.97843e-09"]),
+        ((0.02, 0.2), [".tran 1.04167e-12 6.84314e-10", ".tran 1.04167e-12 5.97843e-09"]),
     ]
     for loads, lines in cases:
         spice = Spice()
@@ -299,9 +300,23 @@ def test_a_step_that_halving_cannot_resolve_stops_after_pass_1(kit, tmp_path):
         assert table.history == [pytest.approx(2.5), pytest.approx(2.5)]
         assert table.note.startswith("delay between points misses half the arc bound after pass 1 of 4: 11.24 % "
                                      "(2.50 ps) at slew 0.1624 ns, load 0.00245 pF, stopped early because ")
-        assert table.note.endswith("went from 2.5 to 2.5 times the target in pass 1, a drop of 1 that over "
-                                   "the 3 passes left would reach 2.5 times")
+        assert table.note.endswith("went from 2.5 to 2.5 times the target in pass 1, a drop of 1, so it "
+                                   "did not fall")
     assert len(written(run, tables)) == 2
+
+
+def test_a_kink_whose_miss_falls_slowly_at_first_is_refined_and_written(kit, tmp_path):
+    # a slope change of 0.04 at 0.3 of the last slew interval: the worst centre goes 11.9, 6.8,
+    # 2.6 and 1.7 times the target over the passes and meets it after pass 4, so a drop of 1.75 in
+    # pass 1 must not stop it
+    kink = lambda edge, slew, load: 10e-12 + 0.04 * abs(slew - 0.9055e-9) + 5e3 * load
+    slew_out = lambda edge, slew, load, step: plane_slew(edge, slew, load) + 0.05 * slew / 0.6
+    run = inverter_run(kit, tmp_path, Spice(delay=kink, slew=slew_out))
+    tables = arcs.characterise_arcs(run)
+    for table in tables:
+        print(f"{table.label}: {table.status}, worst centres {[round(m, 2) for m in table.history]} {table.note}")
+    assert [table.status for table in tables] == ["ok", "ok"]
+    assert max(len(table.history) for table in tables) >= 3
 
 
 def noisy(seed, amplitude):

@@ -199,8 +199,8 @@ def test_a_miss_that_did_not_fall_stops_at_once(history, drop):
     for passes in (1, 4, 40):
         reason = grid.stop_early(history, passes)
         print(f"{history} of {passes} passes: {reason}")
-        assert reason.startswith(f"went from {history[0]:.3g} to {history[1]:.3g} times the target in pass 1, "
-                                 f"a drop of {drop} that over the {passes - 1} passes left would reach ")
+        assert reason == (f"went from {history[0]:.3g} to {history[1]:.3g} times the target in pass 1, "
+                          f"a drop of {drop}, so it did not fall")
 
 
 def test_a_table_at_or_inside_the_target_is_never_stopped():
@@ -227,7 +227,22 @@ def test_garbled_history_fails(history):
 
 def test_a_huge_drop_or_rise_does_not_overflow():
     assert grid.stop_early([1e300, 2.0], 4) is None
-    assert "would reach inf times" in grid.stop_early([1e-300, 2.0], 4)
+    assert "a drop of 5e-301, so it did not fall" in grid.stop_early([1e-300, 2.0], 4)
+
+
+@pytest.mark.parametrize("history, stops", [
+    # a drop under twofold is taken as twofold for the passes left: 8 after pass 1 just reaches
+    ([12.0, 7.99], False),
+    ([12.0, 8.0], False),
+    ([12.0, 8.01], True),
+    # a drop under 1 % is no fall, and one of 1 % is a fall
+    ([2.5, 2.4752], False),
+    ([2.5, 2.4753], True),
+])
+def test_a_slow_drop_counts_as_twofold_and_a_drop_under_one_percent_as_none(history, stops):
+    reason = grid.stop_early(history, 4)
+    print(f"{history}: {reason}")
+    assert bool(reason) == stops
 
 
 @pytest.mark.parametrize("knee, expected", [

@@ -294,8 +294,8 @@ def test_variant_lists_share_cache_keys(tmp_path, monkeypatch):
 
 # Measurements
 
-def nand2_deck(kit, library, tmp_path, section="tt", copies=None) -> str:
-    subckt = netlist.build_subckt(kit, "NAND2", "baseline")
+def nand2_deck(kit, library, tmp_path, section="tt", copies=None, variant="baseline") -> str:
+    subckt = netlist.build_subckt(kit, "NAND2", variant)
     path = tmp_path / f"{subckt.name}.sp"
     path.write_text(netlist.netlist_text(subckt))
     setting = decks.Setting(library, 25, 1.8, kit.header, kit.units)
@@ -316,9 +316,11 @@ def measure(text, tmp_path, name):
     return result.values
 
 
-def test_full_and_reduced_library_measure_alike_tt(kit, reduced, tmp_path):
-    full = measure(nand2_deck(kit, kit.model_lib, tmp_path), tmp_path, "full")
-    small = measure(nand2_deck(kit, reduced, tmp_path), tmp_path, "reduced")
+@pytest.mark.parametrize("variant", ["baseline", "svt"])
+def test_full_and_reduced_library_measure_alike_tt(kit, reduced, tmp_path, variant):
+    # the baseline NAND2 uses nfet_01v8 and pfet_01v8_hvt, the svt one pfet_01v8
+    full = measure(nand2_deck(kit, kit.model_lib, tmp_path, variant=variant), tmp_path, f"full-{variant}")
+    small = measure(nand2_deck(kit, reduced, tmp_path, variant=variant), tmp_path, f"reduced-{variant}")
     assert len(full) == 8 and small == full
 
 

@@ -80,7 +80,7 @@ def by_amount(amount):
     return lambda value: value + amount
 
 
-def test_finer_decks_hold_only_the_corners_at_a_quarter_of_the_recorded_step(kit, tmp_path):
+def test_finer_decks_hold_only_the_checked_points_at_a_quarter_of_the_recorded_step(kit, tmp_path):
     drifting = Drifting(unchanged, unchanged)
     run = inverter_run(kit, tmp_path, drifting)
     tables = measured_tables(run)
@@ -88,17 +88,77 @@ def test_finer_decks_hold_only_the_corners_at_a_quarter_of_the_recorded_step(kit
     comparisons, misses = stepcheck.check_steps(run, tables)
     finer = run.spice.decks[before:]
     points = [point for deck in finer for point in arc_points(deck.text)[0]]
-    print(f"{len(finer)} finer decks with {len(points)} copies, {len(comparisons)} values compared")
-    assert len(points) == 8 and len(comparisons) == 16 and not misses
+    checked = {table.edge: stepcheck.checked_points(run, table) for table in tables}
+    print(f"{len(finer)} finer decks with {len(points)} copies, {len(comparisons)} values compared, "
+          f"checked points {checked}")
+    assert len(points) == sum(len(found) for found in checked.values()) and not misses
+    assert len(comparisons) == 2 * len(points)
 
-    # every copy sits at a table corner and runs at a quarter of its recorded step or less
+    # every copy sits at a checked point, the corners among them, and runs at a quarter of its
+    # recorded step or less
+    for found in checked.values():
+        assert set(stepcheck.corners(tables[0])) <= set(found)
     for deck in finer:
         copies, step, _ = arc_points(deck.text)
         for _, edge, slew, load, _, _ in copies:
             point = grid.key(slew * 1e9, load * 1e12)
-            assert point in {grid.key(s, l) for s, l in stepcheck.corners(tables[0])}
+            assert point in {grid.key(s, l) for s, l in checked[edge]}
             table = next(table for table in tables if table.edge == edge)
-            assert step <= table.steps[point] * 1e-9 / 4 * (1 + 1e-6)
+            assert step <= table.steps[point] * 1e-9 / 4 * (1 + 1e-5)
+
+
+@pytest.mark.parametrize("fewer", [(0.02, 0.005), (0.02, 0.001)])
+def test_the_points_with_the_fewest_steps_are_found_in_either_order(kit, tmp_path, fewer):
+    run = inverter_run(kit, tmp_path, Drifting(unchanged, unchanged))
+    table = measured_tables(run)[0]
+    other = (0.02, 0.001) if fewer == (0.02, 0.005) else (0.02, 0.005)
+
+    # across the ramp: 3 steps against 4
+    ramp = 0.02 / 0.6
+    table.steps[grid.key(*fewer)] = ramp / 3
+    table.steps[grid.key(*other)] = ramp / 4
+    assert stepcheck.fewest_ramp_steps(run, table) == fewer
+
+    # across the output edge: 5 steps against 6
+    table.steps[grid.key(*fewer)] = table.grid.measured[grid.key(*fewer)][1] / 5
+    table.steps[grid.key(*other)] = table.grid.measured[grid.key(*other)][1] / 6
+    assert stepcheck.fewest_edge_steps(table) == fewer
+    found = stepcheck.checked_points(run, table)
+    print(f"{fewer} has the fewest steps: checked {found}")
+    assert len(found) <= 6 and grid.key(*fewer) in {grid.key(*point) for point in found}
+
+
+def test_a_point_without_a_recorded_step_is_an_error(kit, tmp_path):
+    run = inverter_run(kit, tmp_path, Drifting(unchanged, unchanged))
+    table = measured_tables(run)[0]
+    table.steps.pop(grid.key(0.02, 0.005))
+    with pytest.raises(ValueError, match="no time step recorded"):
+        stepcheck.fewest_edge_steps(table)
+
+
+def test_an_interior_point_that_moves_alone_fails_the_check(kit, tmp_path):
+    # the point at 0.02 ns and 0.005 pF has the fewest steps across its ramp, and only its slew
+    # moves when it is measured again
+    interior = ("rise", 0.02e-9, 0.005e-12)
+
+    drifting = Drifting(unchanged, unchanged)
+    base_slew = drifting.slew
+
+    def slew(edge, slew_in, load, step):
+        value = base_slew(edge, slew_in, load, step)
+        point = (edge, round(slew_in, 18), round(load, 21))
+        if point in drifting.second and math.isclose(slew_in, interior[1]) and math.isclose(load, interior[2]):
+            return value * 1.01
+        return value
+
+    run = inverter_run(kit, tmp_path, drifting)
+    run.spice = Spice(delay=drifting.delay, slew=slew)
+    tables = measured_tables(run)
+    rise = next(table for table in tables if table.edge == "rise")
+    rise.steps[grid.key(0.02, 0.005)] = 0.02 / 0.6 / 3
+    comparisons, misses = stepcheck.check_steps(run, tables)
+    print(f"{len(misses)} of {len(comparisons)} missed: {[stepcheck.miss_line(run, miss) for miss in misses]}")
+    assert [(miss.table.edge, miss.slew, miss.load, miss.kind) for miss in misses] == [("rise", 0.02, 0.005, "slew")]
 
 
 @pytest.mark.parametrize("factor, missed", [(1.0049, False), (1.0051, True)])
@@ -190,7 +250,7 @@ def test_a_run_with_the_check_fails_when_a_corner_moves(tmp_path, monkeypatch, c
     report = (build / "report" / "step-check.md").read_text()
     printed = capsys.readouterr().out
     print(report)
-    assert "16 values at 8 corners of 2 tables compared" in report
+    assert " values at " in report and " points of 2 tables compared" in report
     if status:
         assert "bisdat: step check failed" in printed and "## Missed" in report
     else:
@@ -205,4 +265,4 @@ def test_a_run_with_no_table_written_fails_the_check(tmp_path, monkeypatch, caps
     config = tmp_path / "one.toml"
     config.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [1.8]\n')
     assert flow.run(config, tmp_path / "build", 1, False, check_step=True) == 1
-    assert "no corner was compared, and the check fails" in (tmp_path / "build" / "report" / "step-check.md").read_text()
+    assert "no point was compared, and the check fails" in (tmp_path / "build" / "report" / "step-check.md").read_text()

@@ -35,7 +35,7 @@ RAMP_SHARE = 0.025
 # sample at 0.60 V, output slews of 6 to 8 steps were up to 0.39 % off the same deck at an eight
 # times finer step, of 10 to 12 steps 0.24 % and of 16 to 20 steps 0.08 %.
 EDGE_STEPS = 16
-RAMP_STEPS = 10
+RAMP_STEPS = 16
 
 # A measured output edge of fewer steps than this runs again at a step of its own slew over
 # EDGE_STEPS
@@ -66,6 +66,7 @@ class Table:
     worst: tuple | None = None
     unseen: tuple | None = None
     steps: dict = field(default_factory=dict)
+    checked: list = field(default_factory=list)
     # worst centre excess after each pass, and why refinement stopped early
     history: list[float] = field(default_factory=list)
     stopped: str = ""

@@ -1,15 +1,15 @@
-"""Time step check at table corners"""
+"""Time step check at table corners and least-resolved points"""
 
 import logging
 import math
 from dataclasses import dataclass, replace
 
-from bisdat import grid
+from bisdat import decks, grid
 from bisdat.characterise import arcs
 
 log = logging.getLogger("bisdat")
 
-# The corner copies run again at this many times finer a step, and must agree within a fifth of
+# The checked copies run again at this many times finer a step, and must agree within a fifth of
 # the refinement target
 FINER = 4
 STEP_PCT = arcs.TARGET_PCT / 5
@@ -20,7 +20,7 @@ COLUMNS = ("delay", "slew")
 
 @dataclass
 class Comparison:
-    """One corner value of one table at its own step and at the finer one"""
+    """One value of one table at its own step and at the finer one"""
 
     table: arcs.Table
     slew: float
@@ -44,16 +44,39 @@ def corners(table: arcs.Table) -> list[tuple[float, float]]:
     return [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
 
 
-def finer_tables(tables: list[arcs.Table]) -> list[arcs.Table]:
-    """A copy of each table that holds its corners only, with the steps they were measured at"""
+def recorded(table: arcs.Table) -> list[tuple[float, float]]:
+    """The grid points, each with the step it was measured at"""
+    points = table.grid.points()
+    missing = [point for point in points if grid.key(*point) not in table.steps]
+    if missing:
+        raise ValueError(f"{table.label}: no time step recorded at {missing[0]}")
+    return points
+
+
+def fewest_ramp_steps(context, table: arcs.Table) -> tuple[float, float]:
+    return min(recorded(table), key=lambda point: decks.ramp_time(point[0], context.header, table.edge)
+               / table.steps[grid.key(*point)])
+
+
+def fewest_edge_steps(table: arcs.Table) -> tuple[float, float]:
+    return min(recorded(table), key=lambda point: table.grid.measured[grid.key(*point)][1]
+               / table.steps[grid.key(*point)])
+
+
+def checked_points(context, table: arcs.Table) -> list[tuple[float, float]]:
+    """The corners, and the grid points with the fewest steps across their input ramp and across
+    their measured output edge, which can lie inside the table"""
+    found = corners(table) + [fewest_ramp_steps(context, table), fewest_edge_steps(table)]
+    return list(dict.fromkeys(found))
+
+
+def finer_tables(context, tables: list[arcs.Table]) -> list[arcs.Table]:
+    """A copy of each table that holds its checked points only, with the steps they were measured at"""
     copies = []
     for table in tables:
-        points = corners(table)
-        missing = [point for point in points if grid.key(*point) not in table.steps]
-        if missing:
-            raise ValueError(f"{table.label}: no time step recorded at {missing[0]}")
+        points = checked_points(context, table)
         shadow = grid.Grid(sorted({s for s, _ in points}), sorted({l for _, l in points}))
-        copies.append(replace(table, grid=shadow, status="open", note="",
+        copies.append(replace(table, grid=shadow, status="open", note="", checked=points,
                               steps={grid.key(*point): table.steps[grid.key(*point)] for point in points}))
     return copies
 
@@ -61,7 +84,7 @@ def finer_tables(tables: list[arcs.Table]) -> list[arcs.Table]:
 def compare(tables: list[arcs.Table], finer: list[arcs.Table]) -> list[Comparison]:
     found = []
     for table, shadow in zip(tables, finer):
-        for slew, load in corners(table):
+        for slew, load in shadow.checked:
             point = grid.key(slew, load)
             coarse = table.grid.measured[point]
             fine = shadow.grid.measured.get(point)
@@ -80,12 +103,13 @@ def worst(comparisons: list[Comparison], bound: float) -> Comparison | None:
 
 
 def check_steps(context, tables: list[arcs.Table]) -> tuple[list[Comparison], list[Comparison]]:
-    """Run the corners of every written table again at a four times finer step: every comparison,
-    and those that miss"""
+    """Run the checked points of every written table again at a four times finer step: every
+    comparison, and those that miss"""
     written = [table for table in tables if table.status == "ok"]
-    finer = finer_tables(written)
-    log.info("step check: %d corners of %d tables at a %d times finer step", 4 * len(finer), len(finer), FINER)
-    arcs.measure(context, finer, lambda table: corners(table), finer=FINER)
+    finer = finer_tables(context, written)
+    log.info("step check: %d points of %d tables at a %d times finer step",
+             sum(len(table.checked) for table in finer), len(finer), FINER)
+    arcs.measure(context, finer, lambda table: table.checked, finer=FINER)
     bound = context.time(STEP_PS * 1e-12)
     comparisons = compare(written, finer)
     return comparisons, [comparison for comparison in comparisons if comparison.excess(bound) > 1.0]
@@ -93,14 +117,15 @@ def check_steps(context, tables: list[arcs.Table]) -> tuple[list[Comparison], li
 
 def report_lines(context, comparisons: list[Comparison], misses: list[Comparison]) -> list[str]:
     bound = context.time(STEP_PS * 1e-12)
-    lines = [f"Every corner of every written table was run again at a {FINER} times finer step, and its",
-             f"delay and slew must agree within {STEP_PCT:g} % or {STEP_PS:g} ps.", ""]
+    lines = [f"The corners of every written table, and its grid points with the fewest steps across their",
+             f"input ramp and across their output edge, were run again at a {FINER} times finer step, and",
+             f"each delay and slew must agree within {STEP_PCT:g} % or {STEP_PS:g} ps.", ""]
     if not comparisons:
-        return lines + ["No table was written, so no corner was compared, and the check fails."]
+        return lines + ["No table was written, so no point was compared, and the check fails."]
     tables = len({comparison.table.label for comparison in comparisons})
-    lines.append(f"{len(comparisons)} values at {len(comparisons) // 2} corners of {tables} tables compared, "
+    lines.append(f"{len(comparisons)} values at {len(comparisons) // 2} points of {tables} tables compared, "
                  f"{len(misses)} missed.")
-    lines += ["", "| Table | Worst corner | Value | Step (ps) | At its step | At the finer step | Difference |",
+    lines += ["", "| Table | Worst point | Value | Step (ps) | At its step | At the finer step | Difference |",
               "|---|---|---|---|---|---|---|"]
     by_table = {}
     for comparison in comparisons:

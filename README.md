@@ -350,21 +350,23 @@ far above half the supply there, so its output starts to rise early on the slow 
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone of 908f519, empty HOME, install to SIGNOFF PASS | 2 | 505 s | | |
 | `bisdat run configs/ci.toml --check-step` at b2dd2db, empty cache | 2 | 391 s | 760 s for its 1386 runs, 39 s of them the step check's 104 runs | 18.5 % (142 s of 765 s elapsed) |
 | `bisdat run configs/ci.toml` at 8bb8b78, empty cache, beside it | 2 | 1021 s | 1977 s for its 207 runs | 38.5 % (764 s of 1981 s elapsed) |
 | `bisdat run --workers 8`, whole grid at e6f029f, empty cache | 8 | 738 s | 5555 s for its 8860 runs | 16.5 % (937 s of 5693 s elapsed) |
 | `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
 | `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
 
-The two CI sample runs were started together on the machine's 8 cores, with a load average of 4.4
-at their start, 4.2 when the newer one ended and 2.0 when the older one ended. The newer one took
-0.38 times the ngspice CPU time of the older, 0.36 times without the step check. The reduced model
-library cut the loading from 3.7 s to 0.10 s a run, and decks of alike copies let the many more,
-smaller decks run each at the step and length it needs. The whole-grid run started at a load
-average of 1.0 with nothing else running and ended at 8.2. It cost 0.11 times the ngspice time of
-the two earlier whole-grid runs. This release changed the model load, the decks and the early stop
-together, so the share of each in that saving was not measured. The netlist loading time is ngspice's own (option acct, by the wall clock), and most of
-it is the model load.
+The `.ci/run` started at a load average of 1.0 and ended at 1.5. The two CI sample runs were started
+together on the machine's 8 cores, with a load average of 4.4 at their start, 4.2 when the newer one
+ended and 2.0 when the older one ended. The newer one took 0.38 times the ngspice CPU time of the
+older, 0.36 times without the step check. The reduced model library cut the loading from 3.7 s to
+0.10 s a run, and decks of alike copies let the many more, smaller decks run each at the step and
+length it needs. The whole-grid run started at a load average of 1.0 with nothing else running and
+ended at 8.2. It cost 0.11 times the ngspice time of the two earlier whole-grid runs. This release
+changed the model load, the decks and the early stop together, so the share of each in that saving
+was not measured. The netlist loading time is ngspice's own (option acct, by the wall clock), and
+most of it is the model load.
 
 ## Continuous integration
 
