@@ -654,3 +654,73 @@ One reviewer then read the changed plan. The findings keep their identifiers fro
      - minor
      - The reduced library holds the devices of every variant of the project.
      - ``tests/test_modellib.py::test_variant_lists_share_cache_keys``.
+
+Review of the time step, the decks and the early stop
+-----------------------------------------------------
+
+The change that brought the reduced model library, the step per copy with decks of alike copies,
+the step check and the early stop was read by one reviewer at commit e6f029f. The reviewer worked
+the cases below through the code with the fake ngspice of the tests, single real ngspice decks of
+the CI sample at one thread, and the logs of the CI sample and whole-grid runs. The reviewer ran
+no whole CI sample, no -40 C or 125 C deck and no ``tt_mm`` deck, and did not read signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The early stop dropped tables that four passes would write. On the kit's INV index at
+       1.80 V with a delay kink of slope 0.04 at 0.9055 ns, the worst centre went 11.9, 6.8, 2.6
+       and 1.7 times the target and the table met it after pass 4, but the rule stopped it after
+       pass 1 (a drop of 1.75, reach 1.27). 34 of 570 such kinks were dropped.
+     - serious
+     - The drop is repeated over the passes left but never taken as less than twofold, which is
+       what halving an interval gives at a kink, and a drop under 1 % still stops at once. The
+       reviewer's sweep dropped 2 of the 570 cases with this rule.
+     - ``tests/test_arcs.py::test_a_kink_whose_miss_falls_slowly_at_first_is_refined_and_written``,
+       ``tests/test_grid.py::test_a_slow_drop_counts_as_twofold_and_a_drop_under_one_percent_as_none``,
+       and the whole-grid run of the README.
+   * - W2
+     - The step check ran only the corners, but copies whose step the input ramp set were least
+       resolved inside the table: the baseline NOR2 B falling delay at 0.60 V, 39.0 ns and
+       0.0489 pF, was 0.52 % off a run at a sixteenth of the step, while the check's worst at
+       0.60 V was 0.12 %.
+     - serious
+     - A sixteenth of the input ramp in place of a tenth (the same point then 0.17 % off), and
+       the check also runs each table's grid points with the fewest steps across the input ramp
+       and across the output edge.
+     - ``tests/test_stepcheck.py::test_an_interior_point_that_moves_alone_fails_the_check``,
+       ``test_the_points_with_the_fewest_steps_are_found_in_either_order``, and the step check
+       in ``.ci/run``.
+   * - W3
+     - Decks run far past the end of their last measure: 347 s of 655 s of analysis in the
+       arc decks of a CI sample run came after twice the time the outputs needed.
+       ``.option autostop`` gave identical measures on four decks at 0.4 to 0.95 times the CPU.
+     - minor
+     - Not done in this change, because it changes every deck again and was not run through the
+       step check and signoff here.
+     - Named in the closing note of this change.
+   * - W4
+     - The architecture's Decks and measurement and Budgets sections still describe one deck
+       per arc and the costs before this change.
+     - minor
+     - The README gives the decks and the measured costs. The architecture document is not the
+       project's to edit.
+     - This table.
+   * - W5
+     - The Monte Carlo spread of three has no source, R3's sigma of ln delay near 0.8 at 0.60 V
+       implies about nine, and a Monte Carlo deck cannot rerun one under-resolved copy alone.
+     - note
+     - The spread comes from a measured ``tt_mm`` corner deck, and a deck with an
+       under-resolved sample runs again whole with its seed.
+     - Not built: ``unbuilt:montecarlo``.
+   * - W6
+     - The library comparison never ran pfet_01v8, the svt PMOS.
+     - note
+     - The ``tt`` comparison runs the svt NAND2 too.
+     - ``tests/test_modellib.py::test_full_and_reduced_library_measure_alike_tt[svt]``.

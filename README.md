@@ -109,7 +109,9 @@ refined where the bilinear value at a rectangle centre, checked by a direct run,
 half of the arc bound (2.5 % or 1 ps). Refinement splits the axis whose curvature explains the miss,
 for at most four passes. A table also stops early, and is left out with its miss, when its worst
 centre miss fell over the last pass by a factor that, repeated over the passes left, cannot reach
-the target, and at once when the miss did not fall. The miss before the pass is taken over the
+the target, and at once when the miss fell by less than 1 %. A drop under twofold is taken as
+twofold, because halving the interval around a kink halves its miss and one slow pass says little
+about the next. The miss before the pass is taken over the
 earlier index's own centres and the new ones, because a finer index often finds a worse spot that
 the coarser centres never sampled. No fixed gain per pass is assumed, and a delay that changes sign
 inside the table is no reason to stop. A refined table is then measured at fixed unseen points, which neither a
@@ -119,7 +121,7 @@ table that still misses, or misses at an unseen point, and a point whose measure
 their cell out of that supply's Liberty, and the run lists them in `build/report/misses.txt`.
 
 Each arc's copies are grouped into decks of alike copies. A copy's time step is the smaller of a
-tenth of its input ramp and a sixteenth of the fastest output edge it can have, which is the larger
+sixteenth of its input ramp and a sixteenth of the fastest output edge it can have, which is the larger
 of the fanout-of-four inverter's faster slew times (load + 0.5 fF) / 25 fF and 0.025 of the input
 ramp. Every output edge of the CI sample was longer than both figures. A deck holds at most 150
 copies whose steps, and whose transient lengths, lie within a factor of two, and it runs at its
@@ -129,9 +131,10 @@ times finer steps, an output slew of about ten steps lay within 0.25 % of the fi
 16 to 20 steps within 0.08 %.
 
 The rule is checked, not assumed. `bisdat run --check-step` runs the four corners of every written
-table again, in decks that hold only those copies, at a quarter of the step at which each value was
+table again, with its grid points that have the fewest steps across their input ramp and across
+their output edge, in decks that hold only those copies, at a quarter of the step at which each value was
 measured, and fails the run (exit status 1) when a delay or slew differs by more than 0.5 % and
-0.2 ps, a fifth of the refinement target. A corner that the finer run does not measure fails it
+0.2 ps, a fifth of the refinement target. A point that the finer run does not measure fails it
 too. The comparison of every table is in `build/report/step-check.md`. A Monte Carlo deck will size
 its step for a sample three times faster than nominal, and the check gains a `tt_mm` deck then (row
 `unbuilt:montecarlo`).
@@ -236,19 +239,20 @@ tt_025C_1v80.
 
 ### 25 C, CI sample
 
-Run: `bisdat run configs/ci.toml --workers 2 --check-step` on a clean clone of commit b2dd2db (the
-code of e6f029f) from an empty cache, then `signoff run signoff/bisdat.toml`, which ended in
-SIGNOFF PASS (219 arc items). The step check passed, with all 320 corner values of the 40 tables
-within 0.5 % or 0.2 ps of a four times finer step; the worst was a baseline NOR2 falling slew at
-0.60 V, 0.12 % off.
+Run: `.ci/run` on a clean clone of commit a890781 (configs/ci.toml with `--check-step`, 2 workers,
+empty HOME), which ended in SIGNOFF PASS (219 arc items). The step check passed, with all 446
+values at 223 points of the 40 tables within 0.5 % or 0.2 ps of a four times finer step; the worst
+was a baseline INV falling delay at 0.60 V, 207 ns and 0.125 pF, 0.22 % off.
 
 | Supply | Cells written | Kit median (bound 25 %) | Worst arc error | Worst unseen-point error |
 |---|---|---|---|---|
 | 1.80 V | 6 of 6 | 7.57 % | 1.86 % (1.71 ps), svt inv_1 rising slew between points | 5.08 % (0.87 ps), svt nor2_1 B falling |
-| 0.60 V | 6 of 6 | | 2.09 % (982 ps), svt inv_1 falling slew between points | 1.92 % (119 ps), nor2_1 A falling |
+| 0.60 V | 6 of 6 | | 2.08 % (982 ps), svt inv_1 falling slew between points | 1.92 % (119 ps), nor2_1 A falling |
 
-Against the same sample by commit 8bb8b78, run beside it, the tables moved where the earlier time
-step had been too coarse. At 0.60 V the delays at the smallest index slew moved by up to 1.62 %
+The run of commit b2dd2db (the code of e6f029f, with a tenth of the ramp and corners only in the
+step check) was compared with the same sample by commit 8bb8b78, run beside it, both by
+`bisdat run configs/ci.toml --workers 2` from an empty cache. The tables moved where the earlier
+time step had been too coarse. At 0.60 V the delays at the smallest index slew moved by up to 1.62 %
 (985 ps, baseline NOR2 B falling at 23.6 ns and 0.021 pF), and at 1.80 V the fast falling slews by
 up to 0.65 % (0.18 ps). Every other common table point moved by less than 0.5 % or 0.2 ps.
 
@@ -350,6 +354,7 @@ far above half the supply there, so its output starts to rise early on the slow 
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone of a890781, empty HOME, install to SIGNOFF PASS | 2 | 698 s | 838 s for its 1474 runs, 64 s of them the step check's 149 runs | 20.7 % (219 s of 1059 s elapsed) |
 | `.ci/run` on a clean clone of 908f519, empty HOME, install to SIGNOFF PASS | 2 | 505 s | | |
 | `bisdat run configs/ci.toml --check-step` at b2dd2db, empty cache | 2 | 391 s | 760 s for its 1386 runs, 39 s of them the step check's 104 runs | 18.5 % (142 s of 765 s elapsed) |
 | `bisdat run configs/ci.toml` at 8bb8b78, empty cache, beside it | 2 | 1021 s | 1977 s for its 207 runs | 38.5 % (764 s of 1981 s elapsed) |
@@ -357,7 +362,9 @@ far above half the supply there, so its output starts to rise early on the slow 
 | `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
 | `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
 
-The `.ci/run` started at a load average of 1.0 and ended at 1.5. The two CI sample runs were started
+The `.ci/run` of a890781 ran beside the whole-grid run of the same commit on 8 workers (load
+average 0.0 at its start and 9.5 at its end), and the one of 908f519 started at 1.0 and ended at
+1.5, so their wall times are not comparable. The two CI sample runs were started
 together on the machine's 8 cores, with a load average of 4.4 at their start, 4.2 when the newer one
 ended and 2.0 when the older one ended. The newer one took 0.38 times the ngspice CPU time of the
 older, 0.36 times without the step check. The reduced model library cut the loading from 3.7 s to
