@@ -15,7 +15,7 @@ the packaged configuration:
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/bisdat run
 ```
 
-The packaged configuration is the whole supply grid, about 5,600 s of ngspice time, or 12 minutes
+The packaged configuration is the whole supply grid, about 6,100 s of ngspice time, or 15 minutes
 on 8 workers (see Results), so you may want to run `configs/ci.toml` first.
 
 Set up and run the tests:
@@ -292,8 +292,8 @@ design review findings).
 
 ### 25 C, whole supply grid
 
-Run: `bisdat run --workers 8` with the packaged configuration (the whole grid) by commit e6f029f,
-from an empty cache, then `signoff run signoff/bisdat.toml` with the run's
+Run: `bisdat run --workers 8 --check-step` with the packaged configuration (the whole grid) by
+commit a890781, from an empty cache, then `signoff run signoff/bisdat.toml` with the run's
 `build/report/pending-rows.txt` added to `signoff/pending`. It ended in SIGNOFF OPEN, open only on
 the 17 cells and the one corner left out. Every one of signoff's 1228 arc items passed.
 
@@ -307,7 +307,7 @@ the 17 cells and the one corner left out. Every one of signoff's 1228 arc items 
 | 0.90 V | 6 of 6 | | 1.82 % (46.9 ps), nand2_1 A falling slew | 2.03 % (1.42 ps), nor2_1 A falling |
 | 0.80 V | 6 of 6 | | 1.72 % (350 ps), nor2_1 A falling slew between points | 2.06 % (777 ps), nor2_1 A falling |
 | 0.70 V | 6 of 6 | | 2.65 % (1.49 ns), nor2_1 A falling slew between points | 1.78 % (247 ps), inv_1 rising |
-| 0.60 V | 6 of 6 | | 2.09 % (982 ps), svt inv_1 falling slew between points | 1.92 % (119 ps), nor2_1 A falling |
+| 0.60 V | 6 of 6 | | 2.08 % (982 ps), svt inv_1 falling slew between points | 1.92 % (119 ps), nor2_1 A falling |
 | 0.55 V | 3 of 6, the baseline cells | | 2.49 % (2.69 ns), inv_1 falling slew between points | 1.92 % (342 ps), nor2_1 B falling |
 | 0.50 V | 3 of 6, the baseline cells | | 2.52 % (118 ns), inv_1 falling slew between points | 1.93 % (3.07 ns), svt nand2_1 A falling |
 | 0.45 V | 3 of 6, the baseline cells | | 2.14 % (329 ns), inv_1 falling slew between points | 1.96 % (70.1 ns), nor2_1 B rising |
@@ -326,11 +326,13 @@ tables stopped 4.08 us and 176 ns off, where the earlier run left them out 106 n
 after four passes. Each such miss is listed in `build/report/misses.txt` with its pass, drop and
 reach.
 
-`bisdat run --workers 8 --check-step` on the cache of that run, with nothing simulated again,
-ran the corners of all 264 written tables at a four times finer step. The check passed: all 2,112
-values lay within 0.5 % or 0.2 ps. The worst was the baseline NAND2 B falling delay at 0.35 V, at
-a 1.09 ms slew and 0.0005 pF, 0.40 % off (-3.029 us against -3.042 us). The check took 322 s of
-ngspice time in 762 runs.
+The step check of the run passed: all 3,034 values at 1,517 points of the 264 written tables lay
+within 0.5 % or 0.2 ps of a four times finer step. The worst was the baseline NAND2 B falling delay
+at 0.35 V, at a 1.09 ms slew and 0.0005 pF, 0.34 % off (-3.031 us against -3.042 us). The check
+took 462 s of ngspice time in 1,117 runs. An earlier run of the same grid by commit e6f029f (a tenth
+of the ramp, the early stop without its twofold floor, corners only in the check) wrote the same
+cells, stopped the same number of tables in each pass, took 5,555 s of ngspice time in 738 s on 8
+workers, and its corner check passed with a worst of 0.40 %.
 
 The fanout-of-four inverter of each variant gives the delay against supply, in ns
 (`build/report/fo4.csv` of this run):
@@ -358,6 +360,7 @@ far above half the supply there, so its output starts to rise early on the slow 
 | `.ci/run` on a clean clone of 908f519, empty HOME, install to SIGNOFF PASS | 2 | 505 s | | |
 | `bisdat run configs/ci.toml --check-step` at b2dd2db, empty cache | 2 | 391 s | 760 s for its 1386 runs, 39 s of them the step check's 104 runs | 18.5 % (142 s of 765 s elapsed) |
 | `bisdat run configs/ci.toml` at 8bb8b78, empty cache, beside it | 2 | 1021 s | 1977 s for its 207 runs | 38.5 % (764 s of 1981 s elapsed) |
+| `bisdat run --workers 8 --check-step`, whole grid at a890781, empty cache | 8 | 977 s | 6524 s for its 10571 runs, 462 s of them the step check's 1117 runs | 18.3 % (1381 s of 7552 s elapsed) |
 | `bisdat run --workers 8`, whole grid at e6f029f, empty cache | 8 | 738 s | 5555 s for its 8860 runs | 16.5 % (937 s of 5693 s elapsed) |
 | `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
 | `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
