@@ -69,6 +69,17 @@ def check_workers(workers: int, key: str = "workers") -> int:
     return workers
 
 
+def check_kit(name) -> str:
+    """A kit is named by its folder under $PDK_ROOT, never by a path"""
+    if not isinstance(name, str):
+        raise ConfigError(f"kit must be a kit name under $PDK_ROOT, got {name!r}")
+    if not name.strip():
+        raise ConfigError("kit must be named: give the name of a kit under $PDK_ROOT, such as sky130A")
+    if "/" in name or "\\" in name or name in (".", "..") or name != name.strip():
+        raise ConfigError(f"kit must be a kit name under $PDK_ROOT, not a path: {name!r}")
+    return name
+
+
 def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Config:
     unknown = sorted(set(data) - set(KEYS))
     if unknown:
@@ -77,9 +88,7 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
 
     # check ranges of every key first
     if "kit" in data:
-        if not isinstance(data["kit"], str) or not data["kit"]:
-            raise ConfigError(f"kit must be a kit name, got {data['kit']!r}")
-        config.kit = data["kit"]
+        config.kit = check_kit(data["kit"])
     if "cells" in data:
         cells = data["cells"]
         if not isinstance(cells, list) or not cells:
@@ -152,6 +161,8 @@ def source_name(path: Path) -> str:
 
 def read(path: Path | None = None) -> tuple[dict, str]:
     path = Path(path) if path else default_path()
+    if path.is_dir():
+        raise ConfigError(f"configuration {path} is a folder, not a TOML file")
     if not path.is_file():
         raise ConfigError(f"configuration {path} not found")
     try:

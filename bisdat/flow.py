@@ -1,8 +1,11 @@
 """Run stages"""
 
+import fcntl
 import logging
 import os
+import re
 import shutil
+import struct
 import tempfile
 import time
 from pathlib import Path
@@ -15,6 +18,21 @@ from bisdat.kit import load_kit
 log = logging.getLogger("bisdat")
 
 OUTPUTS = ("lib", "corners", "models", "netlists", "report", "runs")
+
+# The lock file in the build folder, which holds the running process's number
+LOCK = "bisdat.lock"
+LOCK_READS = 100
+
+# Outputs of an earlier run are moved into a folder of this name, with the process number, before
+# they are removed
+ASIDE = ".emptied-"
+
+CACHE_SHARD = re.compile(r"[0-9a-f]{2}")
+
+# ioctl that reads the inode flags, and its immutable and append-only bits (linux/fs.h)
+FS_IOC_GETFLAGS = 0x80086601
+FS_IMMUTABLE = 0x10
+FS_APPEND = 0x20
 
 # The locked limits file names this corner itself
 LOCKED_CORNER = "tt_025C_1v80"
@@ -29,8 +47,7 @@ class BuildError(RuntimeError):
 
 def read_config(path):
     data, source = configuration.read(path)
-    kit_name = data.get("kit", "sky130A")
-    kit = load_kit(kit_name if isinstance(kit_name, str) else "sky130A")
+    kit = load_kit(configuration.check_kit(data.get("kit", "sky130A")))
     return configuration.check(data, kit.nom_voltage, source), kit
 
 
@@ -48,16 +65,113 @@ def prepare_build(build: Path):
         raise BuildError(f"build folder {build} is not writable ({error.strerror})") from None
 
 
+def lock_build(build: Path):
+    """Hold the build folder for this run, or refuse it with the process that holds it. The
+    kernel drops the lock when the process ends, however it ends."""
+    path = build / LOCK
+    try:
+        handle = open(path, "a+")
+    except OSError as error:
+        raise BuildError(f"cannot open the lock {path}: {error.strerror}") from None
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        # the holder writes its number just after it takes the lock, so an empty file is read again
+        for _ in range(LOCK_READS):
+            handle.seek(0)
+            holder = handle.read().strip()
+            if holder:
+                break
+            time.sleep(0.01)
+        handle.close()
+        raise BuildError(f"build folder {build} is in use by another bisdat run (process {holder or 'unknown'}); "
+                         f"wait for it to end or give another --build") from None
+    handle.seek(0)
+    handle.truncate()
+    handle.write(f"{os.getpid()}\n")
+    handle.flush()
+    return handle
+
+
+def check_cache(build: Path):
+    """Every cache entry must be a file in a folder of its key's first two digits"""
+    cache = build / "cache"
+    if not cache.exists() and not cache.is_symlink():
+        return
+    if not cache.is_dir():
+        raise BuildError(f"cache {cache} is not a folder")
+    for shard in os.scandir(cache):
+        if shard.is_dir():
+            for entry in os.scandir(shard.path):
+                if entry.name.endswith(".json") and not entry.is_file():
+                    raise BuildError(f"cache entry {entry.path} is a folder, not a file; remove it")
+        elif CACHE_SHARD.fullmatch(shard.name):
+            raise BuildError(f"cache folder {shard.path} is a file, not a folder; remove it")
+    try:
+        with tempfile.TemporaryFile(dir=cache):
+            pass
+    except OSError as error:
+        raise BuildError(f"cache {cache} is not writable ({error.strerror})") from None
+
+
+def flags(path: str) -> int:
+    """The inode flags of a file or folder (chattr), or 0 where the file system has none"""
+    try:
+        descriptor = os.open(path, os.O_RDONLY | os.O_NOFOLLOW | os.O_NONBLOCK)
+    except OSError:
+        return 0
+    try:
+        return struct.unpack("l", fcntl.ioctl(descriptor, FS_IOC_GETFLAGS, b"\0" * 8))[0]
+    except OSError:
+        return 0
+    finally:
+        os.close(descriptor)
+
+
+def check_removable(folder: Path):
+    """Refuse a folder whose tree holds an entry that cannot be removed: one marked immutable or
+    append-only, or one in a folder that this user cannot write"""
+    for entry in [folder] + [Path(root) / name for root, folders, files in os.walk(folder)
+                             for name in folders + files]:
+        if entry.is_symlink():
+            continue
+        if flags(str(entry)) & (FS_IMMUTABLE | FS_APPEND):
+            raise BuildError(f"cannot empty {folder}: {entry} is immutable or append-only (chattr)")
+        if entry.is_dir() and not os.access(entry, os.W_OK | os.X_OK):
+            raise BuildError(f"cannot empty {folder}: {entry} is not writable")
+
+
 def empty_outputs(build: Path):
-    for name in OUTPUTS:
-        folder = build / name
+    """Move every output folder aside, and remove them only when all of them moved, so that the
+    run either empties all of them or none"""
+    present = [build / name for name in OUTPUTS if (build / name).exists() or (build / name).is_symlink()]
+    present += sorted(build.glob(f"{ASIDE}*"))
+    for folder in present:
+        if folder.is_dir() and not folder.is_symlink():
+            check_removable(folder)
+    if not present:
+        return
+    aside = build / f"{ASIDE}{os.getpid()}"
+    try:
+        aside.mkdir()
+    except OSError as error:
+        raise BuildError(f"cannot empty the outputs: {aside}: {error.strerror}") from None
+    moved = []
+    for folder in present:
         try:
-            if folder.is_dir() and not folder.is_symlink():
-                shutil.rmtree(folder)
-            elif folder.exists() or folder.is_symlink():
-                folder.unlink()
+            os.rename(folder, aside / folder.name)
         except OSError as error:
-            raise BuildError(f"cannot empty {folder}: {error.strerror} ({error.filename})") from None
+            # put back what moved, so that nothing was emptied
+            for earlier in reversed(moved):
+                os.rename(aside / earlier.name, earlier)
+            aside.rmdir()
+            raise BuildError(f"cannot empty {folder}: {error.strerror}; nothing was removed") from None
+        moved.append(folder)
+    try:
+        shutil.rmtree(aside)
+    except OSError as error:
+        raise BuildError(f"the earlier outputs were moved to {aside} but cannot be removed: {error.strerror} "
+                         f"({error.filename})") from None
 
 
 def write_corners(path: Path, corners: list[tuple[str, float, float, Path | None]], build: Path):
@@ -259,6 +373,16 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
     build = Path(build).resolve()
     log.info("using %s", next(line for line in pool.ngspice_version().splitlines() if "ngspice-" in line).strip(" *"))
     prepare_build(build)
+    lock = lock_build(build)
+    try:
+        return characterise(config, kit, build, workers, progress, check_step, started)
+    finally:
+        lock.close()
+
+
+def characterise(config, kit, build: Path, workers: int, progress: bool, check_step: bool, started: float) -> int:
+    """The run on a build folder that this process holds"""
+    check_cache(build)
     empty_outputs(build)
     log.info("characterising %s, %s at %s V with %d workers", ", ".join(config.cells),
              ", ".join(config.variants), ", ".join(f"{v:g}" for v in config.supplies), workers)
@@ -315,8 +439,8 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
     write_fo4_csv(build / "report" / "fo4.csv", fo4)
     (build / "report" / "misses.txt").write_text("".join(f"{miss_line(miss)}\n" for miss in misses))
     (build / "report" / "pending-rows.txt").write_text("".join(f"{row}\n" for row in pending_rows(misses)))
-    log.info("done in %.0f s", time.time() - started)
     print(summary(written, misses, build, lowest), flush=True)
+    status = 0
     if check_step:
         write_step_check(build / "report" / "step-check.md", stages, comparisons, step_misses, check_cost)
         for miss in step_misses:
@@ -325,7 +449,10 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
             print(f"bisdat: step check failed: {len(step_misses)} of {len(comparisons)} values differ "
                   f"from a {stepcheck.FINER} times finer step by more than {stepcheck.STEP_PCT:g} % and "
                   f"{stepcheck.STEP_PS:g} ps", flush=True)
-            return 1
-        print(f"bisdat: step check passed: {len(comparisons)} values within {stepcheck.STEP_PCT:g} % or "
-              f"{stepcheck.STEP_PS:g} ps of a {stepcheck.FINER} times finer step", flush=True)
-    return 0
+            status = 1
+        else:
+            print(f"bisdat: step check passed: {len(comparisons)} values within {stepcheck.STEP_PCT:g} % or "
+                  f"{stepcheck.STEP_PS:g} ps of a {stepcheck.FINER} times finer step", flush=True)
+    print(f"bisdat: done in {time.time() - started:.0f} s wall time, {counts['cpu']:.0f} s of ngspice CPU time "
+          f"in {counts['runs']} runs, {counts['hits']} results from the cache", flush=True)
+    return status

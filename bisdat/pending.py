@@ -20,8 +20,14 @@ def read(path) -> list[tuple[str, str]]:
     path = Path(path)
     if not path.is_file():
         raise PendingError(f"{path}: no pending list")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise PendingError(f"{path}: not UTF-8 text (byte {error.start})") from None
+    except OSError as error:
+        raise PendingError(f"{path}: {error.strerror}") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = ROW.match(line)

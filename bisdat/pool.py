@@ -6,6 +6,7 @@ import logging
 import os
 import re
 import resource
+import signal
 import shutil
 import subprocess
 import sys
@@ -277,6 +278,53 @@ def count(result: Result):
         stats["loaded_wall"] += result.wall
 
 
+def descendants(root: int | None = None) -> list[int]:
+    """Every living process below root (this one by default), read from /proc"""
+    root = os.getpid() if root is None else root
+    children = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            # the command name in parentheses may hold spaces, so the fields after its last ")" are read
+            fields = (entry / "stat").read_text().rpartition(")")[2].split()
+        except OSError:
+            continue
+        if fields and fields[0] != "Z":
+            children.setdefault(int(fields[1]), []).append(int(entry.name))
+    found, pending = [], [root]
+    while pending:
+        for child in children.get(pending.pop(), []):
+            found.append(child)
+            pending.append(child)
+    return found
+
+
+def stop_runs(rounds: int = 20) -> int:
+    """Kill the workers and every ngspice below this process; each round kills what it finds, so a
+    worker that started ngspice after the first look is caught by the next. Returns the count
+    still alive. joblib's resource trackers are left to end with this process, because a tracker
+    killed under it is started again and prints a traceback for every folder it lost."""
+    for _ in range(rounds):
+        alive = [pid for pid in descendants() if not tracker(pid)]
+        if not alive:
+            return 0
+        for pid in alive:
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        time.sleep(0.05)
+    return len([pid for pid in descendants() if not tracker(pid)])
+
+
+def tracker(pid: int) -> bool:
+    try:
+        return b"resource_tracker" in Path(f"/proc/{pid}/cmdline").read_bytes()
+    except OSError:
+        return False
+
+
 def _run_jobs(jobs, workers, progress, description):
     outputs = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(jobs)
     with tqdm(total=len(jobs), disable=not progress, file=sys.stderr, desc=description) as bar:
@@ -287,9 +335,10 @@ def _run_jobs(jobs, workers, progress, description):
 
 
 def run_decks(decks: list[Deck], cache_dir: Path, run_dir: Path, workers: int = 1,
-              progress: bool = True) -> list[Result]:
+              progress: bool = True, label: str = "ngspice") -> list[Result]:
     """Results in the order of the decks. A run that fails is run once more as it is; a failure
-    then comes back as a result with its error, is recorded and is never cached."""
+    then comes back as a result with its error, is recorded and is never cached. label names the
+    stage in the line before the progress bar and on the bar."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     base = run_dir / FOLDER_DEPTH
@@ -306,6 +355,9 @@ def run_decks(decks: list[Deck], cache_dir: Path, run_dir: Path, workers: int = 
         else:
             pending.setdefault(key, (deck, []))[1].append(index)
 
+    hits = sum(result is not None for result in results)
+    log.info("%s: %d decks, %d from the cache, %d to run", label, len(decks), hits, len(pending))
+
     # run each distinct missing deck once, and a failed one a second time
     def folder(deck, key, attempt):
         suffix = f"-retry{attempt}" if attempt else ""
@@ -315,7 +367,7 @@ def run_decks(decks: list[Deck], cache_dir: Path, run_dir: Path, workers: int = 
     for attempt in range(2):
         jobs = [delayed(_simulate)(pending[key][0], key, folder(pending[key][0], key, attempt)) for key in todo]
         failed = []
-        for result in _run_jobs(jobs, workers, progress, "ngspice" if not attempt else "ngspice again"):
+        for result in _run_jobs(jobs, workers, progress, label if not attempt else f"{label}, failed runs again"):
             if result.error is None:
                 _write_cache(cache_dir, result.key, result.values, result.failed)
             else:

@@ -617,11 +617,21 @@ One reviewer then read the changed plan. The findings keep their identifiers fro
        Each slew test fails with the cut applied to a copy.
    * - R37
      - Two runs started together on one build folder: one died after emptying the other's
-       folders, and a cache entry that is a folder was found after ``build/lib`` was emptied.
+       folders, and a cache entry that is a folder, or an immutable report folder, was found
+       after ``build/lib`` was emptied.
      - serious
-     - A lock on the build folder, every check before any folder is emptied, and emptying all
-       or nothing.
-     - Not built: ``unbuilt:R37``, the next issue.
+     - A lock on the build folder (``build/bisdat.lock``, held by ``flock`` for the whole run,
+       naming its process) refuses a second run. The cache and every output tree are checked
+       before any folder moves, and the output folders are moved aside together and removed only
+       when all of them moved, or put back when one cannot move.
+     - ``tests/test_stop.py::test_two_runs_started_together_on_one_build`` (real runs, the one
+       refused names the other, and a third started later is refused while the first goes on),
+       ``tests/test_cli.py::test_a_build_folder_held_by_another_run_is_refused``,
+       ``test_a_folder_that_cannot_be_moved_empties_nothing``,
+       ``test_an_immutable_output_stops_the_run_before_anything_is_emptied`` (``chattr +i`` on
+       ``build/report`` and on a log deep in ``build/runs``),
+       ``test_a_cache_entry_that_is_a_folder_is_found_before_anything_is_emptied`` and
+       ``test_a_cache_shard_that_is_a_file_is_found_before_anything_is_emptied``.
    * - R38
      - A rule that left out every table whose delay changes sign would leave out the svt rise
        tables at 0.60 V and 25 C, which meet the target in CI (the INV's delay reaches -132 ns).

@@ -91,6 +91,6 @@ class SpiceRun(characterise.Run):
 
     spice = None
 
-    def run(self, deck_list):
+    def run(self, deck_list, stage="ngspice", supplies=()):
         self.rounds = getattr(self, "rounds", 0) + 1
         return [self.spice(deck) for deck in deck_list]

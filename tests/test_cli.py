@@ -1,7 +1,9 @@
 """Errors at the command line"""
 
-import shutil
+import subprocess
+import sys
 import tempfile
+from pathlib import Path
 
 import pytest
 
@@ -103,13 +105,101 @@ def test_read_only_build_folder(inverter, tmp_path, capsys, monkeypatch, stale):
     assert stale.exists()
 
 
-def test_a_folder_that_cannot_be_emptied_stops_the_run(inverter, tmp_path, capsys, monkeypatch, stale):
-    def refuse(path, *args, **kwargs):
-        raise PermissionError(13, "Permission denied", str(path))
+def earlier_outputs(build):
+    """Outputs of an earlier run in every output folder, and the paths of their files"""
+    files = []
+    for name in flow.OUTPUTS:
+        path = build / name / "earlier.txt"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(name)
+        files.append(path)
+    return files
 
-    monkeypatch.setattr(shutil, "rmtree", refuse)
+
+def test_a_folder_that_cannot_be_moved_empties_nothing(inverter, tmp_path, capsys, monkeypatch, stale):
+    files = earlier_outputs(tmp_path / "build")
+    rename = flow.os.rename
+
+    # refuse the move of the fourth output folder, after three have moved
+    def refuse(source, target):
+        if Path(source).name == flow.OUTPUTS[3]:
+            raise PermissionError(13, "Permission denied", str(source))
+        rename(source, target)
+
+    monkeypatch.setattr(flow.os, "rename", refuse)
     line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
-    assert line.startswith("bisdat: cannot empty ") and "Permission denied" in line
+    assert line == (f"bisdat: cannot empty {tmp_path / 'build' / flow.OUTPUTS[3]}: Permission denied; "
+                    f"nothing was removed")
+    assert stale.exists() and all(path.read_text() == path.parent.name for path in files)
+    assert not list((tmp_path / "build").glob(".emptied-*"))
+
+
+@pytest.mark.parametrize("name", ["report", "runs/arc-deck/ngspice.log"])
+def test_an_immutable_output_stops_the_run_before_anything_is_emptied(inverter, tmp_path, capsys, stale, name):
+    build = tmp_path / "build"
+    files = earlier_outputs(build)
+    target = build / name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if not target.exists():
+        target.write_text("log")
+    subprocess.run(["chattr", "+i", str(target)], check=True)
+    try:
+        line = one_line_error(capsys, ["run", str(inverter), "--build", str(build)])
+    finally:
+        subprocess.run(["chattr", "-i", str(target)], check=True)
+    assert line == f"bisdat: cannot empty {build / name.split('/')[0]}: {target} is immutable or append-only (chattr)"
+    assert stale.exists() and all(path.exists() for path in files)
+
+
+def test_a_cache_entry_that_is_a_folder_is_found_before_anything_is_emptied(inverter, tmp_path, capsys, stale):
+    entry = tmp_path / "build" / "cache" / "ab" / f"ab{'0' * 62}.json"
+    entry.mkdir(parents=True)
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+    assert line == f"bisdat: cache entry {entry} is a folder, not a file; remove it"
+    assert stale.exists()
+
+
+def test_a_cache_shard_that_is_a_file_is_found_before_anything_is_emptied(inverter, tmp_path, capsys, stale):
+    shard = tmp_path / "build" / "cache" / "ab"
+    shard.parent.mkdir(parents=True)
+    shard.write_text("")
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+    assert line == f"bisdat: cache folder {shard} is a file, not a folder; remove it"
+    assert stale.exists()
+
+
+def test_a_build_folder_held_by_another_run_is_refused(inverter, tmp_path, capsys, stale):
+    build = tmp_path / "build"
+    holder = subprocess.Popen([sys.executable, "-c", "import sys, time; from pathlib import Path; "
+                               "from bisdat import flow; lock = flow.lock_build(Path(sys.argv[1])); "
+                               "print('held', flush=True); time.sleep(60)", str(build)],
+                              stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline() == "held\n"
+        line = one_line_error(capsys, ["run", str(inverter), "--build", str(build)])
+    finally:
+        holder.kill()
+        holder.wait()
+    assert line == (f"bisdat: build folder {build} is in use by another bisdat run (process {holder.pid}); "
+                    f"wait for it to end or give another --build")
+    assert stale.exists()
+
+
+@pytest.mark.parametrize("option", ["--worker", "--work", "--quie", "--check", "--buil"])
+def test_abbreviated_options_are_refused(inverter, tmp_path, capsys, stale, option):
+    argv = ["run", str(inverter), option] + ([] if option in ("--quie", "--check") else ["2"])
+    with pytest.raises(SystemExit) as caught:
+        cli.main(argv)
+    err = capsys.readouterr().err
+    print(f"{option}: {err.strip().splitlines()[-1]}")
+    assert caught.value.code == 2 and f"unrecognized arguments: {option}" in err
+    assert stale.exists()
+
+
+def test_configuration_that_is_a_folder(tmp_path, capsys, stale):
+    line = one_line_error(capsys, ["run", str(tmp_path), "--build", str(tmp_path / "build")])
+    assert line == f"bisdat: configuration {tmp_path} is a folder, not a TOML file"
+    assert stale.exists()
 
 
 def test_a_cache_entry_that_is_a_folder(inverter, tmp_path, capsys, monkeypatch):

@@ -98,6 +98,12 @@ BAD_VALUES = [
     ("cells = []", "cells must be a non-empty list"),
     ("variants = []", "variants must be a non-empty list"),
     ("supplies = []", "supplies must be a non-empty list of volts"),
+    ('kit = "../pdk/sky130A"', "kit must be a kit name under $PDK_ROOT, not a path: '../pdk/sky130A'"),
+    ('kit = "/opt/pdk/sky130A"', "kit must be a kit name under $PDK_ROOT, not a path: '/opt/pdk/sky130A'"),
+    ('kit = ".."', "kit must be a kit name under $PDK_ROOT, not a path: '..'"),
+    ('kit = ""', "kit must be named: give the name of a kit under $PDK_ROOT, such as sky130A"),
+    ('kit = " "', "kit must be named: give the name of a kit under $PDK_ROOT, such as sky130A"),
+    ("kit = 130", "kit must be a kit name under $PDK_ROOT, got 130"),
 ]
 
 
@@ -125,3 +131,14 @@ def test_workers_from_0_to_256_pass(tmp_path, workers):
     loaded = config.load(path)
     print(f"workers = {workers} loads as {loaded.workers!r}")
     assert loaded.workers == workers and type(loaded.workers) is int
+
+
+def test_configuration_that_is_a_folder_fails(tmp_path):
+    with pytest.raises(ConfigError) as caught:
+        config.load(tmp_path)
+    print(caught.value)
+    assert str(caught.value) == f"configuration {tmp_path} is a folder, not a TOML file"
+
+
+def test_kit_name_passes():
+    assert config.check_kit("sky130A") == "sky130A"

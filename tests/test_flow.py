@@ -170,7 +170,8 @@ def test_a_failing_cell_is_listed_in_the_summary_and_left_out(tmp_path, monkeypa
         and "-9" in out[1]
     assert out[2] == "bisdat: left out bisdat:liberty:tt_025C_1v80/present: no cell characterised, corner not written"
     assert out[3] == "bisdat: lowest supply of sky130_fd_sc_hd__inv_1: 0.600 V (left out above it at 1.800 V)"
-    assert out[-1] == "bisdat: report in build/report/summary.md"
+    assert out[-2] == "bisdat: report in build/report/summary.md"
+    assert out[-1].startswith("bisdat: done in ") and " s of ngspice CPU time in " in out[-1]
 
 
 def test_summary_names_each_liberty_with_its_cell_count(tmp_path, fake, capsys):

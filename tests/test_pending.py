@@ -88,3 +88,17 @@ def test_project_list_reads_and_passes(project_root, monkeypatch):
     assert pending.read(project_root / "signoff" / "pending")
     monkeypatch.chdir(project_root)
     assert pending.main(["signoff/pending"]) == 0
+
+
+def test_list_that_is_not_utf8_fails_with_one_line(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_bytes(b"unbuilt:energy  the energy study of the later release \xe9 is not built\n")
+    assert pending.main([str(path)]) == 2
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert captured.err == f"pending: {path}: not UTF-8 text (byte 54)\n" and not captured.out
+
+
+def test_list_that_is_a_folder_fails(tmp_path, capsys):
+    assert pending.main([str(tmp_path)]) == 2
+    assert capsys.readouterr().err.strip() == f"pending: {tmp_path}: no pending list"

@@ -172,7 +172,7 @@ def arc_decks(context, groups, lengths=None, limits=None, finer: float = 1.0):
     return deck_list, owners
 
 
-def measure(context, tables: list[Table], wanted=None, finer: float = 1.0):
+def measure(context, tables: list[Table], wanted=None, finer: float = 1.0, stage: str = "arcs"):
     """Measure every missing point of the tables, or the points that wanted(table) names, one
     deck per arc. A copy that did not settle runs again twice as long, one whose output edge
     spans too few steps again at a step of its own, and one whose run failed both."""
@@ -198,7 +198,8 @@ def measure(context, tables: list[Table], wanted=None, finer: float = 1.0):
         if not groups:
             return
         deck_list, owners = arc_decks(context, groups, lengths, limits, finer)
-        results = context.run(deck_list)
+        label = stage if not attempt else f"{stage}, longer or finer runs {attempt}"
+        results = context.run(deck_list, label, [group_key[1] for group_key in groups])
         retry, errors = {}, {}
         for (group_key, group_tables, points, time_step), result in zip(owners, results):
             failed_points = retry.get(group_key, (None, []))[1]
@@ -252,7 +253,7 @@ def characterise_arcs(context) -> list[Table]:
         if not open_tables:
             break
         log.info("pass %d: %d tables open", number, len(open_tables))
-        measure(context, open_tables)
+        measure(context, open_tables, stage=f"arcs pass {number}")
         for table in open_tables:
             if table.status != "open":
                 continue
@@ -294,7 +295,7 @@ def characterise_arcs(context) -> list[Table]:
     # judge the refined tables at fixed unseen points against the arc bound itself
     refined = [table for table in tables if table.status == "ok"]
     log.info("unseen points: %d tables", len(refined))
-    measure(context, refined, lambda table: table.grid.unseen())
+    measure(context, refined, lambda table: table.grid.unseen(), stage="unseen points")
     for table in refined:
         if table.status == "ok":
             judge_unseen(context, table)

@@ -26,6 +26,15 @@ def corner_name(supply: float, temperature: float) -> str:
     return f"tt_{temperature_text}C_{millivolts // 1000}v{fraction}"
 
 
+def volts(supplies) -> str:
+    """Supplies from the highest, as a corner names them: 1.80, 0.60 V or 0.455 V"""
+    texts = []
+    for supply in sorted(set(supplies), reverse=True):
+        millivolts = int(round(supply * 1000))
+        texts.append(f"{supply:.3f}" if millivolts % 10 else f"{supply:.2f}")
+    return ", ".join(texts) + " V"
+
+
 def tag(supply: float) -> str:
     return f"{supply:.3f}".replace(".", "v")
 
@@ -74,8 +83,9 @@ class Context:
         """A build file as the run folders see it, so that a moved build keeps its cache keys"""
         return os.path.relpath(path, self.build / "runs" / FOLDER_DEPTH)
 
-    def run(self, deck_list: list[Deck]):
-        return run_decks(deck_list, self.build / "cache", self.build / "runs", self.workers, self.progress)
+    def run(self, deck_list: list[Deck], stage: str = "ngspice", supplies=()):
+        label = f"{stage} at {volts(supplies)}" if supplies else stage
+        return run_decks(deck_list, self.build / "cache", self.build / "runs", self.workers, self.progress, label)
 
     def write_netlists(self):
         self.netlists = netlist.write_netlists(self.kit, self.config.cells, self.config.variants,

@@ -31,7 +31,8 @@ def characterise_pins(context) -> dict:
                 leak, conditions = decks.leak_deck(f"leak-{name}-{tag(supply)}", setting,
                                                    context.subckts[name], path, inputs)
                 jobs.append((supply, name, list(by_pin), conditions, cap, leak))
-    results = context.run([deck for job in jobs for deck in job[4:]])
+    results = context.run([deck for job in jobs for deck in job[4:]], "pin capacitance and leakage",
+                          [job[0] for job in jobs])
 
     # read both decks of each cell
     pins = {}

@@ -69,7 +69,8 @@ def fo4_edges(context, chains: dict) -> dict:
                                     context.deck_path(chains[variant, supply][1]), context.time(FO4_SLEW),
                                     context.time(T_START), settle[variant, supply])
                      for variant, supply in open_keys]
-        for key, result in zip(open_keys, context.run(deck_list)):
+        for key, result in zip(open_keys, context.run(deck_list, f"fanout-of-four try {attempt + 1}",
+                                                         [supply for _, supply in open_keys])):
             if result.error:
                 errors[key] += 1
                 if errors[key] > RETRIES:

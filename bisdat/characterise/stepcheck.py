@@ -109,7 +109,7 @@ def check_steps(context, tables: list[arcs.Table]) -> tuple[list[Comparison], li
     finer = finer_tables(context, written)
     log.info("step check: %d points of %d tables at a %d times finer step",
              sum(len(table.checked) for table in finer), len(finer), FINER)
-    arcs.measure(context, finer, lambda table: table.checked, finer=FINER)
+    arcs.measure(context, finer, lambda table: table.checked, finer=FINER, stage="step check")
     bound = context.time(STEP_PS * 1e-12)
     comparisons = compare(written, finer)
     return comparisons, [comparison for comparison in comparisons if comparison.excess(bound) > 1.0]
