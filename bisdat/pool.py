@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -45,6 +46,9 @@ LOG_TAIL = 30
 # prints the netlist loading time, most of which is the model load, by the wall clock.
 SPICEINIT = "* bisdat run folder\nset num_threads=1\noption acct\n"
 LOADING = re.compile(rf"^Netlist loading time = ({NUMBER})\s*$", re.M)
+
+# Seconds between a worker's looks at whether the run that started it is still alive
+OWNER_POLL = 0.5
 
 # Every run folder sits at this place under the run folder root, so decks name build files by a
 # path relative to it
@@ -84,6 +88,10 @@ class Result:
 
 _version = None
 _files = {}
+
+# The worker's watch on its run, and the ngspice it is running
+_watching = False
+_running = None
 
 
 def ngspice_version() -> str:
@@ -227,23 +235,26 @@ def run_error(log_text: str, status: int) -> str | None:
     return None
 
 
-def _simulate(deck, key, folder):
+def _simulate(deck, key, folder, owner=None):
+    global _running
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck.text)
     log_path = folder / "ngspice.log"
 
+    watch_owner(owner)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
     with open(log_path, "w") as stream:
         try:
-            status = subprocess.run(
-                ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                stdout=stream, stderr=subprocess.STDOUT,
-            ).returncode
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                       stdout=stream, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             return Result(deck.name, key, {}, [], False, "ngspice not found on PATH", log_path)
+        _running = process
+        status = process.wait()
+        _running = None
     wall = time.monotonic() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -253,6 +264,27 @@ def _simulate(deck, key, folder):
     loading = LOADING.search(log_text)
     return Result(deck.name, key, values, failed, False, run_error(log_text, status), log_path,
                   cpu, wall, float(loading[1]) if loading else None)
+
+
+def watch_owner(owner: int | None):
+    """In a worker, ignore Ctrl-C, which the run handles for all of its processes, and start a
+    thread that ends the worker and its ngspice once the run that started it has gone (killed by
+    SIGKILL, which it cannot catch), so that no queued deck runs on. A pool of one worker runs its
+    decks in the run's own process, which has nothing to watch."""
+    global _watching
+    if owner is None or owner == os.getpid() or _watching:
+        return
+    _watching = True
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+    def watch():
+        while os.getppid() == owner:
+            time.sleep(OWNER_POLL)
+        if _running is not None:
+            _running.kill()
+        os._exit(1)
+
+    threading.Thread(target=watch, daemon=True).start()
 
 
 def _record_failures(run_dir, ran, failures):
@@ -365,7 +397,8 @@ def run_decks(decks: list[Deck], cache_dir: Path, run_dir: Path, workers: int = 
 
     todo = list(pending)
     for attempt in range(2):
-        jobs = [delayed(_simulate)(pending[key][0], key, folder(pending[key][0], key, attempt)) for key in todo]
+        jobs = [delayed(_simulate)(pending[key][0], key, folder(pending[key][0], key, attempt), os.getpid())
+                for key in todo]
         failed = []
         for result in _run_jobs(jobs, workers, progress, label if not attempt else f"{label}, failed runs again"):
             if result.error is None:

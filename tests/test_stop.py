@@ -51,7 +51,21 @@ def running(pid: int) -> bool:
         return False
 
 
-def wait_for_ngspice(run, build: Path, cached: bool) -> list[int]:
+def in_session(session: int) -> list[str]:
+    """Commands of the living processes of a session, which every process of a run started with
+    start_new_session stays in, whoever its parent becomes"""
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            fields = (entry / "stat").read_text().rpartition(")")[2].split()
+            if entry.name.isdigit() and fields[0] != "Z" and int(fields[3]) == session:
+                found.append((entry / "comm").read_text().strip())
+        except OSError:
+            pass
+    return found
+
+
+def wait_for(run, build: Path, cached: bool) -> list[int]:
     """The ngspice processes of a run once one is running, and a result is cached when asked"""
     for _ in range(POLLS):
         assert run.poll() is None, f"the run ended early: {run.communicate()[1][-800:]}"
@@ -68,10 +82,10 @@ def assert_stopped(run, seen, status, words):
     print(f"exit status {run.returncode}, last line: {lines[-1]}")
     assert run.returncode == status
     assert lines[-1].startswith(f"bisdat: {words}; run it again to resume")
-    assert "Traceback" not in err and "Error" not in err
+    assert "Traceback" not in err and "Error" not in err, err
     left = [pid for pid in seen if running(pid)]
     print(f"ngspice seen before the signal: {seen}, still running: {left}")
-    assert not left
+    assert not left and not in_session(run.pid)
 
 
 def test_ctrl_c_and_sigterm_end_the_run_and_every_ngspice(slow, tmp_path):
@@ -79,7 +93,7 @@ def test_ctrl_c_and_sigterm_end_the_run_and_every_ngspice(slow, tmp_path):
 
     # interrupt the whole process group, as a terminal's Ctrl-C does
     run = start(slow, build, "--quiet")
-    seen = wait_for_ngspice(run, build, cached=True)
+    seen = wait_for(run, build, cached=True)
     os.killpg(run.pid, signal.SIGINT)
     assert_stopped(run, seen, 130, "interrupted")
     assert not list(build.glob(".emptied-*"))
@@ -94,7 +108,7 @@ def test_ctrl_c_and_sigterm_end_the_run_and_every_ngspice(slow, tmp_path):
     print(first)
     assert first.startswith("bisdat.pool: fanout-of-four try 1 at 1.80, 0.60 V: 2 decks, ")
     assert int(first.split(", ")[-2].split()[0]) > 0
-    seen = wait_for_ngspice(run, build, cached=False)
+    seen = wait_for(run, build, cached=False)
     os.kill(run.pid, signal.SIGTERM)
     assert_stopped(run, seen, 143, "stopped by SIGTERM")
 
@@ -118,10 +132,29 @@ def test_two_runs_started_together_on_one_build(slow, tmp_path):
                                             f"(process {first.pid}); wait for it to end or give another --build")
 
     # the first goes on undisturbed, and a run started later is refused too
-    seen = wait_for_ngspice(first, build, cached=True)
+    seen = wait_for(first, build, cached=True)
     later = start(slow, build, "--quiet")
     _, err = later.communicate(timeout=120)
     assert later.returncode == 2 and f"(process {first.pid})" in err
     assert first.poll() is None and (build / "netlists").is_dir() and (build / "models").is_dir()
     os.kill(first.pid, signal.SIGTERM)
     assert_stopped(first, seen, 143, "stopped by SIGTERM")
+
+
+def test_sigkill_leaves_no_ngspice_running(slow, tmp_path):
+    build = tmp_path / "build"
+    run = start(slow, build, "--quiet")
+    wait_for(run, build, cached=False)
+    os.kill(run.pid, signal.SIGKILL)
+    run.wait(timeout=120)
+
+    # each worker sees that its run has gone within its next look, kills its ngspice and ends
+    for polls in range(POLLS):
+        left = in_session(run.pid)
+        if not left:
+            break
+        time.sleep(0.05)
+    print(f"after SIGKILL: {polls} polls of 50 ms until the session was empty, left: {left}")
+    run.stdout.close()
+    run.stderr.close()
+    assert not left

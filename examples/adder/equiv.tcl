@@ -5,6 +5,7 @@ set liberty $::env(LIBERTY)
 set netlist $::env(NETLIST)
 
 # read the RTL as gold
+# Yosys's rename is called through yosys, because Tcl has a rename command of its own.
 read_verilog [file join [file dirname [info script]] adder4.v]
 hierarchy -top adder4
 yosys rename adder4 gold

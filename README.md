@@ -7,16 +7,13 @@ is copied from a shipped library.
 
 ## Quick start
 
-On a fresh machine with Python 3.11 or newer as `python3` (on Debian with `python3-venv`), the
-sky130A kit in `$PDK_ROOT`, ngspice 45, OpenSTA, Yosys and `signoff`, set up and run the main job on
-the packaged configuration:
+You need Python 3.11 or newer as `python3` (on Debian with `python3-venv`), the sky130A kit in
+`$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` on the PATH. Set up and run the main
+job, which characterises the packaged configuration (the whole supply grid):
 
 ```sh
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/bisdat run
 ```
-
-The packaged configuration is the whole supply grid, about 6,100 s of ngspice time, or 15 minutes
-on 8 workers (see Results), so you may want to run `configs/ci.toml` first.
 
 Set up and run the tests:
 
@@ -24,8 +21,80 @@ Set up and run the tests:
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && .venv/bin/python -m pytest -q tests
 ```
 
-The Liberty files are judged by `signoff`, a tool the project needs, with
+The whole grid is long, so you may want to start with the CI sample, six cells at 1.80 V and
+0.60 V:
+
+```sh
+.venv/bin/bisdat run configs/ci.toml --workers 2
+```
+
+| Run | Cores | Wall time | Named run |
+|---|---|---|---|
+| CI sample, `configs/ci.toml --check-step` | 2 | CI_WALL s | CI_RUN |
+| Whole grid, packaged configuration, `--check-step` | 8 | 977 s | commit a890781, empty cache (see Results) |
+
+The Liberty files are judged by `signoff`, a tool that the project needs, with
 `signoff run signoff/bisdat.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
+
+## Running a characterisation
+
+```sh
+bisdat run [CONFIG] [--build FOLDER] [--workers N] [--quiet] [--check-step]
+```
+
+| Option | Default | Meaning |
+|---|---|---|
+| `CONFIG` | the packaged `bisdat/configs/default.toml` | the TOML configuration (see Configuration) |
+| `--build FOLDER` | `build` | the build folder, which holds the outputs and the cache |
+| `--workers N` | 0, one per core | ngspice runs at once, 0 to 256 |
+| `--quiet` | off | no progress bars; the log lines stay |
+| `--check-step` | off | run the corners and least-resolved points of every written table again at a four times finer step, and fail when they differ (see Method) |
+
+Options must be given in full, because an abbreviation such as `--worker` is refused.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | the run ended; every cell that characterised within bound is written, and the cells left out are listed |
+| 1 | `--check-step` found a value that differs from the finer step, or compared none |
+| 2 | the run was refused with one line that names the cause: a bad option or configuration, a kit, ngspice or build folder problem, or a build folder that another run holds. Nothing in the build folder was emptied |
+| 130 | stopped by Ctrl-C (SIGINT) |
+| 143 | stopped by SIGTERM (129 for SIGHUP) |
+
+The run logs one line per stage, and one line before each batch of ngspice runs that names the
+stage, its pass and its supplies, with the count of decks and how many of them came from the
+cache, for example
+
+```
+bisdat.pool: arcs pass 2 at 1.80, 0.60 V: 264 decks, 0 from the cache, 264 to run
+```
+
+The progress bar below it carries the same name and counts the decks that ran. The stages are the
+fanout-of-four chain (`fanout-of-four try N`, one try per doubling of its transient), the
+refinement passes of the arc tables (`arcs pass N`, from 0 to 4, and `longer or finer runs N`
+for copies that did not settle or resolve), the unseen points, the step check and the pin
+capacitance and leakage. A line `pass N: T tables open` gives the tables still being refined. The
+run ends with each Liberty written, each cell left out, each cell's lowest supply, the report's
+path and a last line with the wall time and the ngspice CPU time:
+
+```
+bisdat: done in 391 s wall time, 760 s of ngspice CPU time in 1386 runs, 0 results from the cache
+```
+
+### Stopping and resuming
+
+Ctrl-C or SIGTERM ends the run, kills every ngspice that it started and prints one line. Every
+ngspice result that arrived before is kept in `build/cache`, so the same command run again takes
+those results from the cache and goes on from there. A run that is killed with SIGKILL cannot clean
+up, so its running ngspice processes finish their current deck before they end.
+
+A build folder holds one run at a time. A run locks `build/bisdat.lock` for as long as it runs,
+and a second run on the same folder is refused with the first one's process number. Give it
+another `--build` to run both at once. The kernel drops the lock when a run ends in any way, so a
+stale lock file never blocks a run.
+
+Before any output folder is emptied, the configuration, the kit, ngspice, the build folder, the
+cache and every file in the output folders are checked. The output folders are then moved aside
+together and removed, so a run either empties all of them or, when one cannot be moved, none.
 
 ## Packages
 
@@ -81,7 +150,7 @@ grid of the specification.
 
 | Key | Default | Allowed |
 |---|---|---|
-| `kit` | sky130A | a kit under `$PDK_ROOT` |
+| `kit` | sky130A | the name of a kit under `$PDK_ROOT`, never a path |
 | `cells` | INV NAND2 NOR2 | cells that are built |
 | `variants` | baseline svt | variants that are built |
 | `supplies` | 1.80 1.60 1.40 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 0.40 0.35 0.30 | in (0, nom_voltage] V on a 5 mV grid |
@@ -197,36 +266,87 @@ and listed with the log's last lines, and every other cell is written. A failed 
 `build/runs/failures.json` and is never cached. A singular matrix that gmin or source stepping
 recovered from does not fail a run.
 
-Before any output folder is emptied, the configuration, the kit, ngspice and the build folder are
-checked. Such an error, and a cache entry that is a folder, stops the run with one line that names
-the cause.
-
 ## Outputs
 
 | File | Contents |
 |---|---|
 | build/lib/bisdat_tt_025C_0v60.lib | one Liberty per supply and the run's temperature, every cell and variant written there |
-| build/corners/bisdat.corners.toml | one signoff corner per Liberty written, less tt_025C_1v80 |
-| build/netlists/CELL.sp | the netlist of every cell, which signoff simulates too |
+| build/corners/bisdat.corners.toml | one signoff corner per supply of the run, less tt_025C_1v80, with no `lib` where no Liberty was written |
+| build/netlists/LIBERTY_CELL.sp | the netlist of every cell, named by its Liberty cell name (`sky130_fd_sc_hd__nand2_1.sp`, `bisdat_svt__nand2_1.sp`), which signoff simulates too |
+| build/netlists/fo4/LIBERTY_CELL.sp | the inverter of each variant that the fanout-of-four chain is built from |
 | build/models/sky130.reduced.lib.spice | the kit's `tt` and `tt_mm` sections with only the variants' transistors, which every deck loads |
 | build/report/summary.md | simulation time, the fanout-of-four curve, each cell's lowest supply, and every table's index size, worst centre check and worst unseen point |
 | build/report/fo4.csv | delay and slew of each variant's fanout-of-four inverter at every supply, the datasheet's delay-against-supply curve |
 | build/report/misses.txt | every table or pin that left its cell out, with its measured error |
 | build/report/pending-rows.txt | one `signoff/pending` row per cell or corner left out, by its signoff key |
 | build/report/step-check.md | with `--check-step`: each written table's worst corner against a four times finer step |
+| build/runs/ | one run folder per ngspice run, with its deck, `.spiceinit` and log, and `failures.json` for the runs that failed twice |
+| build/cache/ | the parsed measurements of every run, kept from run to run |
+| build/bisdat.lock | the lock of the run that holds the build folder, with its process number |
 
-Every run empties these folders first and keeps the cache, so no Liberty of an earlier configuration
-is judged or shipped. A folder that cannot be emptied stops the run. The run ends by printing each
-Liberty written with its cell count, each cell or corner left out with its reason, and the path of
-the report. Liberty headers and reports name the configuration by its path in the project or in the
-package, never by the machine's path. Corners are named by temperature and supply, in hundredths of
-a volt (tt_025C_0v60, tt_n40C_1v80), with a third digit where the supply needs one (tt_025C_0v455).
+Every run empties the output folders (lib, corners, models, netlists, report and runs) first and
+keeps the cache, so no Liberty of an earlier configuration is judged or shipped. The run ends by
+printing each Liberty written with its cell count, each cell or corner left out with its reason,
+and the path of the report. Liberty headers and reports name the configuration by its path in the
+project or in the package, never by the machine's path. Corners are named by temperature and
+supply, in hundredths of a volt (tt_025C_0v60, tt_n40C_1v80), with a third digit where the supply
+needs one (tt_025C_0v455).
 
-A cell's lowest supply is the lowest one down to which it is written at every supply of the run,
-from the highest. Below it, each cell left out stands in `build/report/pending-rows.txt` under the
-key that signoff reports for it (`bisdat:liberty:CELL/CORNER/present`), with its first measured
-error. signoff judges every cell of `signoff/bisdat.toml` at every corner, so a run that leaves a
-cell out is signed off OPEN once those rows are in `signoff/pending`.
+A cell's lowest supply is the lowest supply at which it is written at all. The supplies above it
+at which the cell is nevertheless left out are listed beside it, in the run's last lines and in the
+summary (for example `0.600 V (left out above it at 1.800 V)`). Each cell left out stands in
+`build/report/pending-rows.txt` under the key that signoff reports for it
+(`bisdat:liberty:CELL/CORNER/present`), with its first measured error.
+
+### Reading the outputs in OpenSTA and Yosys
+
+Each Liberty is an ordinary NLDM library of one corner. OpenSTA reads it with `read_liberty`, and
+Yosys with `read_liberty -lib` for mapping (`abc -liberty`). The baseline cells carry the kit's
+names, so a netlist mapped onto the kit's hd cells of these functions times against bisdat's
+Liberty as it is. Use `-dont_use bisdat_svt__*` in `abc` to keep the svt cells out, or give them
+on purpose.
+
+`examples/adder` is a worked example. `adder4.v` is a 4-bit ripple-carry adder, `map.tcl` maps it
+with Yosys onto a Liberty's baseline cells, `equiv.tcl` proves the mapped netlist equal to the RTL
+(Yosys `miter` and `sat` over every input), and `sta.tcl` times it in OpenSTA with every input
+driven by `sky130_fd_sc_hd__inv_1` and every output loaded by four of its input pins. Run it on
+every Liberty of a build:
+
+```sh
+.venv/bin/python examples/adder/run.py -o build/example build/lib/*.lib
+```
+
+It writes each mapped netlist and the three tool logs under `build/example/LIBERTY/` and fails a
+Liberty when a tool exits with an error, when a log holds a warning, when the netlist uses a cell
+other than the Liberty's baseline cells, or when the proof does not succeed. CI runs it on both
+Liberty files of the CI sample. In the run of RUN_EXAMPLE it printed
+
+```
+EXAMPLE_LINES
+```
+
+`map.tcl` runs ABC's classic mapper (`-script {+strash;dc2;map}`), because the `&nf` step of
+ABC's default script crashed on these three cells in a probe of this release, while the kit's own
+Liberty mapped. ABC also refuses a library with fewer than three cell functions, so a Liberty that
+holds only NAND2, as the whole grid's 0.35 V one does, cannot be mapped (row `open:map:single-cell`
+in `signoff/pending`).
+
+### Signing off a run of your own
+
+`signoff run signoff/bisdat.toml` judges the Liberty files of `build/corners/bisdat.corners.toml`
+and every cell listed in `signoff/bisdat.toml` at each of them, simulating the netlists of
+`build/netlists`. Only a last line of SIGNOFF PASS is signed off. A run that leaves a cell or a
+corner out is signed off OPEN once its rows are on the pending list, so for a run of your own
+configuration:
+
+1. run `bisdat run YOUR.toml`, and check its last lines and `build/report/misses.txt`;
+2. append `build/report/pending-rows.txt` to `signoff/pending` (each row is a signoff key and the
+   measured error that left the cell out);
+3. run `signoff run signoff/bisdat.toml`, and read `build/signoff/bisdat/report.json` for each
+   item's figure.
+
+signoff asks that a row under which nothing fails be removed, so take the rows of an earlier run
+out before you add those of the next. A release is never cut while `signoff/pending` holds a row.
 
 ## Results
 
@@ -382,8 +502,11 @@ most of it is the model load.
 
 `.ci/run` installs the package, prints `signoff/pending` with `python -m bisdat.pending` and fails
 when an accuracy item stands on it, characterises `configs/ci.toml` afresh on 2 workers with the
-step check, runs the test command above and then `signoff run signoff/bisdat.toml` whole. A step
-check that misses fails CI. An accuracy item is a row of a check that compares figures (reference,
+step check, maps the adder example onto both Liberty files it wrote, runs the test command above
+and then `signoff run signoff/bisdat.toml` whole. A step check that misses fails CI, and so does a
+Liberty that the example cannot map, prove or time without a warning. The specification limits
+CI to 60 minutes. The project's own goal is 40 minutes on 2 workers, which leaves room for the Monte
+Carlo and the yield rule that CI will gain. An accuracy item is a row of a check that compares figures (reference,
 arcs, unseen points, time step, held-out sigma, timed paths, kit median), or a wildcard or check-level row that could cover one or a cell's presence. A cell or
 corner left out may stand by its full signoff key (`bisdat:liberty:CELL/CORNER/present` or
 `bisdat:liberty:CORNER/present`) with its measured error, because signoff allows such rows at a
