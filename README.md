@@ -30,7 +30,7 @@ The whole grid is long, so you may want to start with the CI sample, six cells a
 
 | Run | Cores | Wall time | Named run |
 |---|---|---|---|
-| CI sample, `configs/ci.toml --check-step` | 2 | CI_WALL s | CI_RUN |
+| CI sample, `configs/ci.toml --check-step` | 2 | 552 s | the `bisdat run` step of `.ci/run` on a clean clone of commit e15a698, empty HOME (735 s for the whole `.ci/run`) |
 | Whole grid, packaged configuration, `--check-step` | 8 | 977 s | commit a890781, empty cache (see Results) |
 
 The Liberty files are judged by `signoff`, a tool that the project needs, with
@@ -74,10 +74,11 @@ refinement passes of the arc tables (`arcs pass N`, from 0 to 4, and `longer or 
 for copies that did not settle or resolve), the unseen points, the step check and the pin
 capacitance and leakage. A line `pass N: T tables open` gives the tables still being refined. The
 run ends with each Liberty written, each cell left out, each cell's lowest supply, the report's
-path and a last line with the wall time and the ngspice CPU time:
+path and a last line with the wall time and the ngspice CPU time, here of the CI sample in
+`.ci/run` on a clean clone of commit e15a698:
 
 ```
-bisdat: done in 391 s wall time, 760 s of ngspice CPU time in 1386 runs, 0 results from the cache
+bisdat: done in 552 s wall time, 1063 s of ngspice CPU time in 1474 runs, 0 results from the cache
 ```
 
 ### Stopping and resuming
@@ -319,10 +320,16 @@ every Liberty of a build:
 It writes each mapped netlist and the three tool logs under `build/example/LIBERTY/` and fails a
 Liberty when a tool exits with an error, when a log holds a warning, when the netlist uses a cell
 other than the Liberty's baseline cells, or when the proof does not succeed. CI runs it on both
-Liberty files of the CI sample. In the run of RUN_EXAMPLE it printed
+Liberty files of the CI sample. In `.ci/run` on a clean clone of commit e15a698 it printed
 
 ```
-EXAMPLE_LINES
+bisdat_tt_025C_0v60: mapped onto 36 cells
+bisdat_tt_025C_0v60: netlist equal to adder4.v
+bisdat_tt_025C_0v60: 8 inv_1, 12 nand2_1, 16 nor2_1, worst arrival 1778.5281 ns (b[0] to sum[3])
+bisdat_tt_025C_1v80: mapped onto 36 cells
+bisdat_tt_025C_1v80: netlist equal to adder4.v
+bisdat_tt_025C_1v80: 8 inv_1, 12 nand2_1, 16 nor2_1, worst arrival 0.7659 ns (b[0] to sum[3])
+adder4: 2 passed, 0 failed
 ```
 
 `map.tcl` runs ABC's classic mapper (`-script {+strash;dc2;map}`), because the `&nf` step of
@@ -476,6 +483,7 @@ far above half the supply there, so its output starts to rise early on the slow 
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone of e15a698, empty HOME, install to SIGNOFF PASS | 2 | 735 s | 1063 s for its 1474 runs in the `bisdat run` step of 552 s, 77 s of them the step check's 149 runs | 18.8 % (200 s of 1064 s elapsed) |
 | `.ci/run` on a clean clone of a890781, empty HOME, install to SIGNOFF PASS | 2 | 698 s | 838 s for its 1474 runs, 64 s of them the step check's 149 runs | 20.7 % (219 s of 1059 s elapsed) |
 | `.ci/run` on a clean clone of 908f519, empty HOME, install to SIGNOFF PASS | 2 | 505 s | | |
 | `bisdat run configs/ci.toml --check-step` at b2dd2db, empty cache | 2 | 391 s | 760 s for its 1386 runs, 39 s of them the step check's 104 runs | 18.5 % (142 s of 765 s elapsed) |
@@ -485,7 +493,8 @@ far above half the supply there, so its output starts to rise early on the slow 
 | `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
 | `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
 
-The `.ci/run` of a890781 ran beside the whole-grid run of the same commit on 8 workers (load
+The `.ci/run` of e15a698 started at a load average of 0.4 and ended at 2.4, with a review's runs
+on 2 workers beside it. The `.ci/run` of a890781 ran beside the whole-grid run of the same commit on 8 workers (load
 average 0.0 at its start and 9.5 at its end), and the one of 908f519 started at 1.0 and ended at
 1.5, so their wall times are not comparable. The two CI sample runs were started
 together on the machine's 8 cores, with a load average of 4.4 at their start, 4.2 when the newer one
