@@ -23,8 +23,7 @@ OUTPUTS = ("lib", "corners", "models", "netlists", "report", "runs")
 LOCK = "bisdat.lock"
 LOCK_READS = 100
 
-# Outputs of an earlier run are moved into a folder of this name, with the process number, before
-# they are removed
+# Outputs of an earlier run are moved into a new folder of this prefix before they are removed
 ASIDE = ".emptied-"
 
 CACHE_SHARD = re.compile(r"[0-9a-f]{2}")
@@ -52,7 +51,12 @@ def read_config(path):
 
 
 def prepare_build(build: Path):
-    """Make the build folder and show that it takes a file, before anything in it is removed"""
+    """Make the build folder and show that it takes a file, before anything in it is removed. A
+    folder that holds files but neither a lock nor a cache was not made by bisdat, and its lib or
+    report folders are the user's own, so it is refused."""
+    if build.is_dir() and any(build.iterdir()) and not (build / LOCK).exists() and not (build / "cache").exists():
+        raise BuildError(f"build folder {build} holds files but was not made by bisdat run; give a new or "
+                         f"empty folder")
     try:
         build.mkdir(parents=True, exist_ok=True)
         with tempfile.TemporaryFile(dir=build):
@@ -102,6 +106,9 @@ def check_cache(build: Path):
         raise BuildError(f"cache {cache} is not a folder")
     for shard in os.scandir(cache):
         if shard.is_dir():
+            if flags(shard.path) & (FS_IMMUTABLE | FS_APPEND) or not os.access(shard.path, os.W_OK | os.X_OK):
+                raise BuildError(f"cache folder {shard.path} cannot be written (immutable, append-only or "
+                                 f"read-only); remove or fix it")
             for entry in os.scandir(shard.path):
                 if entry.name.endswith(".json") and not entry.is_file():
                     raise BuildError(f"cache entry {entry.path} is a folder, not a file; remove it")
@@ -151,11 +158,10 @@ def empty_outputs(build: Path):
             check_removable(folder)
     if not present:
         return
-    aside = build / f"{ASIDE}{os.getpid()}"
     try:
-        aside.mkdir()
+        aside = Path(tempfile.mkdtemp(prefix=ASIDE, dir=build))
     except OSError as error:
-        raise BuildError(f"cannot empty the outputs: {aside}: {error.strerror}") from None
+        raise BuildError(f"cannot empty the outputs: {build}: {error.strerror}") from None
     moved = []
     for folder in present:
         try:
@@ -371,9 +377,10 @@ def run(config_path=None, build: Path = Path("build"), workers: int = 0, progres
     workers = configuration.check_workers(workers, "--workers")
     workers = workers or config.workers or os.cpu_count() or 1
     build = Path(build).resolve()
-    log.info("using %s", next(line for line in pool.ngspice_version().splitlines() if "ngspice-" in line).strip(" *"))
+    version = next(line for line in pool.ngspice_version().splitlines() if "ngspice-" in line).strip(" *")
     prepare_build(build)
     lock = lock_build(build)
+    log.info("using %s", version)
     try:
         return characterise(config, kit, build, workers, progress, check_step, started)
     finally:

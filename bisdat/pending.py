@@ -21,7 +21,8 @@ def read(path) -> list[tuple[str, str]]:
     if not path.is_file():
         raise PendingError(f"{path}: no pending list")
     try:
-        text = path.read_text(encoding="utf-8")
+        # an editor's byte order mark would otherwise become part of the first key
+        text = path.read_text(encoding="utf-8-sig")
     except UnicodeDecodeError as error:
         raise PendingError(f"{path}: not UTF-8 text (byte {error.start})") from None
     except OSError as error:

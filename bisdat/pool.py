@@ -14,9 +14,12 @@ import tempfile
 import threading
 import time
 from dataclasses import dataclass, replace
+from multiprocessing import resource_tracker as multiprocessing_tracker
 from pathlib import Path
 
+import psutil
 from joblib import Parallel, delayed
+from joblib.externals.loky.backend import resource_tracker as loky_tracker
 from tqdm import tqdm
 
 log = logging.getLogger(__name__)
@@ -237,12 +240,12 @@ def run_error(log_text: str, status: int) -> str | None:
 
 def _simulate(deck, key, folder, owner=None):
     global _running
+    watch_owner(owner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck.text)
     log_path = folder / "ngspice.log"
 
-    watch_owner(owner)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
@@ -272,7 +275,11 @@ def watch_owner(owner: int | None):
     SIGKILL, which it cannot catch), so that no queued deck runs on. A pool of one worker runs its
     decks in the run's own process, which has nothing to watch."""
     global _watching
-    if owner is None or owner == os.getpid() or _watching:
+    if owner is None or owner == os.getpid():
+        return
+    if os.getppid() != owner:
+        os._exit(1)
+    if _watching:
         return
     _watching = True
     signal.signal(signal.SIGINT, signal.SIG_IGN)
@@ -310,55 +317,60 @@ def count(result: Result):
         stats["loaded_wall"] += result.wall
 
 
-def descendants(root: int | None = None) -> list[int]:
-    """Every living process below root (this one by default), read from /proc"""
-    root = os.getpid() if root is None else root
-    children = {}
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
+def descendants() -> list[psutil.Process]:
+    """Every living process below this one, with joblib's resource trackers left out: a tracker
+    killed under the run is started again and prints a traceback for every folder it lost, and it
+    ends with the run by itself"""
+    found = []
+    for child in psutil.Process().children(recursive=True):
         try:
-            # the command name in parentheses may hold spaces, so the fields after its last ")" are read
-            fields = (entry / "stat").read_text().rpartition(")")[2].split()
-        except OSError:
-            continue
-        if fields and fields[0] != "Z":
-            children.setdefault(int(fields[1]), []).append(int(entry.name))
-    found, pending = [], [root]
-    while pending:
-        for child in children.get(pending.pop(), []):
-            found.append(child)
-            pending.append(child)
+            if child.status() != psutil.STATUS_ZOMBIE and not any("resource_tracker" in part
+                                                                  for part in child.cmdline()):
+                found.append(child)
+        except psutil.Error:
+            pass
     return found
 
 
 def stop_runs(rounds: int = 20) -> int:
-    """Kill the workers and every ngspice below this process; each round kills what it finds, so a
-    worker that started ngspice after the first look is caught by the next. Returns the count
-    still alive. joblib's resource trackers are left to end with this process, because a tracker
-    killed under it is started again and prints a traceback for every folder it lost."""
+    """Kill the workers and every ngspice below this process. Each is stopped first, and the
+    tree is read again until it holds nothing new, so that an ngspice started by a worker after
+    the first look is not left to init. Returns the count still alive."""
+    stopped = {}
     for _ in range(rounds):
-        alive = [pid for pid in descendants() if not tracker(pid)]
-        if not alive:
-            return 0
-        for pid in alive:
+        new = [child for child in descendants() if child.pid not in stopped]
+        if not new:
+            break
+        for child in new:
+            stopped[child.pid] = child
             try:
-                os.kill(pid, signal.SIGKILL)
-            except ProcessLookupError:
+                child.send_signal(signal.SIGSTOP)
+            except psutil.Error:
                 pass
-        time.sleep(0.05)
-    return len([pid for pid in descendants() if not tracker(pid)])
-
-
-def tracker(pid: int) -> bool:
-    try:
-        return b"resource_tracker" in Path(f"/proc/{pid}/cmdline").read_bytes()
-    except OSError:
-        return False
+    for child in stopped.values():
+        try:
+            child.kill()
+        except psutil.Error:
+            pass
+    gone, alive = psutil.wait_procs(list(stopped.values()), timeout=5)
+    return len(alive)
 
 
 def _run_jobs(jobs, workers, progress, description):
-    outputs = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(jobs)
+    # Block the terminal's signals in this thread while joblib starts its workers, which keep the
+    # mask through exec, so that Ctrl-C or a closed terminal reaches the run alone and the run
+    # stops them. Another thread of the run, or the restored mask, still delivers them to the
+    # run. The resource trackers are started first, because starting one unblocks SIGINT.
+    terminal = {signal.SIGINT, signal.SIGHUP}
+    mask = signal.pthread_sigmask(signal.SIG_BLOCK, terminal)
+    try:
+        if workers != 1:
+            multiprocessing_tracker.ensure_running()
+            loky_tracker.ensure_running()
+            signal.pthread_sigmask(signal.SIG_BLOCK, terminal)
+        outputs = Parallel(n_jobs=workers, backend="loky", return_as="generator_unordered")(jobs)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, mask)
     with tqdm(total=len(jobs), disable=not progress, file=sys.stderr, desc=description) as bar:
         for result in outputs:
             count(result)

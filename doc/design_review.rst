@@ -734,3 +734,107 @@ no whole CI sample, no -40 C or 125 C deck and no ``tt_mm`` deck, and did not re
      - note
      - The ``tt`` comparison runs the svt NAND2 too.
      - ``tests/test_modellib.py::test_full_and_reduced_library_measure_alike_tt[svt]``.
+
+Review of stopping, the lock and emptying
+-----------------------------------------
+
+One reviewer worked concrete cases through the change that makes runs safe to stop and share
+(commit e15a698), each as a real run of INV and NAND2 at 1.80 V and 0.60 V on 2 workers started in
+a session of its own: signals at different moments and in pairs, two runs on one folder reached by
+several paths, immutable and linked output folders, and bad inputs. The cases that held are Ctrl-C
+during each stage, the rerun from the cache, SIGTERM and SIGHUP to the run alone, two runs started
+together, 1 s and 20 s apart and through a link or a relative path (the refused run changed no
+file), immutable or append-only outputs, leftover aside folders, and every bad configuration
+input. The findings below were fixed in the same change. Running as root, the reviewer could not
+try the permission branches of the emptying check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - SIGTERM then SIGHUP 60 ms apart: in 2 of 6 tries the second signal broke into the cleanup,
+       with status 1, a traceback and an ngspice left for up to a second. At 90 to 150 ms apart
+       the run printed its line and was then killed by SIGHUP.
+     - serious
+     - The first stop signal makes the run ignore every later one, and a stopped run keeps
+       ignoring them until it exits.
+     - ``tests/test_stop.py::test_signals_while_ngspice_runs[sigterm-then-sighup]``
+   * - U2
+     - Ctrl-C twice 1 to 30 ms apart: loky's shutdown started ``pgrep``, which the second signal
+       killed, and loky printed a warning and a traceback.
+     - minor
+     - ``psutil`` is a dependency, which the run uses to find and kill its processes and loky
+       uses in place of ``pgrep``. The workers start with Ctrl-C blocked (U3).
+     - ``tests/test_stop.py::test_signals_while_ngspice_runs[ctrl-c-twice]``
+   * - U3
+     - Ctrl-C in the first second: a traceback during the imports, each worker printing its own
+       import-time traceback (9 of 16 tries), and once in 17 status 1 from joblib's abort.
+     - serious
+     - The stop handlers are set before the slow imports. The run blocks Ctrl-C and SIGHUP in its
+       main thread while joblib starts its workers, which keep the mask through exec, and starts
+       the resource trackers before that, because starting one unblocks SIGINT. A first try
+       that ignored the signals instead lost a Ctrl-C in 1 of 9 tries at no delay, because
+       another thread of the run can take a signal that the main thread blocks, and the signal
+       was ignored at that moment. Any error raised after a stop signal ends as that
+       stop.
+     - ``tests/test_stop.py::test_ctrl_c_while_the_workers_start`` at 0, 0.1, 0.3 and 1.0 s
+       after the first pool line
+   * - U4
+     - SIGHUP to the process group, as a closed terminal sends it: the resource tracker died, was
+       started again and printed about twelve tracebacks.
+     - minor
+     - As U3, the trackers start with SIGHUP blocked.
+     - ``tests/test_stop.py::test_signals_while_ngspice_runs[closed-terminal]``
+   * - U5
+     - SIGKILL to the run: 1 or 2 queued decks started after it, and the README said that
+       running decks finish, while the code kills them within half a second.
+     - minor
+     - A worker checks its run before each deck, and the README says what happens.
+     - ``tests/test_stop.py::test_sigkill_leaves_no_ngspice_running`` (no run folder made after
+       the kill, the session empty)
+   * - U6
+     - ``--build ""`` is the current folder, so the run emptied the user's own ``lib`` folder.
+     - serious
+     - An empty or blank ``--build`` is refused, and so is a folder that holds files but neither
+       ``bisdat.lock`` nor ``cache``.
+     - ``tests/test_cli.py::test_an_empty_build_path_is_refused``,
+       ``test_a_folder_not_made_by_bisdat_is_refused``, ``test_an_empty_existing_folder_is_taken``
+   * - U7
+     - A leftover ``.emptied-PID`` of the run's own process number, as in containers where
+       numbers repeat, stopped the run.
+     - minor
+     - The aside folder is made by ``mkdtemp``.
+     - ``tests/test_cli.py::test_a_leftover_aside_folder_of_the_same_process_number_is_emptied``
+   * - U8
+     - An immutable cache folder was found only at the first cache write, after the outputs were
+       emptied.
+     - minor
+     - Every cache folder's flags and permissions are checked before anything is emptied.
+     - ``tests/test_cli.py::test_an_immutable_cache_folder_is_found_before_anything_is_emptied``
+   * - U9
+     - A refused run printed the ngspice version line before its reason, and a refused command
+       line printed argparse's usage line too.
+     - minor
+     - The version is logged after the lock is taken, and command line errors are one line.
+     - ``tests/test_cli.py::test_a_refused_command_line_is_one_line``,
+       ``test_a_held_build_is_refused_in_one_line``
+   * - U10
+     - A pending list that begins with a byte order mark kept it in its first key, which then
+       matched no signoff key.
+     - minor
+     - The list is read as UTF-8 with an optional byte order mark.
+     - ``tests/test_pending.py::test_a_byte_order_mark_is_not_part_of_the_first_key``
+   * - U11
+     - Read in the code, not reproduced: the cleanup could kill a worker after it forked an
+       ngspice that the cleanup had not seen, and that ngspice would run on under init.
+     - minor
+     - Every process found is stopped first, the tree is read again until it holds nothing new,
+       and then all are killed.
+     - No test reproduces the race. Every test of ``tests/test_stop.py`` checks that the run's
+       session is empty after the stop.

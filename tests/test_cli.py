@@ -1,5 +1,6 @@
 """Errors at the command line"""
 
+import os
 import subprocess
 import sys
 import tempfile
@@ -29,9 +30,10 @@ def inverter(tmp_path):
 
 @pytest.fixture
 def stale(tmp_path):
-    """A build folder that holds a Liberty of an earlier run"""
+    """A build folder of an earlier run, with its cache and a Liberty"""
     lib = tmp_path / "build" / "lib" / "bisdat_tt_025C_0v60.lib"
     lib.parent.mkdir(parents=True)
+    (tmp_path / "build" / "cache").mkdir()
     lib.write_text("library (old) { }\n")
     return lib
 
@@ -161,7 +163,6 @@ def test_a_cache_entry_that_is_a_folder_is_found_before_anything_is_emptied(inve
 
 def test_a_cache_shard_that_is_a_file_is_found_before_anything_is_emptied(inverter, tmp_path, capsys, stale):
     shard = tmp_path / "build" / "cache" / "ab"
-    shard.parent.mkdir(parents=True)
     shard.write_text("")
     line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
     assert line == f"bisdat: cache folder {shard} is a file, not a folder; remove it"
@@ -216,3 +217,85 @@ def test_a_cache_entry_that_is_a_folder(inverter, tmp_path, capsys, monkeypatch)
     monkeypatch.setattr(pool, "deck_key", planted)
     line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build"), "--quiet"])
     assert "is a folder, not a file" in line
+
+
+def test_an_immutable_cache_folder_is_found_before_anything_is_emptied(inverter, tmp_path, capsys, stale):
+    shard = tmp_path / "build" / "cache" / "03"
+    shard.mkdir()
+    subprocess.run(["chattr", "+i", str(shard)], check=True)
+    try:
+        line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+    finally:
+        subprocess.run(["chattr", "-i", str(shard)], check=True)
+    assert line == (f"bisdat: cache folder {shard} cannot be written (immutable, append-only or read-only); "
+                    f"remove or fix it")
+    assert stale.exists()
+
+
+@pytest.mark.parametrize("build", ["", " "])
+def test_an_empty_build_path_is_refused(inverter, tmp_path, capsys, monkeypatch, build):
+    # an empty path would be the current folder, which holds a lib folder of the user's own
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "keep.txt").write_text("mine")
+    line = one_line_error(capsys, ["run", str(inverter), "--build", build])
+    assert line == "bisdat: --build must name a folder, got an empty path"
+    assert (tmp_path / "lib" / "keep.txt").read_text() == "mine"
+
+
+def test_a_folder_not_made_by_bisdat_is_refused(inverter, tmp_path, capsys):
+    home = tmp_path / "home"
+    (home / "report").mkdir(parents=True)
+    (home / "report" / "thesis.md").write_text("mine")
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(home)])
+    assert line == f"bisdat: build folder {home} holds files but was not made by bisdat run; give a new or empty folder"
+    assert (home / "report" / "thesis.md").read_text() == "mine" and not (home / flow.LOCK).exists()
+
+
+def test_an_empty_existing_folder_is_taken(inverter, tmp_path, capsys, monkeypatch):
+    # hide ngspice, so that the run stops right after the build folder is taken
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setattr(pool, "_version", None)
+    monkeypatch.setenv("PATH", str(tmp_path / "none"))
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "empty")])
+    assert line == "bisdat: ngspice not found on PATH"
+
+
+def test_a_leftover_aside_folder_of_the_same_process_number_is_emptied(tmp_path):
+    build = tmp_path / "build"
+    earlier = build / f"{flow.ASIDE}{os.getpid()}" / "runs" / "deck.sp"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("* deck")
+    flow.empty_outputs(build)
+    assert not list(build.iterdir())
+
+
+@pytest.mark.parametrize("argv", [["run", "--worker", "2"], ["run", "--qu"], ["rn"], ["run", "a", "b"]])
+def test_a_refused_command_line_is_one_line(capsys, argv):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(argv)
+    err = capsys.readouterr().err
+    print(f"{argv}: {err!r}")
+    assert caught.value.code == 2 and len(err.splitlines()) == 1 and err.startswith("bisdat: ")
+
+
+def test_a_held_build_is_refused_in_one_line(inverter, tmp_path, capsys, stale):
+    build = tmp_path / "build"
+    holder = flow.lock_build(build)
+    try:
+        line = one_line_error(capsys, ["run", str(inverter), "--build", str(build)])
+    finally:
+        holder.close()
+    assert line.startswith(f"bisdat: build folder {build} is in use by another bisdat run (process {os.getpid()})")
+
+
+def test_an_output_folder_that_is_a_link_is_removed_as_a_link(tmp_path):
+    build = tmp_path / "build"
+    (build / "cache").mkdir(parents=True)
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    (elsewhere / "keep.lib").write_text("library (mine) { }")
+    (build / "lib").symlink_to(elsewhere)
+    flow.empty_outputs(build)
+    assert not (build / "lib").exists() and not (build / "lib").is_symlink()
+    assert (elsewhere / "keep.lib").read_text() == "library (mine) { }"

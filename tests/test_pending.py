@@ -102,3 +102,9 @@ def test_list_that_is_not_utf8_fails_with_one_line(tmp_path, capsys):
 def test_list_that_is_a_folder_fails(tmp_path, capsys):
     assert pending.main([str(tmp_path)]) == 2
     assert capsys.readouterr().err.strip() == f"pending: {tmp_path}: no pending list"
+
+
+def test_a_byte_order_mark_is_not_part_of_the_first_key(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("unbuilt:energy  the energy study is not built\n", encoding="utf-8-sig")
+    assert pending.read(path) == [("unbuilt:energy", "the energy study is not built")]

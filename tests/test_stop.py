@@ -4,16 +4,15 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 import pytest
 
-from bisdat import pool
-
 BISDAT = [sys.executable, "-m", "bisdat.cli", "run"]
 
-# Polls of 50 ms while a run starts its first ngspice
+# Polls of 50 ms while a run starts, or while its processes end
 POLLS = 1200
 
 
@@ -26,29 +25,35 @@ def slow(tmp_path):
     return path
 
 
-def start(config, build, *options):
-    # a session of its own, so that a signal to its group reaches only the run
-    return subprocess.Popen(BISDAT + [str(config), "--build", str(build), "--workers", "2", *options],
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+class Run:
+    """A real run in a session of its own, so that a signal to its group reaches only the run, with
+    its stderr read as it comes"""
 
+    def __init__(self, config, build):
+        self.build = build
+        self.process = subprocess.Popen(BISDAT + [str(config), "--build", str(build), "--workers", "2", "--quiet"],
+                                        stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
+                                        start_new_session=True)
+        self.pid = self.process.pid
+        self.lines = []
+        self.reader = threading.Thread(target=lambda: self.lines.extend(self.process.stderr), daemon=True)
+        self.reader.start()
 
-def ngspice_below(pid: int) -> list[int]:
-    found = []
-    for child in pool.descendants(pid):
-        try:
-            if Path(f"/proc/{child}/comm").read_text().strip() == "ngspice":
-                found.append(child)
-        except OSError:
-            pass
-    return found
+    def wait_for(self, words: str = "", ngspice: bool = True, cached: bool = False):
+        """Wait until a stderr line holds words, an ngspice of the run is running and, when asked,
+        a result is cached"""
+        for _ in range(POLLS):
+            assert self.process.poll() is None, f"the run ended early: {''.join(self.lines)[-800:]}"
+            if (any(words in line for line in self.lines) and (not ngspice or "ngspice" in in_session(self.pid))
+                    and (not cached or any((self.build / "cache").glob("*/*.json")))):
+                return
+            time.sleep(0.05)
+        raise AssertionError(f"the run did not reach {words!r} within {POLLS} polls")
 
-
-def running(pid: int) -> bool:
-    """Alive and not a zombie"""
-    try:
-        return Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()[0] != "Z"
-    except OSError:
-        return False
+    def end(self) -> tuple[int, str]:
+        status = self.process.wait(timeout=120)
+        self.reader.join(timeout=120)
+        return status, "".join(self.lines)
 
 
 def in_session(session: int) -> list[str]:
@@ -65,88 +70,79 @@ def in_session(session: int) -> list[str]:
     return found
 
 
-def wait_for(run, build: Path, cached: bool) -> list[int]:
-    """The ngspice processes of a run once one is running, and a result is cached when asked"""
-    for _ in range(POLLS):
-        assert run.poll() is None, f"the run ended early: {run.communicate()[1][-800:]}"
-        seen = ngspice_below(run.pid)
-        if seen and (not cached or any((build / "cache").glob("*/*.json"))):
-            return seen
-        time.sleep(0.05)
-    raise AssertionError(f"no ngspice started within {POLLS} polls")
-
-
-def assert_stopped(run, seen, status, words):
-    _, err = run.communicate(timeout=120)
+def assert_stopped(run, status, words):
+    code, err = run.end()
     lines = err.strip().splitlines()
-    print(f"exit status {run.returncode}, last line: {lines[-1]}")
-    assert run.returncode == status
+    print(f"exit status {code}, last line: {lines[-1]}")
+    assert code == status
     assert lines[-1].startswith(f"bisdat: {words}; run it again to resume")
-    assert "Traceback" not in err and "Error" not in err, err
-    left = [pid for pid in seen if running(pid)]
-    print(f"ngspice seen before the signal: {seen}, still running: {left}")
-    assert not left and not in_session(run.pid)
+    assert "Traceback" not in err and "Error" not in err and "Warning" not in err, err
+    assert sum(line.startswith(("bisdat: interrupted", "bisdat: stopped")) for line in lines) == 1
+
+    # the run's processes are gone once it has ended, but for a tracker that ends by itself
+    for _ in range(POLLS // 10):
+        left = in_session(run.pid)
+        if not left:
+            break
+        time.sleep(0.05)
+    print(f"left in the session: {left}")
+    assert not left
 
 
 def test_ctrl_c_and_sigterm_end_the_run_and_every_ngspice(slow, tmp_path):
     build = tmp_path / "build"
 
     # interrupt the whole process group, as a terminal's Ctrl-C does
-    run = start(slow, build, "--quiet")
-    seen = wait_for(run, build, cached=True)
+    run = Run(slow, build)
+    run.wait_for(cached=True)
     os.killpg(run.pid, signal.SIGINT)
-    assert_stopped(run, seen, 130, "interrupted")
+    assert_stopped(run, 130, "interrupted")
     assert not list(build.glob(".emptied-*"))
 
     # the rerun takes the results of the first from the cache, and SIGTERM to the run alone ends it
-    run = start(slow, build, "--quiet")
-    first = ""
-    for line in run.stderr:
-        if "from the cache" in line:
-            first = line.strip()
-            break
+    run = Run(slow, build)
+    run.wait_for("from the cache")
+    first = next(line.strip() for line in run.lines if "from the cache" in line)
     print(first)
     assert first.startswith("bisdat.pool: fanout-of-four try 1 at 1.80, 0.60 V: 2 decks, ")
     assert int(first.split(", ")[-2].split()[0]) > 0
-    seen = wait_for(run, build, cached=False)
     os.kill(run.pid, signal.SIGTERM)
-    assert_stopped(run, seen, 143, "stopped by SIGTERM")
+    assert_stopped(run, 143, "stopped by SIGTERM")
 
 
-def test_two_runs_started_together_on_one_build(slow, tmp_path):
-    build = tmp_path / "build"
-    runs = [start(slow, build, "--quiet"), start(slow, build, "--quiet")]
+@pytest.mark.parametrize("delay", [0.0, 0.1, 0.3, 1.0])
+def test_ctrl_c_while_the_workers_start(slow, tmp_path, delay):
+    run = Run(slow, tmp_path / "build")
+    run.wait_for("fanout-of-four try 1", ngspice=False)
+    time.sleep(delay)
+    os.killpg(run.pid, signal.SIGINT)
+    assert_stopped(run, 130, "interrupted")
 
-    # one of them is refused at once, naming the other
-    for _ in range(POLLS):
-        ended = [run for run in runs if run.poll() is not None]
-        if ended:
-            break
-        time.sleep(0.05)
-    assert len(ended) == 1, "neither run was refused"
-    refused, first = ended[0], next(run for run in runs if run is not ended[0])
-    _, err = refused.communicate()
-    print(f"refused: {err.strip()}")
-    assert refused.returncode == 2
-    assert err.strip().splitlines()[-1] == (f"bisdat: build folder {build} is in use by another bisdat run "
-                                            f"(process {first.pid}); wait for it to end or give another --build")
 
-    # the first goes on undisturbed, and a run started later is refused too
-    seen = wait_for(first, build, cached=True)
-    later = start(slow, build, "--quiet")
-    _, err = later.communicate(timeout=120)
-    assert later.returncode == 2 and f"(process {first.pid})" in err
-    assert first.poll() is None and (build / "netlists").is_dir() and (build / "models").is_dir()
-    os.kill(first.pid, signal.SIGTERM)
-    assert_stopped(first, seen, 143, "stopped by SIGTERM")
+@pytest.mark.parametrize("signals, status, words", [
+    # Ctrl-C twice in quick succession
+    ([(True, signal.SIGINT, 0.0), (True, signal.SIGINT, 0.01)], 130, "interrupted"),
+    # a second signal while the run cleans up
+    ([(False, signal.SIGTERM, 0.0), (False, signal.SIGHUP, 0.05)], 143, "stopped by SIGTERM"),
+    # a terminal that closes sends SIGHUP to its whole process group
+    ([(True, signal.SIGHUP, 0.0)], 129, "stopped by SIGHUP"),
+], ids=["ctrl-c-twice", "sigterm-then-sighup", "closed-terminal"])
+def test_signals_while_ngspice_runs(slow, tmp_path, signals, status, words):
+    run = Run(slow, tmp_path / "build")
+    run.wait_for()
+    for group, number, wait in signals:
+        time.sleep(wait)
+        (os.killpg if group else os.kill)(run.pid, number)
+    assert_stopped(run, status, words)
 
 
 def test_sigkill_leaves_no_ngspice_running(slow, tmp_path):
     build = tmp_path / "build"
-    run = start(slow, build, "--quiet")
-    wait_for(run, build, cached=False)
+    run = Run(slow, build)
+    run.wait_for("arcs pass 0")
     os.kill(run.pid, signal.SIGKILL)
-    run.wait(timeout=120)
+    killed = time.time()
+    run.end()
 
     # each worker sees that its run has gone within its next look, kills its ngspice and ends
     for polls in range(POLLS):
@@ -154,7 +150,35 @@ def test_sigkill_leaves_no_ngspice_running(slow, tmp_path):
         if not left:
             break
         time.sleep(0.05)
-    print(f"after SIGKILL: {polls} polls of 50 ms until the session was empty, left: {left}")
-    run.stdout.close()
-    run.stderr.close()
-    assert not left
+    later = [path.name for path in (build / "runs").iterdir() if path.stat().st_ctime > killed + 0.05]
+    print(f"after SIGKILL: {polls} polls of 50 ms until the session was empty, left: {left}, "
+          f"run folders made later: {later}")
+    assert not left and not later
+
+
+def test_two_runs_started_together_on_one_build(slow, tmp_path):
+    build = tmp_path / "build"
+    runs = [Run(slow, build), Run(slow, build)]
+
+    # one of them is refused at once, naming the other
+    for _ in range(POLLS):
+        ended = [run for run in runs if run.process.poll() is not None]
+        if ended:
+            break
+        time.sleep(0.05)
+    assert len(ended) == 1, "neither run was refused"
+    refused, first = ended[0], next(run for run in runs if run is not ended[0])
+    status, err = refused.end()
+    print(f"refused: {err.strip()}")
+    assert status == 2
+    assert err.strip() == (f"bisdat: build folder {build} is in use by another bisdat run "
+                           f"(process {first.pid}); wait for it to end or give another --build")
+
+    # the first goes on undisturbed, and a run started later is refused too
+    first.wait_for(cached=True)
+    later = Run(slow, build)
+    status, err = later.end()
+    assert status == 2 and f"(process {first.pid})" in err
+    assert first.process.poll() is None and (build / "netlists").is_dir() and (build / "models").is_dir()
+    os.kill(first.pid, signal.SIGTERM)
+    assert_stopped(first, 143, "stopped by SIGTERM")

@@ -56,7 +56,7 @@ Options must be given in full, because an abbreviation such as `--worker` is ref
 |---|---|
 | 0 | the run ended; every cell that characterised within bound is written, and the cells left out are listed |
 | 1 | `--check-step` found a value that differs from the finer step, or compared none |
-| 2 | the run was refused with one line that names the cause: a bad option or configuration, a kit, ngspice or build folder problem, or a build folder that another run holds. Nothing in the build folder was emptied |
+| 2 | the run was refused with one line that names the cause: a bad option or configuration, a kit, ngspice or build folder problem, or a build folder that another run holds. Nothing in the build folder was emptied. An error after the outputs were emptied, such as a disk that fills up, also ends the run with status 2 and one line |
 | 130 | stopped by Ctrl-C (SIGINT) |
 | 143 | stopped by SIGTERM (129 for SIGHUP) |
 
@@ -83,10 +83,16 @@ bisdat: done in 552 s wall time, 1063 s of ngspice CPU time in 1474 runs, 0 resu
 
 ### Stopping and resuming
 
-Ctrl-C or SIGTERM ends the run, kills every ngspice that it started and prints one line. Every
-ngspice result that arrived before is kept in `build/cache`, so the same command run again takes
-those results from the cache and goes on from there. A run that is killed with SIGKILL cannot clean
-up, so its running ngspice processes finish their current deck before they end.
+Ctrl-C, SIGTERM or SIGHUP (a closed terminal) ends the run, kills every worker and ngspice that it
+started and prints one line. Later signals are ignored while it cleans up. Every ngspice result
+that arrived before is kept in `build/cache`, so the same command run again takes those results
+from the cache and goes on from there. A run killed with SIGKILL cannot clean up itself, so each
+worker looks at its run every half second and, once the run has gone, kills its ngspice and ends
+without starting another deck.
+
+`--build` must name a folder that is new, empty, or made by an earlier `bisdat run` (it holds
+`bisdat.lock` or `cache`). Any other folder that holds files is refused, because its `lib` or
+`report` folder would be emptied.
 
 A build folder holds one run at a time. A run locks `build/bisdat.lock` for as long as it runs,
 and a second run on the same folder is refused with the first one's process number. Give it
@@ -95,7 +101,8 @@ stale lock file never blocks a run.
 
 Before any output folder is emptied, the configuration, the kit, ngspice, the build folder, the
 cache and every file in the output folders are checked. The output folders are then moved aside
-together and removed, so a run either empties all of them or, when one cannot be moved, none.
+together and removed, so a run either empties all of them or, when one cannot be moved, none. An
+output folder that is a symbolic link is removed as a link, and the folder it points to is kept.
 
 ## Packages
 
@@ -108,6 +115,7 @@ liberty-parser brings lark, numpy and sympy with it.
 | joblib | the process pool that runs the decks (`bisdat/pool.py`) |
 | tqdm | the progress bar of a run's decks |
 | liberty-parser | the kit's Liberty header and table indices (`bisdat/kit.py`), and Liberty read back in the tests |
+| psutil | finding and killing the run's workers and ngspice when it is stopped (`bisdat/pool.py`), which joblib's loky also uses for its own workers |
 | pytest (test) | the tests |
 | setuptools (test) | the wheel that `tests/test_package.py` builds without build isolation |
 
