@@ -137,8 +137,11 @@ def flags(path: str) -> int:
 
 def check_removable(folder: Path):
     """Refuse a folder whose tree holds an entry that cannot be removed: one marked immutable or
-    append-only, or one in a folder that this user cannot write"""
-    for entry in [folder] + [Path(root) / name for root, folders, files in os.walk(folder)
+    append-only, or one in a folder that this user cannot write or read"""
+    def unread(error):
+        raise BuildError(f"cannot empty {folder}: cannot read {error.filename} ({error.strerror})")
+
+    for entry in [folder] + [Path(root) / name for root, folders, files in os.walk(folder, onerror=unread)
                              for name in folders + files]:
         if entry.is_symlink():
             continue

@@ -299,3 +299,19 @@ def test_an_output_folder_that_is_a_link_is_removed_as_a_link(tmp_path):
     flow.empty_outputs(build)
     assert not (build / "lib").exists() and not (build / "lib").is_symlink()
     assert (elsewhere / "keep.lib").read_text() == "library (mine) { }"
+
+
+def test_an_output_folder_that_cannot_be_read_empties_nothing(inverter, tmp_path, capsys, monkeypatch, stale):
+    # root reads a folder of mode 0, so the refusal of the file system is planted instead
+    walk = flow.os.walk
+
+    def refuse(top, onerror=None, **kwargs):
+        if Path(top).name == "lib":
+            onerror(PermissionError(13, "Permission denied", str(top)))
+        yield from walk(top, onerror=onerror, **kwargs)
+
+    monkeypatch.setattr(flow.os, "walk", refuse)
+    line = one_line_error(capsys, ["run", str(inverter), "--build", str(tmp_path / "build")])
+    lib = tmp_path / "build" / "lib"
+    assert line == f"bisdat: cannot empty {lib}: cannot read {lib} (Permission denied)"
+    assert stale.exists()
