@@ -102,13 +102,17 @@ def command(argv) -> int:
     run.add_argument("--check-step", action="store_true",
                      help="run the corners and least-resolved points of every written table again "
                           "at a four times finer step")
+    run.add_argument("--check-sigma", action="store_true",
+                     help="run a second Monte Carlo at the held-out points and compare its sigma with the "
+                          "written one")
     arguments = parser.parse_args(argv)
 
     logging.basicConfig(level=logging.INFO, format="%(name)s: %(message)s")
     try:
         workers = workers_option(arguments.workers)
         build = build_option(arguments.build)
-        return flow.run(arguments.config, build, workers, not arguments.quiet, arguments.check_step)
+        return flow.run(arguments.config, build, workers, not arguments.quiet, arguments.check_step,
+                        arguments.check_sigma)
     except (ConfigError, KitError, PoolError, flow.BuildError) as error:
         if received:
             raise

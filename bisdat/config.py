@@ -17,15 +17,17 @@ SUPPLY_STEP_MV = 5
 
 # Keys whose parts are not built yet, and the pending row that names each
 UNBUILT_KEYS = {
-    "samples": "unbuilt:montecarlo",
-    "seed": "unbuilt:montecarlo",
     "throughput": "unbuilt:rule:throughput",
     "length_factor": "unbuilt:variant:long",
 }
 
 MAX_WORKERS = 256
 
-KEYS = ("kit", "cells", "variants", "supplies", "temperature", "workers") + tuple(UNBUILT_KEYS)
+# Monte Carlo samples per point and arc
+MIN_SAMPLES = 50
+MAX_SAMPLES = 1000
+
+KEYS = ("kit", "cells", "variants", "supplies", "temperature", "workers", "samples", "seed") + tuple(UNBUILT_KEYS)
 
 
 class ConfigError(ValueError):
@@ -40,6 +42,8 @@ class Config:
     supplies: list[float] = field(default_factory=lambda: list(SUPPLY_GRID))
     temperature: float = 25.0
     workers: int = 0
+    samples: int = 200
+    seed: int = 1
     source: str = "defaults"
 
 
@@ -127,9 +131,11 @@ def check(data: dict, nom_voltage: float = 1.8, source: str = "config") -> Confi
     if "workers" in data:
         config.workers = check_workers(data["workers"])
     if "samples" in data:
-        _in_range("samples", _number(data, "samples", int), 50, 1000)
+        config.samples = _number(data, "samples", int)
+        _in_range("samples", config.samples, MIN_SAMPLES, MAX_SAMPLES)
     if "seed" in data:
-        _number(data, "seed", int)
+        config.seed = _number(data, "seed", int)
+        _in_range("seed", config.seed, 0, 2**31 - 1)
     if "throughput" in data:
         _in_range("throughput", _number(data, "throughput"), 1e4, 1e7, " Op/s")
     if "length_factor" in data:

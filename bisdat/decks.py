@@ -106,8 +106,10 @@ def render(template: str, **values) -> str:
 
 
 def arc_deck(name: str, setting: Setting, subckt, netlist: Path, arc: Arc,
-             points: list[tuple[str, float, float]], t_start: float, stop: float, step: float) -> Deck:
-    """points: (input edge, index slew, load), one copy each"""
+             points: list[tuple[str, float, float]], t_start: float, stop: float, step: float,
+             section: str = "tt", seed: int | None = None, options: tuple[str, ...] = ()) -> Deck:
+    """points: (input edge, index slew, load), one copy each. A Monte Carlo deck takes the tt_mm
+    section and a seed, and repeats one point once per sample."""
     header = setting.header
     vdd = setting.vdd
     copies = []
@@ -137,8 +139,8 @@ def arc_deck(name: str, setting: Setting, subckt, netlist: Path, arc: Arc,
     text = _environment.get_template("arc.sp.j2").render(
         cell=subckt.name, pin=arc.pin, output=arc.output, vdd=vdd, copies=copies,
         model_lib=setting.model_lib, temperature=number(setting.temperature), netlist=netlist,
-        subckt=subckt.name, step=setting.seconds(step), stop=setting.seconds(stop))
-    return Deck(name, text)
+        subckt=subckt.name, step=setting.seconds(step), stop=setting.seconds(stop), section=section, seed=seed)
+    return Deck(name, text, options)
 
 
 def fo4_deck(name: str, setting: Setting, subckt, netlist: Path, slew: float, start: float,

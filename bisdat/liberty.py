@@ -1,5 +1,6 @@
 """Liberty writer"""
 
+from math import isfinite
 from pathlib import Path
 
 import jinja2
@@ -15,6 +16,7 @@ _environment = jinja2.Environment(
 )
 
 TABLE_GROUPS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+LVF_MOMENTS = ("std_dev", "mean_shift", "skewness")
 
 
 def number(value: float) -> str:
@@ -31,6 +33,27 @@ def matrix(rows) -> str:
 
 def _footprint(name: str) -> str:
     return name.rsplit("_", 1)[0]
+
+
+def lvf_groups(table, quantity: str, group: str, index: dict) -> list[dict]:
+    """Moment tables of one nominal group on its own index, after its early and late sigma"""
+    moments = {}
+    for moment in LVF_MOMENTS:
+        rows = table.lvf[quantity][moment]
+        if len(rows) != len(table.grid.slews) or any(len(values) != len(table.grid.loads) for values in rows):
+            raise ValueError(f"{table.label}: {quantity} {moment} is not {len(table.grid.slews)} by "
+                             f"{len(table.grid.loads)} like its nominal table")
+        if not all(isfinite(value) for values in rows for value in values):
+            raise ValueError(f"{table.label}: {quantity} {moment} holds a value that is not finite")
+        moments[moment] = rows
+    if any(value < 0 for values in moments["std_dev"] for value in values):
+        raise ValueError(f"{table.label}: {quantity} std_dev holds a negative value")
+
+    # Write the same absolute sigma to ocv_sigma and ocv_std_dev. OpenSTA 3.1.0 reads ocv_sigma
+    # only in its normal mode and only when ocv_std_dev is missing.
+    groups = [dict(index, group=f"ocv_sigma_{group}", sigma_type="early_and_late", entries=matrix(moments["std_dev"]))]
+    groups += [dict(index, group=f"ocv_{moment}_{group}", entries=matrix(moments[moment])) for moment in LVF_MOMENTS]
+    return groups
 
 
 def cell_context(model, templates: dict) -> dict:
@@ -52,11 +75,12 @@ def cell_context(model, templates: dict) -> dict:
                     "index_1": row(range(1, size[0] + 1)),
                     "index_2": row(range(1, size[1] + 1))})
                 delay_group, slew_group = TABLE_GROUPS[table.arc.output_edge(table.edge)]
-                for group, column in ((delay_group, 0), (slew_group, 1)):
-                    groups.append({
-                        "group": group, "template": template["name"],
-                        "index_1": row(table.grid.slews), "index_2": row(table.grid.loads),
-                        "entries": matrix(table.grid.table(column))})
+                for group, column, quantity in ((delay_group, 0, "delay"), (slew_group, 1, "slew")):
+                    index = {"template": template["name"], "index_1": row(table.grid.slews),
+                             "index_2": row(table.grid.loads), "sigma_type": ""}
+                    groups.append(dict(index, group=group, entries=matrix(table.grid.table(column))))
+                    if table.lvf is not None:
+                        groups += lvf_groups(table, quantity, group, index)
                 # keep the pin's limits inside every one of its tables, so that STA reports a slew or
                 # load past the end of a table instead of extrapolating from it
                 max_capacitance = min(max_capacitance, max(table.grid.loads))

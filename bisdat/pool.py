@@ -53,6 +53,9 @@ LOADING = re.compile(rf"^Netlist loading time = ({NUMBER})\s*$", re.M)
 # Seconds between a worker's looks at whether the run that started it is still alive
 OWNER_POLL = 0.5
 
+# Memory of one device instance in a running deck, in bytes
+INSTANCE_BYTES = 0.9e6
+
 # Every run folder sits at this place under the run folder root, so decks name build files by a
 # path relative to it
 FOLDER_DEPTH = Path("deck")
@@ -66,6 +69,11 @@ class PoolError(RuntimeError):
 class Deck:
     name: str
     text: str
+    options: tuple[str, ...] = ()   # more .spiceinit lines, such as set ngbehavior=hsa
+
+    @property
+    def spiceinit(self) -> str:
+        return SPICEINIT + "".join(f"{line}\n" for line in self.options)
 
 
 @dataclass
@@ -150,12 +158,12 @@ def _file_entry(path):
     return entry[1], entry[2]
 
 
-def deck_key(text: str, folder: Path | None = None) -> str:
+def deck_key(text: str, folder: Path | None = None, spiceinit: str | None = None) -> str:
     """SHA-256 of the deck, ngspice's version text, the init files it reads and every file that
     the deck reaches, with relative paths taken from the run folder"""
     folder = Path(folder) if folder is not None else Path.cwd()
     digest = hashlib.sha256()
-    for part in (text, ngspice_version(), spinit_text(), SPICEINIT):
+    for part in (text, ngspice_version(), spinit_text(), SPICEINIT if spiceinit is None else spiceinit):
         digest.update(part.encode() + b"\0")
 
     # walk every netlist and model file the deck reaches
@@ -242,7 +250,7 @@ def _simulate(deck, key, folder, owner=None):
     global _running
     watch_owner(owner)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(deck.spiceinit)
     (folder / "deck.sp").write_text(deck.text)
     log_path = folder / "ngspice.log"
 
@@ -356,6 +364,13 @@ def stop_runs(rounds: int = 20) -> int:
     return len(alive)
 
 
+def memory_workers(workers: int, largest: int, available: float) -> int:
+    """Workers whose decks of the largest instance count fit in the available memory"""
+    if largest <= 0 or available <= 0:
+        raise ValueError(f"no memory figure for {largest} instances and {available} bytes")
+    return max(1, min(workers, int(available // (largest * INSTANCE_BYTES))))
+
+
 def _run_jobs(jobs, workers, progress, description):
     # Block the terminal's signals in this thread while joblib starts its workers, which keep the
     # mask through exec, so that Ctrl-C or a closed terminal reaches the run alone and the run
@@ -391,7 +406,7 @@ def run_decks(decks: list[Deck], cache_dir: Path, run_dir: Path, workers: int = 
 
     # take hits from the cache
     for index, deck in enumerate(decks):
-        key = deck_key(deck.text, base)
+        key = deck_key(deck.text, base, deck.spiceinit)
         entry = _read_cache(cache_dir, key)
         if entry is not None:
             stats["hits"] += 1

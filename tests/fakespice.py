@@ -1,5 +1,6 @@
 """Deck answers from formulas in place of ngspice"""
 
+import random
 import re
 
 from bisdat import characterise
@@ -8,6 +9,7 @@ from bisdat.pool import Result
 ARC_COPY = re.compile(r"^\* copy (\d+): input (rise|fall), slew (\S+) s, load (\S+) F$", re.M)
 ARC_INPUT = re.compile(r"^vin(\d+) in\d+ 0 pwl\(0 \S+ (\S+) \S+ (\S+) \S+\)$", re.M)
 TRAN = re.compile(r"^\.tran (\S+) (\S+)$", re.M)
+SEED = re.compile(r"^\.option seed=(\d+)$", re.M)
 TITLE = re.compile(r"^\* bisdat (arc|fanout-of-four|pin capacitance|leakage) .*?at (\d+\.\d+) V(?:, (\d+) )?")
 
 
@@ -36,10 +38,11 @@ class Spice:
     delay(edge, slew, load) and slew(edge, slew, load, step) give each arc copy's measures; an
     output whose edge ends after the deck's stop time is left unmeasured, as ngspice leaves it.
     A function that returns None leaves its measure out, as does drop(deck, name); error(deck)
-    fails the whole run with that log text."""
+    fails the whole run with that log text. A deck with a seed (tt_mm) scales each copy's delay and
+    slew by 1 + spread times a normal draw of its seed and copy."""
 
     def __init__(self, delay=plane_delay, slew=None, fo4=None, capacitance=2e-15, leakage=1e-12,
-                 error=None, drop=None):
+                 error=None, drop=None, spread=0.02):
         self.delay = delay
         self.slew = slew or (lambda edge, s, l, step: plane_slew(edge, s, l))
         self.fo4 = fo4 or (lambda variant, supply: {"rise": 0.1e-9, "fall": 0.08e-9,
@@ -48,6 +51,7 @@ class Spice:
         self.leakage = leakage
         self.error = error or (lambda deck: None)
         self.drop = drop or (lambda deck, name: False)
+        self.spread = spread
         self.decks = []
 
     def __call__(self, deck):
@@ -60,9 +64,14 @@ class Spice:
         values, failed = {}, []
         if kind == "arc":
             points, step, stop = arc_points(deck.text)
+            seed = SEED.search(deck.text)
             for index, edge, slew, load, start, end in points:
                 delay = self.delay(edge, slew, load)
                 slew_out = self.slew(edge, slew, load, step)
+                if seed and delay is not None and slew_out is not None:
+                    draw = random.Random(f"{seed[1]} {index}")
+                    delay *= 1 + self.spread * draw.gauss(0, 1)
+                    slew_out *= 1 + self.spread * draw.gauss(0, 1)
                 if delay is None or slew_out is None or (start + end) / 2 + delay + slew_out > stop:
                     failed += [f"delay{index}", f"slew{index}"]
                     continue
@@ -91,6 +100,6 @@ class SpiceRun(characterise.Run):
 
     spice = None
 
-    def run(self, deck_list, stage="ngspice", supplies=()):
+    def run(self, deck_list, stage="ngspice", supplies=(), largest=0):
         self.rounds = getattr(self, "rounds", 0) + 1
         return [self.spice(deck) for deck in deck_list]

@@ -209,8 +209,8 @@ def test_a_cache_entry_that_is_a_folder(inverter, tmp_path, capsys, monkeypatch)
     # plant a folder where the first deck's cache entry will be
     original = pool.deck_key
 
-    def planted(text, folder=None):
-        key = original(text, folder)
+    def planted(text, folder=None, spiceinit=None):
+        key = original(text, folder, spiceinit)
         (cache / key[:2] / f"{key}.json").mkdir(parents=True, exist_ok=True)
         return key
 

@@ -16,6 +16,8 @@ def test_packaged_default_loads():
 def test_ci_sample_loads(project_root):
     loaded = config.load(project_root / "configs" / "ci.toml")
     assert loaded.supplies == [1.8, 0.6] and loaded.temperature == 25
+    assert (loaded.samples, loaded.seed) == (50, 1)
+    assert (config.load().samples, config.load().seed) == (200, 1)
 
 
 @pytest.mark.parametrize("data, words", [
@@ -38,6 +40,10 @@ def test_ci_sample_loads(project_root):
     ({"length_factor": 0.99}, "length_factor"),
     ({"length_factor": 8.01}, "length_factor"),
     ({"seed": 1.5}, "integer"),
+    ({"seed": -1}, "seed"),
+    ({"seed": 2**31}, "seed"),
+    ({"samples": 50.0}, "integer"),
+    ({"samples": True}, "number"),
     ({"cells": ["XOR2"]}, "known cells are INV"),
     ({"variants": ["hvt"]}, "known variants"),
     ({"supplies": ["low"]}, "not a number"),
@@ -52,6 +58,7 @@ def test_outside_its_range_fails(data, words):
 @pytest.mark.parametrize("data", [
     {"temperature": -40}, {"temperature": 125}, {"supplies": [1.8]}, {"supplies": [0.6, 1.8]},
     {"supplies": [0.005]}, {"supplies": [0.455]}, {"supplies": [0.3]},
+    {"samples": 50}, {"samples": 1000}, {"seed": 0}, {"seed": 2**31 - 1},
 ])
 def test_limits_themselves_pass(data):
     check(data)
@@ -65,8 +72,6 @@ def test_supplies_are_kept_in_millivolts_from_the_highest():
     ({"cells": ["AOI21"]}, "unbuilt:cell:AOI21"),
     ({"cells": ["INV", "FA"]}, "unbuilt:cell:FA"),
     ({"variants": ["long"]}, "unbuilt:variant:long"),
-    ({"samples": 200}, "unbuilt:montecarlo"),
-    ({"seed": 1}, "unbuilt:montecarlo"),
     ({"throughput": 1e5}, "unbuilt:rule:throughput"),
     ({"length_factor": 2.0}, "unbuilt:variant:long"),
 ])

@@ -25,6 +25,7 @@ class FakeRun:
                     for variant in config.variants for supply in set(config.supplies) | {1.8}}
         self.fo4_delays = {key: {"rise": 0.3 * value["rise"], "fall": 0.7 * value["fall"]}
                            for key, value in self.fo4.items()}
+        self.subckts = {}
 
     def write_netlists(self):
         pass
@@ -55,6 +56,19 @@ class FakeRun:
 
     def models(self, tables, pins):
         return characterise.Run.models(self, tables, pins)
+
+    def characterise_spread(self, models, misses):
+        for by_name in models.values():
+            for model in by_name.values():
+                for table in model.tables:
+                    moments = {}
+                    for figure, column in (("delay", 0), ("slew", 1)):
+                        values = table.grid.table(column)
+                        moments[figure] = {"std_dev": [[0.05 * value for value in row] for row in values],
+                                           "mean_shift": [[0.01 * value for value in row] for row in values],
+                                           "skewness": [[0.2 for _ in row] for row in values]}
+                    table.lvf = moments
+        return []
 
 
 @pytest.fixture

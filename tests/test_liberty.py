@@ -69,3 +69,95 @@ def test_default_max_transition_is_the_smallest_pin_limit(tmp_path):
             for cell in library.get_groups("cell") for pin in cell.get_groups("pin") if "max_transition" in pin}
     assert pins == {("bisdat_svt__nand2_1", "A"): 0.45, ("bisdat_svt__nand2_1", "B"): 0.9,
                     ("sky130_fd_sc_hd__nand2_1", "A"): 0.5, ("sky130_fd_sc_hd__nand2_1", "B"): 0.7}
+
+
+def moments(slews, loads, offset):
+    """Distinct values per moment, quantity and corner"""
+    return {quantity: {moment: [[offset + 0.1 * number + 0.01 * k + 0.001 * (len(loads) * i + j)
+                                 for j in range(len(loads))] for i in range(len(slews))]
+                       for number, moment in enumerate(("std_dev", "mean_shift", "skewness"))}
+            for k, quantity in enumerate(("delay", "slew"))}
+
+
+def with_lvf(pins):
+    model = nand2("sky130_fd_sc_hd__nand2_1", {("A", "rise"): (0.5, 0.05), ("A", "fall"): (0.6, 0.05),
+                                               ("B", "rise"): (0.7, 0.05), ("B", "fall"): (0.8, 0.05)})
+    for offset, table in enumerate(model.tables):
+        if table.arc.pin in pins:
+            table.lvf = moments(table.grid.slews, table.grid.loads, 0.5 * offset)
+    return model
+
+
+def test_lvf_groups_follow_each_nominal_group_on_its_index(tmp_path):
+    kit = load_kit("sky130A")
+    model = with_lvf({"A"})
+    path = liberty.write(tmp_path / "lvf.lib", "lvf", "tt_025C_1v80", 1.8, 25, kit.header, kit.units, [model], "test")
+    library = parse_liberty(path.read_text())
+    timings = {timing["related_pin"]: timing for cell in library.get_groups("cell")
+               for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")}
+
+    # check each nominal group of pin A for its four LVF groups on the same index
+    found = [group for group in timings["A"].groups if group.group_name.startswith("ocv_")]
+    print(f"A: {len(found)} LVF groups, B: {sum(g.group_name.startswith('ocv_') for g in timings['B'].groups)}")
+    assert len(found) == 16
+    nominal = {group.group_name: group for group in timings["A"].groups if not group.group_name.startswith("ocv_")}
+    for table in (t for t in model.tables if t.arc.pin == "A"):
+        for quantity, name in zip(("delay", "slew"), liberty.TABLE_GROUPS[table.arc.output_edge(table.edge)]):
+            expected = table.lvf[quantity]
+            groups = {group.group_name: group for group in timings["A"].groups if group.group_name.endswith(name)}
+            values = {moment: groups[f"ocv_{moment}_{name}"].get_array("values").tolist()
+                      for moment in liberty.LVF_MOMENTS}
+            values["sigma"] = groups[f"ocv_sigma_{name}"].get_array("values").tolist()
+            print(f"{name}: {sorted(groups)}")
+            assert sorted(groups) == sorted([name] + [f"ocv_{moment}_{name}" for moment in ("sigma",) + liberty.LVF_MOMENTS])
+            for group in groups.values():
+                assert group.args == nominal[name].args
+                assert group.get_array("index_1").tolist() == nominal[name].get_array("index_1").tolist()
+                assert group.get_array("index_2").tolist() == nominal[name].get_array("index_2").tolist()
+            assert groups[f"ocv_sigma_{name}"]["sigma_type"] == "early_and_late"
+            assert sum(values["sigma"], []) == pytest.approx(sum(expected["std_dev"], []), rel=1e-6)
+            for moment in liberty.LVF_MOMENTS:
+                assert sum(values[moment], []) == pytest.approx(sum(expected[moment], []), rel=1e-6)
+
+    # check that pin B, without LVF, keeps its four nominal groups alone
+    assert [group.group_name for group in timings["B"].groups] == ["cell_rise", "rise_transition",
+                                                                     "cell_fall", "fall_transition"]
+
+
+def garble(lvf, change):
+    if change == "row missing":
+        lvf["delay"]["std_dev"].pop()
+    elif change == "row extra":
+        lvf["slew"]["skewness"].append([0.0, 0.0, 0.0])
+    elif change == "column missing":
+        lvf["slew"]["mean_shift"][1].pop()
+    elif change == "column extra":
+        lvf["delay"]["skewness"][2].append(0.0)
+    elif change == "moment missing":
+        del lvf["slew"]["skewness"]
+    elif change == "quantity missing":
+        del lvf["delay"]
+    elif change == "not a number":
+        lvf["delay"]["mean_shift"][0][1] = float("nan")
+    elif change == "negative std_dev":
+        lvf["slew"]["std_dev"][2][2] = -1e-12
+
+
+@pytest.mark.parametrize("change", ["row missing", "row extra", "column missing", "column extra", "moment missing",
+                                    "quantity missing", "not a number", "negative std_dev"])
+def test_lvf_that_does_not_fit_is_refused(change):
+    model = with_lvf({"A"})
+    garble(model.tables[0].lvf, change)
+    print(f"{change}: writing should fail")
+    with pytest.raises((ValueError, KeyError)):
+        liberty.cell_context(model, {})
+
+
+def test_zero_std_dev_is_written():
+    model = with_lvf({"A", "B"})
+    for table in model.tables:
+        table.lvf["slew"]["std_dev"][2][2] = 0.0
+    context = liberty.cell_context(model, {})
+    groups = [table for timing in context["outputs"][0]["timings"] for table in timing["tables"]]
+    print(f"{len(groups)} groups written with a zero std_dev in each slew table")
+    assert sum(group["group"].startswith("ocv_") for group in groups) == 32

@@ -233,10 +233,10 @@ class DriftingRun(SpiceRun):
 
     drifting = None
 
-    def run(self, deck_list, stage="ngspice", supplies=()):
+    def run(self, deck_list, stage="ngspice", supplies=(), largest=0):
         if self.spice is None or self.spice.delay.__self__ is not DriftingRun.drifting:
             self.spice = Spice(delay=DriftingRun.drifting.delay, slew=DriftingRun.drifting.slew)
-        return super().run(deck_list, stage, supplies)
+        return super().run(deck_list, stage, supplies, largest)
 
 
 @pytest.mark.parametrize("factor, status", [(1.0, 0), (1.01, 1)])

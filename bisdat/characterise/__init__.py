@@ -1,6 +1,6 @@
 """Nominal characterisation"""
 
-from bisdat.characterise import arcs, models, pins, slews, stepcheck
+from bisdat.characterise import arcs, heldout, models, montecarlo, pins, slews, stepcheck
 from bisdat.characterise.arcs import ARC_PCT, ARC_PS, TARGET_PCT, TARGET_PS, Table
 from bisdat.characterise.context import RETRIES, Context, corner_name
 from bisdat.characterise.models import CellModel
@@ -23,3 +23,9 @@ class Run(Context):
 
     def models(self, tables: list[Table], pin_data: dict):
         return models.models(self, tables, pin_data)
+
+    def characterise_spread(self, cell_models: dict, misses: list):
+        return montecarlo.characterise_spread(self, cell_models, misses)
+
+    def check_sigma(self, tables: list[Table]):
+        return heldout.check_sigma(self, tables)

@@ -70,6 +70,7 @@ class Table:
     # worst centre excess after each pass, and why refinement stopped early
     history: list[float] = field(default_factory=list)
     stopped: str = ""
+    lvf: dict | None = None
 
     @property
     def label(self) -> str:

@@ -1,10 +1,15 @@
 """Run context shared by the characterisation stages"""
 
+import logging
 import os
 from pathlib import Path
 
+import psutil
+
 from bisdat import decks, modellib, netlist
-from bisdat.pool import FOLDER_DEPTH, Deck, run_decks
+from bisdat.pool import FOLDER_DEPTH, Deck, memory_workers, run_decks
+
+log = logging.getLogger("bisdat")
 
 # A copy whose output has not settled at the end of its transient, or whose run failed twice, is
 # run again with twice the length and half the step, at most this many times, before its point
@@ -83,9 +88,16 @@ class Context:
         """A build file as the run folders see it, so that a moved build keeps its cache keys"""
         return os.path.relpath(path, self.build / "runs" / FOLDER_DEPTH)
 
-    def run(self, deck_list: list[Deck], stage: str = "ngspice", supplies=()):
+    def run(self, deck_list: list[Deck], stage: str = "ngspice", supplies=(), largest: int = 0):
+        """Run decks; largest, the most device instances in one of them, caps the workers by memory"""
         label = f"{stage} at {volts(supplies)}" if supplies else stage
-        return run_decks(deck_list, self.build / "cache", self.build / "runs", self.workers, self.progress, label)
+        workers = self.workers
+        if largest:
+            workers = memory_workers(self.workers, largest, psutil.virtual_memory().available)
+            if workers < self.workers:
+                log.info("%s: %d workers, because decks of %d device instances fill the memory", label, workers,
+                         largest)
+        return run_decks(deck_list, self.build / "cache", self.build / "runs", workers, self.progress, label)
 
     def write_netlists(self):
         self.netlists = netlist.write_netlists(self.kit, self.config.cells, self.config.variants,

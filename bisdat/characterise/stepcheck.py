@@ -153,3 +153,25 @@ def miss_line(context, comparison: Comparison) -> str:
     return (f"{comparison.table.label}: {comparison.kind} at {context.units.where(comparison.slew, comparison.load)} "
             f"is {value_text(context, comparison.coarse)} at its step and {value_text(context, comparison.fine)} "
             f"at a {FINER} times finer one ({difference_text(context, comparison)})")
+
+
+def sample_comparisons(point, values) -> list[Comparison]:
+    """Comparisons of every sample of one Monte Carlo deck run again at the finer step"""
+    return [Comparison(point.table, point.slew, point.load, f"sample {sample} {figure}", coarse, fine, point.step)
+            for figure, sample, coarse, fine in values]
+
+
+def sample_lines(context, point, comparisons: list[Comparison], misses: list[Comparison], problem: str) -> list[str]:
+    if point is None or problem:
+        return [f"The Monte Carlo corner deck could not be checked, and the check fails: {problem}"]
+    bound = context.time(STEP_PS * 1e-12)
+    lines = [f"One Monte Carlo deck, {point.table.label} at its {point.label} corner "
+             f"({context.units.where(point.slew, point.load)}), whose fastest sample spans the fewest steps at the "
+             f"lowest supply up to 0.60 V, was run again with its seed at a {FINER} times finer step: "
+             f"{len(comparisons)} values of {len(comparisons) // 2} samples compared, {len(misses)} missed."]
+    found = worst(comparisons, bound)
+    if found is not None:
+        lines.append(f"The worst is {found.kind}, {value_text(context, found.coarse)} at a step of "
+                     f"{context.units.ps(found.step):.4g} ps and {value_text(context, found.fine)} at the finer one "
+                     f"({difference_text(context, found)}).")
+    return lines

@@ -1,6 +1,7 @@
 * bisdat arc {{ cell }} {{ pin }} to {{ output }} at {{ "%.3f"|format(vdd) }} V, {{ copies|length }} copies
-.lib "{{ model_lib }}" tt
-.temp {{ temperature }}
+.lib "{{ model_lib }}" {{ section }}
+{% if seed is not none %}.option seed={{ seed }}
+{% endif %}.temp {{ temperature }}
 .include "{{ netlist }}"
 .option reltol=1e-4
 

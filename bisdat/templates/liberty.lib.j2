@@ -121,6 +121,9 @@ library ("{{ library }}") {
 {% endif %}
 {% for table in timing.tables %}
                 {{ table.group }} ("{{ table.template }}") {
+{% if table.sigma_type %}
+                    sigma_type : "{{ table.sigma_type }}";
+{% endif %}
                     index_1 ("{{ table.index_1 }}");
                     index_2 ("{{ table.index_2 }}");
                     values ({{ table.entries }});

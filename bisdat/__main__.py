@@ -1,0 +1,7 @@
+"""bisdat as a module"""
+
+import sys
+
+from bisdat.cli import main
+
+sys.exit(main())

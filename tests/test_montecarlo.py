@@ -1,0 +1,194 @@
+"""Monte Carlo decks, seeds, limits and the spread surface"""
+
+import dataclasses
+
+import numpy
+import pytest
+from scipy import stats as distributions
+
+from bisdat import decks, grid, netlist, pool
+from bisdat.characterise import arcs, montecarlo
+from bisdat.pool import Deck, run_decks
+from test_modellib import kit, reduced  # noqa: F401 (fixtures)
+
+
+def nand2_mc(kit, library, tmp_path, copies, seed, section="tt_mm", point=("fall", 0.05, 0.002)):
+    subckt = netlist.build_subckt(kit, "NAND2", "baseline")
+    path = tmp_path / f"{subckt.name}.sp"
+    path.write_text(netlist.netlist_text(subckt))
+    setting = decks.Setting(library, 25, 1.8, kit.header, kit.units)
+    arc = decks.arcs(("A", "B"), {"Y": "!(A&B)"})[0]
+    return decks.arc_deck("nand2-mc", setting, subckt, path, arc, [point] * copies, 0.05, 1.5, 0.001,
+                          section=section, seed=seed).text
+
+
+def delays(text, tmp_path, name, options=()):
+    result = run_decks([Deck(name, text, options)], tmp_path / name / "cache", tmp_path / name / "runs", 1, False)[0]
+    assert result.error is None and not result.failed, result.error
+    values = numpy.array([result.values[f"delay{index}"] for index in range(len(result.values) // 2)])
+    print(f"{name}: {len(values)} samples, mean {values.mean() * 1e12:.3f} ps, sigma {values.std(ddof=1) * 1e12:.4f} ps, "
+          f"{result.cpu:.1f} s of CPU")
+    return values
+
+
+# Seeds
+
+def table(name="sky130_fd_sc_hd__nand2_1", supply=1.8, edge="fall"):
+    arc = decks.Arc("A", "Y", (("B", 1),), "negative_unate")
+    return arcs.Table("NAND2", "baseline", name, arc, edge, supply, 25, grid.Grid([0.01, 0.1, 1.0], [0.001, 0.01, 0.1]))
+
+
+def test_seed_follows_the_deck_identity_and_never_the_supply():
+    first = montecarlo.identity(table(supply=1.8), "centre")
+    assert first == montecarlo.identity(table(supply=0.6), "centre")
+    seeds = {montecarlo.seed(1, first), montecarlo.seed(1, montecarlo.identity(table(), "centre", batch=1)),
+             montecarlo.seed(1, montecarlo.identity(table(edge="rise"), "centre")),
+             montecarlo.seed(1, montecarlo.identity(table(), "first slew, first load")),
+             montecarlo.seed(1, montecarlo.identity(table(name="bisdat_svt__nand2_1"), "centre")),
+             montecarlo.seed(2, first)}
+    print(f"six identities and configuration seeds give seeds {sorted(seeds)}")
+    assert len(seeds) == 6 and all(0 < seed < 2**31 for seed in seeds)
+    assert montecarlo.seed(1, first) == montecarlo.seed(1, first)
+
+
+# Limits
+
+@pytest.mark.parametrize("count, expected", [(400, ()), (401, (montecarlo.HSA,)), (6000, (montecarlo.HSA,))])
+def test_decks_above_400_instances_run_with_hsa(count, expected):
+    assert montecarlo.options(count) == expected
+
+
+def test_a_deck_past_6000_instances_is_refused():
+    with pytest.raises(montecarlo.MonteCarloError, match="6001 device instances.*limit of 6000"):
+        montecarlo.options(6001)
+
+
+def test_a_sample_count_past_the_deck_limit_is_refused_with_the_limit_named(kit):
+    inverter = netlist.build_subckt(kit, "INV", "baseline")
+    nand2 = netlist.build_subckt(kit, "NAND2", "baseline")
+    montecarlo.check_samples(1000, {"inv": inverter, "nand2": nand2})
+
+    # a cell of 28 devices, as many as a full adder, takes at most 214 samples
+    wide = dataclasses.replace(inverter, devices=inverter.devices * 14)
+    assert len(wide.devices) == 28
+    montecarlo.check_samples(214, {"wide": wide})
+    with pytest.raises(montecarlo.MonteCarloError, match="samples = 215 puts 6020 device instances of wide") as error:
+        montecarlo.check_samples(215, {"wide": wide, "inv": inverter})
+    print(error.value)
+
+
+@pytest.mark.parametrize("available, expected", [(8 * 800 * 0.9e6, 8), (8 * 800 * 0.9e6 - 1, 7), (1.0, 1)])
+def test_workers_follow_the_memory_of_the_largest_deck(available, expected):
+    assert pool.memory_workers(8, 800, available) == expected
+
+
+@pytest.mark.parametrize("largest, available", [(0, 1e9), (800, 0.0)])
+def test_workers_without_a_memory_figure_fail(largest, available):
+    with pytest.raises(ValueError):
+        pool.memory_workers(8, largest, available)
+
+
+# Simulated points and the surface between them
+
+def corner_table():
+    return grid.Grid([0.01, 0.03, 0.1, 0.3, 1.0], [0.001, 0.004, 0.01, 0.03, 0.1])
+
+
+def test_points_are_the_corners_and_the_centre_index_point():
+    found = montecarlo.points(corner_table())
+    print(found)
+    assert [(slew, load) for _, slew, load in found] == [(0.01, 0.001), (0.01, 0.1), (1.0, 0.001), (1.0, 0.1),
+                                                         (0.1, 0.01)]
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.points(grid.Grid([0.01, 1.0], [0.001, 0.004, 0.01]))
+
+
+SIMULATED = dict(zip(montecarlo.LABELS, (2.0, 5.0, 11.0, 23.0, 9.0)))
+
+
+def by_hand(slew, load):
+    """The surface worked out for the corner table: corners 2, 5, 11, 23 and centre 9 at (0.1, 0.01)"""
+    u = (0.1 - 0.01) / (1.0 - 0.01)
+    v = (0.01 - 0.001) / (0.1 - 0.001)
+    knots = {(0, 0): 2.0, (0, 2): 5.0, (2, 0): 11.0, (2, 2): 23.0, (1, 1): 9.0,
+             (1, 0): 2.0 + u * 9.0, (1, 2): 5.0 + u * 18.0, (0, 1): 2.0 + v * 3.0, (2, 1): 11.0 + v * 12.0}
+    i, x0, x1 = (0, 0.01, 0.1) if slew <= 0.1 else (1, 0.1, 1.0)
+    j, y0, y1 = (0, 0.001, 0.01) if load <= 0.01 else (1, 0.01, 0.1)
+    a, b = (slew - x0) / (x1 - x0), (load - y0) / (y1 - y0)
+    return ((1 - a) * (1 - b) * knots[i, j] + a * (1 - b) * knots[i + 1, j] + (1 - a) * b * knots[i, j + 1]
+            + a * b * knots[i + 1, j + 1])
+
+
+@pytest.mark.parametrize("slew, load", [
+    (0.01, 0.001), (1.0, 0.1), (0.1, 0.01),       # simulated points
+    (0.05, 0.001), (0.01, 0.05),                  # edges, between two corners
+    (0.047, 0.0063), (0.6, 0.077), (0.02, 0.09),  # off the grid in both axes, the last interval
+])
+def test_the_surface_is_bilinear_over_the_three_by_three_knots(slew, load):
+    value = montecarlo.surface(SIMULATED, corner_table(), slew, load)
+    print(f"at ({slew}, {load}): {value:.9f} against {by_hand(slew, load):.9f} by hand")
+    assert value == pytest.approx(by_hand(slew, load), rel=1e-12)
+
+
+def test_the_surface_holds_every_simulated_value():
+    table_grid = corner_table()
+    for label, slew, load in montecarlo.points(table_grid):
+        assert montecarlo.surface(SIMULATED, table_grid, slew, load) == pytest.approx(SIMULATED[label], rel=1e-12)
+
+
+# hsa against the default mode, both ngspice runs
+
+def test_hsa_draws_a_spread_of_the_same_sigma(kit, reduced, tmp_path):
+    text = nand2_mc(kit, reduced, tmp_path, 200, 7)
+    default = delays(text, tmp_path, "default")
+    hsa = delays(text, tmp_path, "hsa", (montecarlo.HSA,))
+    same = int(numpy.sum(default == hsa))
+    ratio = default.var(ddof=1) / hsa.var(ddof=1)
+    low, high = (distributions.f.ppf(q, 199, 199) for q in (0.005, 0.995))
+    print(f"{same} of 200 samples equal; variance ratio {ratio:.4f}, 99 % F interval {low:.4f} to {high:.4f}")
+    assert low <= ratio <= high
+
+
+# A second simulation of one point, real ngspice runs
+
+def test_one_point_without_mismatch_and_again_with_another_seed(kit, tmp_path):
+    from bisdat import characterise
+    from bisdat.config import Config
+
+    run = characterise.Run(Config(cells=["NAND2"], variants=["baseline"], supplies=[1.8], samples=50), kit,
+                           tmp_path, 2, False)
+    run.write_netlists()
+    run.scale_slews()
+
+    # measure one nominal table of three by three points
+    arc = decks.Arc("A", "Y", (("B", 1),), "negative_unate")
+    table = arcs.Table("NAND2", "baseline", "sky130_fd_sc_hd__nand2_1", arc, "fall", 1.8, 25,
+                       grid.Grid([0.01, 0.1, 0.5], [0.001, 0.01, 0.05]))
+    arcs.measure(run, [table], lambda table: table.grid.points())
+    slew, load = 0.1, 0.01
+    nominal = table.grid.measured[grid.key(slew, load)]
+
+    # the Monte Carlo deck of that point with the tt section, and with two seeds
+    label = "centre"
+    plain = montecarlo.Request(table, label, slew, load, 50, montecarlo.identity(table, label), section="tt")
+    first = montecarlo.Request(table, label, slew, load, 50, montecarlo.identity(table, label))
+    again = montecarlo.Request(table, label, slew, load, 100, montecarlo.identity(table, label) + ", again")
+    montecarlo.simulate(run, [plain, first, again])
+    assert not (plain.failure or first.failure or again.failure)
+
+    delays = {value[0] for value in plain.values}
+    print(f"nominal entry {nominal[0] * 1e3:.4f} ps, mismatch off {sorted(delays)[0] * 1e3:.4f} ps in "
+          f"{len(delays)} distinct values")
+    assert len(delays) == 1 and len({value[1] for value in plain.values}) == 1
+    for column in (0, 1):
+        assert grid.within(plain.values[0][column], nominal[column], 0.5, 0.2e-3)
+
+    first_sigma = numpy.std([value[0] for value in first.values], ddof=1)
+    again_sigma = numpy.std([value[0] for value in again.values], ddof=1)
+    ratio = (first_sigma / again_sigma) ** 2
+    low, high = (distributions.f.ppf(q, 49, 99) for q in (0.005, 0.995))
+    print(f"sigma {first_sigma * 1e3:.4f} ps of 50 samples, {again_sigma * 1e3:.4f} ps of 100 with another seed: "
+          f"ratio {ratio:.4f}, 99 % F interval {low:.4f} to {high:.4f}")
+    assert low <= ratio <= high
+    assert montecarlo.seed(1, first.identity) != montecarlo.seed(1, again.identity)
+    assert [value[0] for value in first.values] != [value[0] for value in again.values[:50]]

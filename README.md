@@ -39,7 +39,7 @@ The Liberty files are judged by `signoff`, a tool that the project needs, with
 ## Running a characterisation
 
 ```sh
-bisdat run [CONFIG] [--build FOLDER] [--workers N] [--quiet] [--check-step]
+bisdat run [CONFIG] [--build FOLDER] [--workers N] [--quiet] [--check-step] [--check-sigma]
 ```
 
 | Option | Default | Meaning |
@@ -48,14 +48,15 @@ bisdat run [CONFIG] [--build FOLDER] [--workers N] [--quiet] [--check-step]
 | `--build FOLDER` | `build` | the build folder, which holds the outputs and the cache |
 | `--workers N` | 0, one per core | ngspice runs at once, 0 to 256 |
 | `--quiet` | off | no progress bars; the log lines stay |
-| `--check-step` | off | run the corners and least-resolved points of every written table again at a four times finer step, and fail when they differ (see Method) |
+| `--check-step` | off | run the corners and least-resolved points of every written table, and one Monte Carlo deck, again at a four times finer step, and fail when they differ (see Method) |
+| `--check-sigma` | off | run the held-out points again with another seed and 200 samples, and fail when a written sigma lies outside the F interval (see Monte Carlo and LVF) |
 
 Options must be given in full, because an abbreviation such as `--worker` is refused.
 
 | Exit status | Meaning |
 |---|---|
 | 0 | the run ended; every cell that characterised within bound is written, and the cells left out are listed |
-| 1 | `--check-step` found a value that differs from the finer step, or compared none |
+| 1 | `--check-step` found a value that differs from the finer step, or compared none, or `--check-sigma` found a written sigma outside its interval or could not judge a point |
 | 2 | the run was refused with one line that names the cause: a bad option or configuration, a kit, ngspice or build folder problem, or a build folder that another run holds. Nothing in the build folder was emptied. An error after the outputs were emptied, such as a disk that fills up, also ends the run with status 2 and one line |
 | 130 | stopped by Ctrl-C (SIGINT) |
 | 143 | stopped by SIGTERM (129 for SIGHUP) |
@@ -165,10 +166,12 @@ grid of the specification.
 | `supplies` | 1.80 1.60 1.40 1.20 1.00 0.90 0.80 0.70 0.60 0.55 0.50 0.45 0.40 0.35 0.30 | in (0, nom_voltage] V on a 5 mV grid |
 | `temperature` | 25 | -40 to 125 C |
 | `workers` | one per core | 0 to 256 (0 is one per core) |
+| `samples` | 200 | 50 to 1000 Monte Carlo samples at each simulated point (CI sample 50) |
+| `seed` | 1 | 0 to 2147483647 |
 
 A value outside its range is refused with the key and the range named, and so is `--workers` on the
-command line. A part that is not built yet (a cell, a variant, or the keys `samples`, `seed`,
-`throughput` and `length_factor`) is refused with the name of its row in `signoff/pending`.
+command line. A part that is not built yet (a cell, a variant, or the keys `throughput` and
+`length_factor`) is refused with the name of its row in `signoff/pending`.
 
 ## Method
 
@@ -213,9 +216,9 @@ table again, with its grid points that have the fewest steps across their input 
 their output edge, in decks that hold only those copies, at a quarter of the step at which each value was
 measured, and fails the run (exit status 1) when a delay or slew differs by more than 0.5 % and
 0.2 ps, a fifth of the refinement target. A point that the finer run does not measure fails it
-too. The comparison of every table is in `build/report/step-check.md`. A Monte Carlo deck will size
-its step for a sample three times faster than nominal, and the check gains a `tt_mm` deck then (row
-`unbuilt:montecarlo`).
+too. The comparison of every table is in `build/report/step-check.md`. The check also runs one Monte
+Carlo deck again with its seed at a quarter of its step, sample by sample: the table corner at
+0.60 V (or the lowest supply below it) whose fastest sample spans the fewest steps.
 
 Near threshold the delay of a table can change sign inside it. At large slews and small loads the
 output of a cell whose switching point lies away from half the supply crosses its threshold before
@@ -275,6 +278,76 @@ and listed with the log's last lines, and every other cell is written. A failed 
 `build/runs/failures.json` and is never cached. A singular matrix that gmin or source stepping
 recovered from does not fail a run.
 
+## Monte Carlo and LVF
+
+Nominal tables come from the kit's `tt` section and stay nominal, because signoff compares them
+with nominal runs. The spread from local mismatch comes from the `tt_mm` section, whose mismatch
+parameters draw anew for every device instance, so each copy of the cell in a deck is one sample.
+Each copy is driven exactly as the nominal deck drives its copy: one arc, the side inputs held at the
+arc's state, one input edge from the DC operating point. All samples of one point and arc share one
+deck and one model load.
+
+Monte Carlo runs at five points of every table of every cell written: its four corners and its
+centre index point (the middle value of each refined index). The seed in each deck (`.option seed`)
+is drawn from the configuration's `seed` and the deck's identity (cell, variant, arc, side state,
+input edge, point and batch), never from the supply, so neighbouring supplies see the same draws
+and the same inputs always give the same samples. A deck of more than 400 device instances runs with
+`set ngbehavior=hsa` in its `.spiceinit`, which keeps ngspice's instance setup near linear, and no
+deck may hold more than 6,000. A sample count that would pass the limit for a cell is refused with
+the limit named, and the pool runs fewer decks at once where the largest would not fit the free
+memory at 0.9 MB an instance. hsa draws the samples in another order: a 200-sample NAND2 deck with
+one seed gave no two equal samples in the two modes and a variance ratio of 0.993, inside the 99 %
+F interval of 0.693 to 1.443 (`tests/test_montecarlo.py::test_hsa_draws_a_spread_of_the_same_sigma`).
+
+A sample can switch much faster or slower than nominal, so a Monte Carlo deck starts at half the
+nominal step of its point. A deck in which any sample's output edge spans fewer than ten steps runs
+again whole at a sixteenth of that sample's slew, and one in which a sample did not settle runs again
+whole for twice as long, both with the same seed, so the samples stay the same draws. In the CI
+sample 15 of the 200 decks ran again (all at 0.60 V, where a sample can be several times slower
+than nominal), and 5 a third time.
+
+`bisdat.stats` gives, for every figure with samples, the nominal value, the mean, the mean shift,
+the sample sigma (N - 1), the bias-corrected skewness, the empirical 0.135 % and 99.865 %
+quantiles, and the tails. The empirical quantiles need 741 samples; with fewer, the least and
+greatest samples are given and marked as not reached. When the skewness exceeds 2 sqrt(6/N) the
+tails are the quantiles of a shifted log-normal matched in closed form to the mean, variance and
+skewness; otherwise they are the mean minus and plus three sigma, and `form` says which.
+`build/report/montecarlo.csv` holds these figures for delay and transition at every simulated
+point, with its seed and the number of runs its deck took.
+
+The Liberty carries, after each nominal group, `ocv_sigma_cell_rise` (and fall, and
+`ocv_sigma_rise_transition` and fall) with `sigma_type : "early_and_late"`, and the moment tables
+`ocv_std_dev_*`, `ocv_mean_shift_*` and `ocv_skewness_*`, on the nominal group's own index. Sigma,
+mean shift and skewness at each index point are interpolated from the five simulated points as
+absolute values, bilinear on linear slew and load axes over the 3x3 grid of the first, centre and
+last index values, whose edge midpoints lie on the line between their two corners. A relative sigma
+would vanish where the nominal delay passes through zero, which it does inside the tables at large
+slews and small loads. Because the surface is bilinear between index values, a tool's bilinear
+lookup in the written table gives exactly the surface.
+
+In OpenSTA, set `sta::set_pocv_mode skew_normal` before `read_liberty`. OpenSTA 3.1.0 then reads
+the moment tables and ignores `ocv_sigma_*`. Along a path it adds the nominal delays and the mean
+shifts, adds the variances and the third moments, and reports the mean plus sigma times
+(q + skewness (q^2 - 1) / 6) at the quantile q (`sta::set_pocv_quantile`, 3 by default). The next
+stage is timed at the nominal slew, so the transition moments never reach the arrival.
+`tests/test_lvf.py` times a two-cell chain and compares the arrival with this calculation from the
+written tables to 5e-6 ns; a doubled sigma, swapped edges or senses, or the skewness left out miss
+it by 1.7e-3 ns or more. In mode `normal` OpenSTA takes the nominal delay plus three sigma and
+ignores the mean shift.
+
+### Held-out sigma check
+
+`bisdat run --check-sigma` checks the written sigma at the fixed points of
+`bisdat/configs/heldout.toml`, which no table's index holds: one where the nominal delay changes
+sign (the baseline INV falling at 1.80 V, slew 1.16 ns, load 1.0 fF), points in the first slew row
+at a low and at a high load, one in the last interval of both axes, and two inside tables. Each
+point runs again with another seed and 200 samples. The ratio of the written variance to the
+second run's must lie inside the two-sided F interval with both sample counts, at 99 % for the whole
+list (each of the k comparisons at 1 - 0.01/k). A point whose table was not written, that an index
+holds, or that is listed where the delay changes sign when it does not, fails the check, and so
+does a run at whose supplies no point lies. The check fails the run (exit status 1) and writes
+`build/report/heldout-sigma.md`, which also says whether a doubled sigma would have passed.
+
 ## Outputs
 
 | File | Contents |
@@ -288,7 +361,9 @@ recovered from does not fail a run.
 | build/report/fo4.csv | delay and slew of each variant's fanout-of-four inverter at every supply, the datasheet's delay-against-supply curve |
 | build/report/misses.txt | every table or pin that left its cell out, with its measured error |
 | build/report/pending-rows.txt | one `signoff/pending` row per cell or corner left out, by its signoff key |
-| build/report/step-check.md | with `--check-step`: each written table's worst corner against a four times finer step |
+| build/report/montecarlo.csv | nominal, mean, sigma, skewness, quantiles and tails of delay and transition at every simulated point |
+| build/report/step-check.md | with `--check-step`: each written table's worst corner, and one Monte Carlo deck's samples, against a four times finer step |
+| build/report/heldout-sigma.md | with `--check-sigma`: the written sigma at each held-out point against a second run |
 | build/runs/ | one run folder per ngspice run, with its deck, `.spiceinit` and log, and `failures.json` for the runs that failed twice |
 | build/cache/ | the parsed measurements of every run, kept from run to run |
 | build/bisdat.lock | the lock of the run that holds the build folder, with its process number |
