@@ -9,6 +9,11 @@ import jinja2
 from bisdat.pool import Deck
 
 GROUND_PORTS = ("VGND", "VNB")
+
+# A Monte Carlo deck also reads each output at these shares of its transient, so that a sample
+# whose output stopped short of the far rail is told apart from a slow one
+LATE = 0.75
+END = 0.999
 POWER_PORTS = ("VPWR", "VPB")
 
 _environment = jinja2.Environment(
@@ -139,7 +144,8 @@ def arc_deck(name: str, setting: Setting, subckt, netlist: Path, arc: Arc,
     text = _environment.get_template("arc.sp.j2").render(
         cell=subckt.name, pin=arc.pin, output=arc.output, vdd=vdd, copies=copies,
         model_lib=setting.model_lib, temperature=number(setting.temperature), netlist=netlist,
-        subckt=subckt.name, step=setting.seconds(step), stop=setting.seconds(stop), section=section, seed=seed)
+        subckt=subckt.name, step=setting.seconds(step), stop=setting.seconds(stop), section=section, seed=seed,
+        late=setting.seconds(LATE * stop), end=setting.seconds(END * stop))
     return Deck(name, text, options)
 
 

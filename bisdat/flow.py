@@ -457,18 +457,24 @@ def characterise(config, kit, build: Path, workers: int, progress: bool, check_s
     log.info("Monte Carlo at the corners and centre of every table of the cells written")
     spreads = stages.characterise_spread(models, misses)
     if check_step:
-        log.info("checking the time step of one Monte Carlo corner deck")
+        log.info("checking the time step of Monte Carlo corner decks")
         sample_before = dict(pool.stats)
+        sample_problem, checked, samples, sample_misses = "", [], [], []
         try:
-            point, values = montecarlo.check_step(stages, spreads, stepcheck.FINER)
+            found = montecarlo.check_step(stages, spreads, stepcheck.FINER)
         except montecarlo.MonteCarloError as error:
-            point, values = None, str(error)
-        sample_problem = values if isinstance(values, str) else ""
-        samples = [] if sample_problem else stepcheck.sample_comparisons(point, values)
-        sample_misses = [comparison for comparison in samples
-                         if comparison.excess(stages.time(stepcheck.STEP_PS * 1e-12)) > 1.0]
-        if not samples and not sample_problem:
-            sample_problem = "the deck gave no sample"
+            found, sample_problem = [], str(error)
+        bound = stages.time(stepcheck.STEP_PS * 1e-12)
+        for point, values in found:
+            if isinstance(values, str):
+                checked.append((point, [], [], values))
+                sample_problem = sample_problem or f"{point.table.label}: {values}"
+                continue
+            compared = stepcheck.sample_comparisons(point, values)
+            missed = [comparison for comparison in compared if comparison.excess(bound) > 1.0]
+            checked.append((point, compared, missed, ""))
+            samples += compared
+            sample_misses += missed
         check_cost = {name: value + pool.stats[name] - sample_before[name] for name, value in check_cost.items()}
     if check_sigma:
         log.info("checking the written sigma at the held-out points")
@@ -505,7 +511,7 @@ def characterise(config, kit, build: Path, workers: int, progress: bool, check_s
     print(summary(written, misses, build, lowest), flush=True)
     status = 0
     if check_step:
-        sample_text = stepcheck.sample_lines(stages, point, samples, sample_misses, sample_problem)
+        sample_text = stepcheck.sample_lines(stages, checked, "" if checked else sample_problem)
         write_step_check(build / "report" / "step-check.md", stages, comparisons, step_misses, check_cost,
                          sample_text)
         for miss in step_misses + sample_misses:

@@ -66,15 +66,20 @@ and it is covered only when that part lands.
        build would fail CI most of the time.
      - serious
      - F test on the variance ratio with both sample counts, 99 % for the whole list.
-     - Not built: ``unbuilt:check:heldout-sigma``.
+     - ``bisdat run --check-sigma`` in ``.ci/run``: six fixed points, delay and slew, a second run
+       of 200 samples, each of the 12 comparisons at 1 - 0.01/12. ``tests/test_heldout.py``: the
+       recorded NAND2 case passes and fails with its sigma doubled, halved or taken from its first
+       sample, and ratios just inside and just past each end of the interval. The planted fault
+       ``sigma_first_sample`` of ``signoff/bisdat.toml``.
    * - R8
      - One Monte Carlo deck per grid point cannot finish CI in 60 minutes.
      - serious
      - One nominal deck per table, a 6,000-transistor deck limit, and the CI time stated by each
        landing.
      - Nominal part: arc decks hold every point of an arc's tables, split in order of load and
-       slew into decks of at most 150 copies, and the CI time on 2 workers is in the README. Monte Carlo part not
-       built: ``unbuilt:montecarlo``.
+       slew into decks of at most 150 copies, and the CI time on 2 workers is in the README. Monte
+       Carlo part: five points per table, each one deck of all its samples, the 6,000-instance
+       limit (``tests/test_montecarlo.py``), and the CI time on 2 workers in the README.
    * - R9
      - A 50-copy Monte Carlo of the whole multiplier is beyond the machine's memory.
      - serious
@@ -89,7 +94,8 @@ and it is covered only when that part lands.
      - A new seed at each supply makes the SNM tail jitter by about 4 mV.
      - serious
      - Seeds depend on the cell and point, not the supply, and SNM decks use 200 samples.
-     - Not built: ``unbuilt:montecarlo`` and ``unbuilt:rule:yield``.
+     - ``tests/test_montecarlo.py::test_seed_follows_the_deck_identity_and_never_the_supply`` for
+       the arc decks. The SNM part is not built: ``unbuilt:rule:yield``.
    * - R12
      - One slew scale per supply does not fit both edges, which slow by very different factors
        near threshold.
@@ -106,7 +112,10 @@ and it is covered only when that part lands.
      - A log-normal 0.135 % specify value can lie below the fastest nominal table entry.
      - minor
      - No change to the triple; a refusal by signoff becomes a 'tool:' row.
-     - Not built: ``unbuilt:view:specify``.
+     - Not built: ``unbuilt:view:specify``. The statistics exist: in the CI sample run with
+       Monte Carlo (50 samples) 54 of the 200 simulated delay points had a lower tail below the
+       least simulated nominal delay of their table, 20 of them below zero, all at 1.80 V where
+       the table's delay itself changes sign or lies near its least value.
    * - R15
      - At 0.20 V a VTC that never reaches a gain of -1 has no unity-gain points.
      - serious
@@ -327,7 +336,10 @@ points at its row in ``signoff/pending``. Cases 2 and 4 were simulated here, wit
      - serious
      - Sigma is interpolated as an absolute sigma, bilinear on linear slew and load axes, and a
        held-out sigma point lies where the delay changes sign.
-     - Not built: ``unbuilt:lvf`` and ``unbuilt:check:heldout-sigma``.
+     - ``bisdat run --check-sigma`` in ``.ci/run``: the baseline INV falling at 1.80 V, 1.16 ns
+       and 1.0 fF, where the four delays around the point take both signs (the check fails
+       otherwise), and two points in the first slew row. ``tests/test_montecarlo.py`` tests the
+       surface off the grid in both axes and in the last interval.
    * - R28
      - One log-interpolation step between 1.80 and 0.60 V puts the throughput minimum near 1.26 V,
        far above the supply where 10 MOp/s is really missed.
@@ -343,7 +355,63 @@ points at its row in ``signoff/pending``. Cases 2 and 4 were simulated here, wit
      - serious
      - The full run's cost is measured from such decks and cut by solver, time step and deck size,
        never by samples. The 8-hour figure is a goal, not a limit.
-     - Not built: ``unbuilt:montecarlo``.
+     - The whole-grid run with 200 samples in the README (Time), for the cells built so far. The
+       full adder is not built: ``unbuilt:cell:FA``.
+
+Monte Carlo findings of the second review
+-----------------------------------------
+
+Four findings of the plan's second review concern the Monte Carlo decks and statistics. They were
+not in this table before the Monte Carlo part was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - A full adder walked through all 36 arc-edges on one instance gave delays up to 3.6 % off
+       the same draws started fresh from DC.
+     - serious
+     - Each Monte Carlo copy is driven exactly as the nominal deck drives its copy, from the same
+       template.
+     - ``tests/test_montecarlo.py::test_one_point_without_mismatch_and_again_with_another_seed``:
+       the Monte Carlo deck of a NAND2 point at 1.80 V with the ``tt`` section gave 50 equal
+       copies of 132.6875 ps against the nominal table entry of 132.6870 ps.
+   * - R23
+     - Copy k of a deck draws the same values whatever the copy count, so two decks with one seed
+       repeat their samples.
+     - serious
+     - Every deck's seed comes from the configuration's seed and the deck's identity, batch
+       included, and a second run of a point names itself in the identity.
+     - ``tests/test_montecarlo.py::test_seed_follows_the_deck_identity_and_never_the_supply`` and
+       the same second-simulation test, whose 100-sample run with another seed draws other values
+       and agrees within the F interval (ratio 0.903, 99 % interval 0.509 to 1.849).
+   * - R25
+     - Setup grows far faster than the device count in the default mode, while all samples of a
+       point share one deck.
+     - serious
+     - ``ngbehavior=hsa`` above 400 device instances, at most 6,000 per transient deck, a larger
+       sample count refused with the limit named, and workers capped by memory. hsa was compared
+       with the default mode on one ``tt_mm`` deck before the Monte Carlo relied on it.
+     - ``tests/test_montecarlo.py``: limits at 400/401 and 6000/6001 instances, 214/215 samples
+       of a 28-device cell, the memory cap, and
+       ``test_hsa_draws_a_spread_of_the_same_sigma``, run here first: a 200-sample NAND2 deck at
+       1.80 V with one seed gave no two equal samples in the two modes, sigma 0.8198 ps and
+       0.8226 ps, a variance ratio of 0.993 inside the 99 % F interval of 0.693 to 1.443.
+   * - R30
+     - At 1.80 V 31 % of 200-sample sets have a skewness of zero or below, where a shifted
+       log-normal has no fit.
+     - serious
+     - Moment matching in closed form, used only when the skewness exceeds 2 sqrt(6/N), else the
+       mean plus and minus three sigma, and the form is named.
+     - ``tests/test_stats.py`` with normal, shifted log-normal (zero and negative samples among
+       them) and negative-skew samples. In the CI sample run 181 of 200 figures at 1.80 V and 95 of
+       200 at 0.60 V took the normal form.
 
 Tests that claimed more than they checked
 -----------------------------------------
@@ -656,8 +724,10 @@ One reviewer then read the changed plan. The findings keep their identifiers fro
      - serious
      - ``copy_step`` takes the samples' spread and divides the step by it; the step check gains
        a ``tt_mm`` corner deck at 0.60 V with Monte Carlo.
-     - ``tests/test_arcs.py::test_a_monte_carlo_spread_divides_the_step``. The ``tt_mm`` deck is
-       not built: ``unbuilt:montecarlo``.
+     - ``tests/test_arcs.py::test_a_monte_carlo_spread_divides_the_step``, and the step check of
+       ``.ci/run``, which runs the 0.60 V corner deck whose fastest sample spans the fewest steps
+       again at a quarter step with its seed (in the CI sample run of commit db14bc5 the svt INV
+       falling at 307.7 ns and 0.181 pF: 100 values, the worst 0.067 % off).
    * - R41
      - A reduced library built from the run's own variant list changes every cache key when a run
        drops a variant.
@@ -728,7 +798,11 @@ no whole CI sample, no -40 C or 125 C deck and no ``tt_mm`` deck, and did not re
      - note
      - The spread comes from a measured ``tt_mm`` corner deck, and a deck with an
        under-resolved sample runs again whole with its seed.
-     - Not built: ``unbuilt:montecarlo``.
+     - A Monte Carlo deck starts at half the nominal step of its point and runs again whole with
+       its seed at a sixteenth of its fastest sample's slew when that slew spans fewer than ten
+       steps, or for twice as long when a sample did not settle. In the CI sample run of commit
+       db14bc5 15 of 200 decks ran again and 5 a third time, all at 0.60 V, and the step check
+       covers the rule.
    * - W6
      - The library comparison never ran pfet_01v8, the svt PMOS.
      - note
@@ -838,3 +912,125 @@ try the permission branches of the emptying check.
        and then all are killed.
      - No test reproduces the race. Every test of ``tests/test_stop.py`` checks that the run's
        session is empty after the stop.
+
+Review of the Monte Carlo, statistics and LVF
+---------------------------------------------
+
+One reviewer worked concrete cases through the Monte Carlo change (commit db14bc5 and the run of
+its CI sample with 50 samples): nine ngspice decks of its own (six 200-sample ``tt_mm`` decks of the
+svt INV falling at 0.60 V at index points that no deck simulated, two at 0.30 V, and one that
+reproduced a CI deck's first samples), numpy simulations of the F test and of the log-normal fit,
+a bootstrap from the CI run's own held-out samples, and OpenSTA runs of the two-stage chain of
+``tests/test_lvf.py``. Findings Y2, Y3 and Y6 were only simulated in numpy or OpenSTA, not in a
+run of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The svt INV rising at 0.30 V (input 1.45 us, load 0.181 pF, 200 samples): 4 samples hold
+       their output at 0.10 V to 0.15 V at 20, 40 and 80 ms and never finish the edge. The deck ran
+       again three times at doubling lengths and the cell was left out as "did not settle".
+     - serious
+     - A Monte Carlo deck also reads each output at three quarters and at the end of its
+       transient. A sample that has not finished its edge and moved by less than 0.1 % of the
+       supply over that last quarter holds between the rails, so its point fails at once with the
+       count and the levels of such samples.
+     - ``tests/test_montecarlo.py::test_a_sample_that_holds_between_the_rails_fails_its_point_at_once``
+       (a held sample fails after one run, a moving one after four runs at doubling lengths).
+   * - Y2
+     - The F interval assumes normal samples. Bootstrapped from the CI run's second-run samples
+       of the baseline NOR2 B falling at 0.60 V (skewness 3.1, excess kurtosis 15), a correct
+       build fails that comparison about 22 % of the time against the 0.08 % of a normal sample,
+       and an interval that holds there (0.14 to 5.8) would pass a doubled sigma. In numpy, for
+       log-normal samples at 50 and 200, the false failure rate per comparison is 1.3 % at a
+       skewness of 1, 8.3 % at 2 and 17 % at 3.
+     - serious
+     - Not changed: the specification sets the F interval. Seeds are fixed, so a build passes or
+       fails the same way on every run, and the report names whether a doubled sigma would pass
+       under the F assumption. A kurtosis-aware or bootstrap interval is the fix the reviewer
+       proposed.
+     - Named in the closing note of this change. The held-out check of ``.ci/run``.
+   * - Y3
+     - The moment-matched shifted log-normal gave a negative lower tail in 25 of the 124
+       log-normal fits of the CI run (18 of them slews) although every sample was positive, for
+       example the baseline INV falling at 0.60 V, first slew and last load: nominal 381 ns,
+       least sample 89.6 ns, lower tail -139 ns. In numpy at 50 samples of a log-normal of
+       sigma 0.83 in ln, the median sample skewness is 2.03 against 3.97, 95 % of the fits have a
+       negative lower tail, and the median upper tail is 28 % low.
+     - serious
+     - Not changed: the specification sets the moment-matched fit. The empirical extremes are
+       reported beside it. A fit on ln x when every sample is positive is the fix the reviewer
+       proposed, and the specify view must decide which tail it writes.
+     - Row ``open:stats:lognormal-fit`` of ``signoff/pending``.
+   * - Y4
+     - At index points of the svt INV falling at 0.60 V that no deck simulated, the written sigma
+       was 0.64 to 1.36 times a fresh 200-sample run, and at 307.7 ns and 0.0254 pF the written
+       skewness was 0.46 against 4.40 measured and the mean shift 3.6 ns against 19.6 ns, because
+       the edge midpoints lie on the line between their corners.
+     - serious
+     - Not changed: the sigma that the specification gates passes there. With two held-out points
+       added near the last slew and the last load of svt tables at 0.60 V (Y10), the CI sample's
+       variance ratios were 1.23 and 0.68 for the INV's delay and slew and 1.59 and 1.55 for the
+       NAND2's, inside 0.424 to 2.042. Skewness and mean shift between the simulated points are
+       not checked by any gate, and simulating the four edge midpoints too would cost about 80 %
+       more Monte Carlo.
+     - The held-out check of ``.ci/run`` for sigma. Row ``open:lvf:moment-surface`` of
+       ``signoff/pending`` for skewness and mean shift.
+   * - Y5
+     - The first transient length and the half step are sized from nominal. At 0.60 V the fastest
+       of 200 samples switched 6 times faster than the median, at 0.30 V 11 times, and the slowest
+       needed up to 3.9 times the first length.
+     - minor
+     - Not changed. The ramp limit kept every CI step small (the fewest steps across a fastest
+       edge was 21.7), and a deck runs again whole where a sample needs it. Draws are shared
+       across supplies (sample ranks between 1.80 V and 0.60 V correlate at 0.999), so the supply
+       above could size the next one.
+     - The rerun counts in the run log and in ``build/report/montecarlo.csv``, and the whole-grid
+       run in the README.
+   * - Y6
+     - OpenSTA 3.1.0 in skew_normal mode subtracts the whole skewness term on min paths, so a
+       skewness of 3.3 moved the chain's early arrival from 0.2464 ns to 0.1955 ns. At quantile 0
+       it reports the mean less sigma times skewness over 6. Transition moments are never
+       propagated.
+     - minor
+     - The README says to use skew_normal for late paths and states the other two points.
+       ``ocv_sigma_*`` stays the sample sigma for both sides, as the specification sets.
+     - ``tests/test_lvf.py`` (late paths, both quantiles).
+   * - Y7
+     - The step check said "the lowest supply up to 0.60 V" but took the highest, and a whole-grid
+       run never checked a deck below 0.60 V.
+     - minor
+     - The check runs the corner deck of fewest steps at 0.60 V (or the highest supply below it)
+       and at the run's lowest supply, and says so.
+     - ``tests/test_montecarlo.py::test_the_step_check_takes_the_corner_of_fewest_steps_at_0v60_and_at_the_lowest_supply``
+       and ``test_without_a_supply_at_or_below_0v60_the_lowest_one_is_checked_once``.
+   * - Y8
+     - Read in the code: no two decks share a seed except the step check's rerun, which reuses its
+       deck's seed on purpose. hsa depends on the instance count only, so a cell keeps one draw
+       order at every supply, while the 50-sample CI sample and a 200-sample run draw different
+       NAND2 and NOR2 samples.
+     - note
+     - None.
+     - ``tests/test_montecarlo.py::test_seed_follows_the_deck_identity_and_never_the_supply``.
+   * - Y9
+     - The CI evidence that the reviewer read predated the last edit of the held-out list.
+     - note
+     - The figures of this change name the run that made them.
+     - The clean-clone ``.ci/run`` of the final commit.
+   * - Y10
+     - The held-out list had no point in an svt falling table at 0.60 V and none near the last slew
+       or last load, where Y4 found the largest errors.
+     - minor
+     - Two points were added: the svt INV falling near its last slew, and the svt NAND2 A falling
+       near its last load, both at 0.60 V.
+     - The held-out check of ``.ci/run``.
+
+``bisdat.stats`` refuses two samples as well as one, because the bias-corrected skewness needs
+three.

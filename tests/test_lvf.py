@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -43,7 +44,7 @@ def share(fraction, rows):
     return [[fraction * value for value in values] for values in rows]
 
 
-def inverter(name, scale, capacitance):
+def inverter(name, scale, capacitance, skewed=True):
     tables = []
     for input_edge, output_edge in OTHER.items():
         shape = SHAPES[output_edge]
@@ -57,7 +58,7 @@ def inverter(name, scale, capacitance):
                                    input_edge, 1.8, 25, table_grid, "ok")
         table.lvf = {quantity: {"std_dev": share(shape[quantity]["std_dev"], nominal[quantity]),
                                 "mean_shift": share(shape[quantity]["mean_shift"], nominal[quantity]),
-                                "skewness": surface(*(scale * term for term in shape[quantity]["skewness"]))}
+                                "skewness": surface(*(scale * term * skewed for term in shape[quantity]["skewness"]))}
                      for quantity in ("delay", "slew")}
         tables.append(table)
     return characterise.CellModel(name, "INV", "baseline", 3.75, ("A",), {"Y": "!A"}, {"A": capacitance},
@@ -223,6 +224,23 @@ def test_opensta_arrival_matches_the_written_lvf_tables(tmp_path, slew, load, qu
         arrival = max(abs(reported[f"{edge} input: arrival"] - wrong[f"{edge} input: arrival"]) for edge in OTHER)
         print(f"  {label}: misses by {miss:.2e} ({name}), the arrival by {arrival:.2e}")
         assert miss > TOLERANCE, label
+
+
+@pytest.mark.parametrize("slew, load", [(0.07, 0.02), (0.3, 0.035)])
+def test_without_skewness_the_arrival_is_nominal_plus_shifts_plus_three_sigma(tmp_path, monkeypatch, slew, load):
+    chain = [inverter("lvf_inv_1", 1.0, (0.0019, 0.0017), skewed=False),
+             inverter("lvf_inv_2", 1.6, (0.0021, 0.0018), skewed=False)]
+    monkeypatch.setattr(sys.modules[__name__], "CHAIN", chain)
+    kit = load_kit("sky130A")
+    path = liberty.write(tmp_path / "lvf.lib", "lvf", "tt_025C_1v80", 1.8, 25, kit.header, kit.units, chain, "test")
+    reported = parse(run_sta(path, slew, load, 3.0, tmp_path))
+    for edge in ("rise", "fall"):
+        stages = [stage["delay"] for stage in hand(slew, load, edge)]
+        by_hand = (sum(stage.nominal for stage in stages) + sum(stage.mean_shift for stage in stages)
+                   + 3.0 * math.sqrt(sum(stage.std_dev ** 2 for stage in stages)))
+        print(f"{edge} input: OpenSTA {reported[f'{edge} input: arrival']:.6f}, nominal plus shifts plus three "
+              f"root-sum-square sigma {by_hand:.6f}")
+        assert abs(reported[f"{edge} input: arrival"] - by_hand) <= TOLERANCE
 
 
 def test_parse_refuses_a_report_cut_short():

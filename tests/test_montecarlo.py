@@ -6,9 +6,10 @@ import numpy
 import pytest
 from scipy import stats as distributions
 
-from bisdat import decks, grid, netlist, pool
+from bisdat import decks, flow, grid, netlist, pool
 from bisdat.characterise import arcs, montecarlo
 from bisdat.pool import Deck, run_decks
+from fakespice import SEED as SEED_LINE, TRAN as TRAN_LINE, Spice, SpiceRun
 from test_modellib import kit, reduced  # noqa: F401 (fixtures)
 
 
@@ -192,3 +193,71 @@ def test_one_point_without_mismatch_and_again_with_another_seed(kit, tmp_path):
     assert low <= ratio <= high
     assert montecarlo.seed(1, first.identity) != montecarlo.seed(1, again.identity)
     assert [value[0] for value in first.values] != [value[0] for value in again.values[:50]]
+
+
+# Samples that never finish their edge, on formula answers
+
+class Unfinished(Spice):
+    """Formula answers in which sample 3 of every Monte Carlo deck never crosses its thresholds,
+    its output at the end of the run either held (stuck) or still moving"""
+
+    def __init__(self, moving):
+        super().__init__()
+        self.moving = moving
+        self.lengths = []
+
+    def __call__(self, deck):
+        result = super().__call__(deck)
+        if SEED_LINE.search(deck.text) and "held-out" not in deck.name:
+            self.lengths.append(float(TRAN_LINE.search(deck.text)[1]))
+            for name in ("delay3", "slew3"):
+                result.values.pop(name, None)
+            result.values.update(late3=0.20, end3=0.10 if self.moving else 0.2001)
+        return result
+
+
+@pytest.mark.parametrize("moving, runs, words", [
+    (False, 1, "1 of 50 samples stopped short of their output edge, holding at 0.2001 V"),
+    (True, 4, "1 of 50 samples did not settle, after 3 longer or finer runs"),
+])
+def test_a_sample_that_holds_between_the_rails_fails_its_point_at_once(tmp_path, monkeypatch, moving, runs, words):
+    spice = Unfinished(moving)
+    monkeypatch.setattr(SpiceRun, "spice", spice)
+    monkeypatch.setattr(flow, "Run", SpiceRun)
+    config = tmp_path / "one.toml"
+    config.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [0.6]\nsamples = 50\n')
+    assert flow.run(config, tmp_path / "build", 1, False) == 0
+    misses = (tmp_path / "build" / "report" / "misses.txt").read_text()
+    print(misses.splitlines()[0])
+    assert words in misses
+    assert not list((tmp_path / "build").glob("lib/*.lib"))
+    # every point of the two tables ran once, or four times at doubling lengths
+    assert len(spice.lengths) == 10 * runs
+
+
+# Decks that the step check runs again
+
+def spread_at(supply, label, fastest, step):
+    point = montecarlo.PointSpread(table(supply=supply), label, 0.01, 0.001, None, None, 1, step, 1.0, 7,
+                                   [(0.1, fastest), (0.1, 2 * fastest)])
+    return point
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_step_check_takes_the_corner_of_fewest_steps_at_0v60_and_at_the_lowest_supply(order):
+    spreads = [spread_at(0.6, montecarlo.LABELS[0], 0.5, 0.01), spread_at(0.6, montecarlo.LABELS[3], 0.3, 0.01),
+               spread_at(0.6, montecarlo.LABELS[4], 0.1, 0.01), spread_at(1.8, montecarlo.LABELS[0], 0.01, 0.01),
+               spread_at(0.4, montecarlo.LABELS[1], 0.2, 0.001), spread_at(0.4, montecarlo.LABELS[2], 0.02, 0.001),
+               spread_at(0.55, montecarlo.LABELS[0], 0.001, 0.01)][::order]
+    chosen = [(point.table.supply, point.label) for point in montecarlo.step_points(spreads)]
+    print(chosen)
+    # the centre is never a corner, and 0.55 V is neither 0.60 V nor the lowest supply
+    assert chosen == [(0.6, montecarlo.LABELS[3]), (0.4, montecarlo.LABELS[2])]
+
+
+def test_without_a_supply_at_or_below_0v60_the_lowest_one_is_checked_once():
+    chosen = montecarlo.step_points([spread_at(1.8, montecarlo.LABELS[0], 0.01, 0.01),
+                                     spread_at(1.2, montecarlo.LABELS[0], 0.01, 0.01)])
+    assert [(point.table.supply, point.label) for point in chosen] == [(1.2, montecarlo.LABELS[0])]
+    with pytest.raises(montecarlo.MonteCarloError):
+        montecarlo.step_points([spread_at(0.6, montecarlo.LABELS[4], 0.01, 0.01)])

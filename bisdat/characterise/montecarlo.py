@@ -25,6 +25,11 @@ SPREAD = 2.0
 # Samples of each held-out point's second run
 SECOND_SAMPLES = 200
 
+# A sample whose output has not finished its edge and moved by less than this share of the supply
+# over the last quarter of the transient holds at a DC level between the rails, and no longer run
+# will finish it
+STUCK_SHARE = 1e-3
+
 LABELS = ("first slew, first load", "first slew, last load", "last slew, first load",
           "last slew, last load", "centre")
 
@@ -167,14 +172,24 @@ def simulate(context, requests: list[Request], stage: str = "Monte Carlo") -> No
                 state[id(request)] = (step / 2.0, length * 2.0)
                 again.append(request)
                 continue
-            values = []
+            values, unfinished, stuck = [], [], []
             for index in range(request.samples):
                 delay, slew = result.values.get(f"delay{index}"), result.values.get(f"slew{index}")
-                if delay is None or slew is None:
-                    break
-                values.append((context.time(delay), context.time(slew) / context.header.slew_derate_from_library))
-            if len(values) < request.samples:
-                request.failure = f"sample {len(values)} of {request.samples} did not settle"
+                if delay is not None and slew is not None:
+                    values.append((context.time(delay), context.time(slew) / context.header.slew_derate_from_library))
+                    continue
+                unfinished.append(index)
+                late, end = result.values.get(f"late{index}"), result.values.get(f"end{index}")
+                if late is not None and end is not None and abs(end - late) < STUCK_SHARE * request.table.supply:
+                    stuck.append((index, end))
+            if stuck:
+                levels = [level for _, level in stuck]
+                request.failure = (f"{len(stuck)} of {request.samples} samples stopped short of their output edge, "
+                                   f"holding at {min(levels):.4g} V to {max(levels):.4g} V (sample "
+                                   f"{', '.join(str(index) for index, _ in stuck[:5])}{' and more' if len(stuck) > 5 else ''})")
+                continue
+            if unfinished:
+                request.failure = f"{len(unfinished)} of {request.samples} samples did not settle"
                 state[id(request)] = (step, length * 2.0)
                 again.append(request)
                 continue
@@ -286,30 +301,37 @@ def group(found: list[PointSpread]) -> dict:
     return tables
 
 
-def step_point(spreads: list[PointSpread], supply: float = 0.6) -> PointSpread:
-    """The table corner at the supply (or the lowest one of the run below it) whose fastest sample
-    spans the fewest time steps"""
+def step_points(spreads: list[PointSpread], supply: float = 0.6) -> list[PointSpread]:
+    """The table corner whose fastest sample spans the fewest time steps at the supply (or the
+    highest supply of the run below it), and at the run's lowest supply"""
     corners = [spread for spread in spreads if spread.label != LABELS[4]]
     if not corners:
         raise MonteCarloError("no Monte Carlo point at a table corner to check the step on")
-    low = [spread for spread in corners if spread.table.supply <= supply + 1e-9]
-    chosen = max(spread.table.supply for spread in low) if low else min(spread.table.supply for spread in corners)
-    return min((spread for spread in corners if spread.table.supply == chosen),
-               key=lambda spread: (min(value[1] for value in spread.values) / spread.step, spread.table.label, spread.label))
+    supplies = {spread.table.supply for spread in corners}
+    below = [value for value in supplies if value <= supply + 1e-9]
+    chosen = sorted({max(below) if below else min(supplies), min(supplies)}, reverse=True)
+    return [min((spread for spread in corners if spread.table.supply == value),
+                key=lambda spread: (min(value[1] for value in spread.values) / spread.step, spread.table.label,
+                                    spread.label))
+            for value in chosen]
 
 
 def check_step(context, spreads: list[PointSpread], finer: float):
-    """Run one Monte Carlo corner deck again at a finer step with its seed, sample by sample:
-    (point, [(figure, sample, coarse, fine)]) or the reason it failed"""
-    point = step_point(spreads)
+    """Run the step points' decks again at a finer step with their seeds, sample by sample: per
+    point, (point, [(figure, sample, coarse, fine)]) or (point, the reason it failed)"""
+    points = step_points(spreads)
+
     # start from the coarse run's own step and length, so that the runs differ by the step alone
-    request = Request(point.table, point.label, point.slew, point.load, len(point.values),
-                      identity(point.table, point.label), start=(point.step / finer, point.length))
-    simulate(context, [request], "step check, Monte Carlo")
-    if request.failure:
-        return point, request.failure
+    requests = [Request(point.table, point.label, point.slew, point.load, len(point.values),
+                        identity(point.table, point.label), start=(point.step / finer, point.length))
+                for point in points]
+    simulate(context, requests, "step check, Monte Carlo")
     found = []
-    for sample, (coarse, fine) in enumerate(zip(point.values, request.values)):
-        for column, figure in enumerate(("delay", "slew")):
-            found.append((figure, sample, coarse[column], fine[column]))
-    return point, found
+    for point, request in zip(points, requests):
+        if request.failure:
+            found.append((point, request.failure))
+            continue
+        found.append((point, [(figure, sample, coarse[column], fine[column])
+                              for sample, (coarse, fine) in enumerate(zip(point.values, request.values))
+                              for column, figure in enumerate(("delay", "slew"))]))
+    return found

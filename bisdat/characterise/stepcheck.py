@@ -161,17 +161,22 @@ def sample_comparisons(point, values) -> list[Comparison]:
             for figure, sample, coarse, fine in values]
 
 
-def sample_lines(context, point, comparisons: list[Comparison], misses: list[Comparison], problem: str) -> list[str]:
-    if point is None or problem:
-        return [f"The Monte Carlo corner deck could not be checked, and the check fails: {problem}"]
+def sample_lines(context, checked, problem: str = "") -> list[str]:
+    """checked: (point, comparisons, misses, problem) of each Monte Carlo deck run again"""
+    if problem or not checked:
+        return [f"No Monte Carlo deck could be checked, and the check fails: {problem or 'no deck was chosen'}"]
     bound = context.time(STEP_PS * 1e-12)
-    lines = [f"One Monte Carlo deck, {point.table.label} at its {point.label} corner "
-             f"({context.units.where(point.slew, point.load)}), whose fastest sample spans the fewest steps at the "
-             f"lowest supply up to 0.60 V, was run again with its seed at a {FINER} times finer step: "
-             f"{len(comparisons)} values of {len(comparisons) // 2} samples compared, {len(misses)} missed."]
-    found = worst(comparisons, bound)
-    if found is not None:
-        lines.append(f"The worst is {found.kind}, {value_text(context, found.coarse)} at a step of "
-                     f"{context.units.ps(found.step):.4g} ps and {value_text(context, found.fine)} at the finer one "
-                     f"({difference_text(context, found)}).")
+    lines = ["At 0.60 V (or the highest supply below it) and at the run's lowest supply, the Monte Carlo deck at",
+             "a table corner whose fastest sample spans the fewest steps was run again with its seed at a",
+             f"{FINER} times finer step, sample by sample.", ""]
+    for point, comparisons, misses, failure in checked:
+        where = f"{point.table.label} at its {point.label} corner ({context.units.where(point.slew, point.load)})"
+        if failure:
+            lines.append(f"- {where}: could not be checked, and the check fails: {failure}")
+            continue
+        found = worst(comparisons, bound)
+        lines.append(f"- {where}: {len(comparisons)} values of {len(comparisons) // 2} samples compared, "
+                     f"{len(misses)} missed; the worst is {found.kind}, {value_text(context, found.coarse)} at a step "
+                     f"of {context.units.ps(found.step):.4g} ps and {value_text(context, found.fine)} at the finer "
+                     f"one ({difference_text(context, found)})")
     return lines

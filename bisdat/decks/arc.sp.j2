@@ -16,7 +16,9 @@ x{{ copy.index }} {{ copy.nodes }} {{ subckt }}
 cl{{ copy.index }} out{{ copy.index }} 0 {{ copy.load }}
 .meas tran delay{{ copy.index }} trig v(in{{ copy.index }}) val={{ copy.input_level }} {{ copy.input_edge }}=1 targ v(out{{ copy.index }}) val={{ copy.output_level }} {{ copy.output_edge }}=1
 .meas tran slew{{ copy.index }} trig v(out{{ copy.index }}) val={{ copy.slew_from }} {{ copy.output_edge }}=1 targ v(out{{ copy.index }}) val={{ copy.slew_to }} {{ copy.output_edge }}=1
-
+{% if seed is not none %}.meas tran late{{ copy.index }} find v(out{{ copy.index }}) at={{ late }}
+.meas tran end{{ copy.index }} find v(out{{ copy.index }}) at={{ end }}
+{% endif %}
 {% endfor -%}
 .tran {{ step }} {{ stop }}
 .end

@@ -332,8 +332,14 @@ shifts, adds the variances and the third moments, and reports the mean plus sigm
 stage is timed at the nominal slew, so the transition moments never reach the arrival.
 `tests/test_lvf.py` times a two-cell chain and compares the arrival with this calculation from the
 written tables to 5e-6 ns; a doubled sigma, swapped edges or senses, or the skewness left out miss
-it by 1.7e-3 ns or more. In mode `normal` OpenSTA takes the nominal delay plus three sigma and
-ignores the mean shift.
+it by 1.7e-3 ns or more. With the skewness tables at zero the arrival is the nominal delays plus
+the mean shifts plus three times the root-sum-square of the standard deviations.
+
+Use skew_normal for late (max) paths. On early (min) paths OpenSTA 3.1.0 subtracts the same term,
+skewness part included, so a positive skewness makes the early delay smaller rather than larger,
+and at quantile 0 it reports the mean minus sigma times skewness over 6 rather than the mean. In
+mode `normal` OpenSTA takes the nominal delay plus three sigma from `ocv_std_dev_*` and ignores
+the mean shift.
 
 ### Held-out sigma check
 
