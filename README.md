@@ -30,8 +30,9 @@ The whole grid is long, so you may want to start with the CI sample, six cells a
 
 | Run | Cores | Wall time | Named run |
 |---|---|---|---|
-| CI sample, `configs/ci.toml --check-step` | 2 | 552 s | the `bisdat run` step of `.ci/run` on a clean clone of commit e15a698, empty HOME (735 s for the whole `.ci/run`) |
-| Whole grid, packaged configuration, `--check-step` | 8 | 977 s | commit a890781, empty cache (see Results) |
+| CI sample with Monte Carlo, `configs/ci.toml --check-step --check-sigma` | 2 | 1652 s | the `bisdat run` step of `.ci/run` on a clean clone of commit db14bc5, empty HOME (2010 s for the whole `.ci/run`), beside a whole-grid run on 6 workers |
+| CI sample, nominal only, `configs/ci.toml --check-step` | 2 | 552 s | the `bisdat run` step of `.ci/run` on a clean clone of commit e15a698, empty HOME (735 s for the whole `.ci/run`) |
+| Whole grid, packaged configuration, nominal only, `--check-step` | 8 | 977 s | commit a890781, empty cache (see Results) |
 
 The Liberty files are judged by `signoff`, a tool that the project needs, with
 `signoff run signoff/bisdat.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -302,9 +303,13 @@ F interval of 0.693 to 1.443 (`tests/test_montecarlo.py::test_hsa_draws_a_spread
 A sample can switch much faster or slower than nominal, so a Monte Carlo deck starts at half the
 nominal step of its point. A deck in which any sample's output edge spans fewer than ten steps runs
 again whole at a sixteenth of that sample's slew, and one in which a sample did not settle runs again
-whole for twice as long, both with the same seed, so the samples stay the same draws. In the CI
-sample 15 of the 200 decks ran again (all at 0.60 V, where a sample can be several times slower
-than nominal), and 5 a third time.
+whole for twice as long, both with the same seed, so the samples stay the same draws. In the
+clean-clone `.ci/run` of commit db14bc5, 15 of the CI sample's 200 decks ran again for a sample that
+had not settled (all at 0.60 V, where a sample can be several times slower than nominal), and 5 a
+third time. A sample whose output stops between the rails, as some svt INV samples do at 0.30 V,
+never finishes its edge: a deck reads each output at three quarters and at the end of its
+transient, and a sample that has not finished and moved by less than 0.1 % of the supply over that
+last quarter fails its point at once, with the count and the levels of such samples.
 
 `bisdat.stats` gives, for every figure with samples, the nominal value, the mean, the mean shift,
 the sample sigma (N - 1), the bias-corrected skewness, the empirical 0.135 % and 99.865 %
@@ -472,6 +477,29 @@ time step had been too coarse. At 0.60 V the delays at the smallest index slew m
 (985 ps, baseline NOR2 B falling at 23.6 ns and 0.021 pF), and at 1.80 V the fast falling slews by
 up to 0.65 % (0.18 ps). Every other common table point moved by less than 0.5 % or 0.2 ps.
 
+### 25 C, CI sample, Monte Carlo
+
+Run: `.ci/run` on a clean clone of commit FINAL (configs/ci.toml, 50 samples at every simulated
+point, 200 in each second run). The baseline NAND2 A to Y rising delay, in ns, at the centre index
+point and the first corner of its tables (`build/report/montecarlo.csv`). With 50 samples the
+empirical 0.135 % and 99.865 % quantiles are not reached, so the least and greatest samples stand in
+their place.
+
+| Supply | Point (slew, load) | Nominal | Mean | Sigma | Skewness | Least and greatest sample | Tails (form) |
+|---|---|---|---|---|---|---|---|
+| 1.80 V | centre (0.202 ns, 9.13 fF) | 0.17362 | 0.17389 | 0.00247 | 0.89 | 0.16870, 0.18275 | 0.16885, 0.18457 (log-normal) |
+| 1.80 V | first slew, first load (0.01 ns, 0.5 fF) | 0.019767 | 0.019850 | 0.000378 | 0.44 | 0.019150, 0.020695 | 0.018715, 0.020984 (normal) |
+| 0.60 V | centre (337 ns, 6.30 fF) | 404.27 | 413.28 | 47.94 | 2.16 | 339.39, 633.19 | 348.88, 703.12 (log-normal) |
+| 0.60 V | first slew, first load (12.0 ns, 0.5 fF) | 47.97 | 51.51 | 11.58 | 0.98 | 34.13, 82.79 | 28.76, 103.10 (log-normal) |
+
+The held-out check passed all 16 comparisons at its 8 points. For the same arc the variance ratio
+of the written delay sigma to the second run's was 0.918 at 1.80 V (0.186 ns, 19.6 fF) and 1.417 at
+0.60 V (16.6 ns, 0.74 fF), inside the interval of 0.424 to 2.042, and a doubled sigma would lie
+outside it at every point. The ratios of the whole list ran from 0.570 (the baseline INV's falling
+slew where its delay changes sign at 1.80 V) to 1.586. At 1.80 V 181 of 200 figures took the normal
+form and at 0.60 V 95 of 200. 25 of the 124 log-normal fits have a negative lower tail although every
+sample was positive (row `open:stats:lognormal-fit`).
+
 The runs at -40 C and 125 C below were made by commit 5495b69, with the time step and the full
 model library of that release, and have not been run again since.
 
@@ -572,6 +600,7 @@ far above half the supply there, so its output starts to rise early on the slow 
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone of db14bc5 (Monte Carlo, 50 samples), empty HOME, install to SIGNOFF PASS | 2 | 2010 s | 2619 s for its 1701 runs in the `bisdat run` step of 1652 s | |
 | `.ci/run` on a clean clone of e15a698, empty HOME, install to SIGNOFF PASS | 2 | 735 s | 1063 s for its 1474 runs in the `bisdat run` step of 552 s, 77 s of them the step check's 149 runs | 18.8 % (200 s of 1064 s elapsed) |
 | `.ci/run` on a clean clone of a890781, empty HOME, install to SIGNOFF PASS | 2 | 698 s | 838 s for its 1474 runs, 64 s of them the step check's 149 runs | 20.7 % (219 s of 1059 s elapsed) |
 | `.ci/run` on a clean clone of 908f519, empty HOME, install to SIGNOFF PASS | 2 | 505 s | | |
@@ -582,7 +611,12 @@ far above half the supply there, so its output starts to rise early on the slow 
 | `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
 | `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
 
-The `.ci/run` of e15a698 started at a load average of 0.4 and ended at 2.4, with a review's runs
+The `.ci/run` of db14bc5 ran beside the whole-grid Monte Carlo run on 6 workers and a
+characterisation of the CI sample on 3, at a load average of 7.4 at its start and 8.8 near its end on
+the machine's 8 cores. Its `bisdat run` step took 2.46 times the ngspice CPU time of the run of
+e15a698 (2619 s against 1063 s), which is the Monte Carlo's 200 decks of 50 samples, their 20 longer
+runs, the 6 held-out decks of 200 samples and the step check's Monte Carlo deck. The `.ci/run` of
+e15a698 started at a load average of 0.4 and ended at 2.4, with a review's runs
 on 2 workers beside it. The `.ci/run` of a890781 ran beside the whole-grid run of the same commit on 8 workers (load
 average 0.0 at its start and 9.5 at its end), and the one of 908f519 started at 1.0 and ended at
 1.5, so their wall times are not comparable. The two CI sample runs were started
@@ -600,11 +634,15 @@ most of it is the model load.
 
 `.ci/run` installs the package, prints `signoff/pending` with `python -m bisdat.pending` and fails
 when an accuracy item stands on it, characterises `configs/ci.toml` afresh on 2 workers with the
-step check, maps the adder example onto both Liberty files it wrote, runs the test command above
-and then `signoff run signoff/bisdat.toml` whole. A step check that misses fails CI, and so does a
-Liberty that the example cannot map, prove or time without a warning. The specification limits
-CI to 60 minutes. The project's own goal is 40 minutes on 2 workers, which leaves room for the Monte
-Carlo and the yield rule that CI will gain. An accuracy item is a row of a check that compares figures (reference,
+step check, the Monte Carlo of 50 samples and the held-out sigma check, maps the adder example onto
+both Liberty files it wrote, runs the test command above and then `signoff run
+signoff/bisdat.toml` whole. A step check or held-out sigma check that misses fails CI, and so does a
+Liberty that the example cannot map, prove or time without a warning. signoff plants the fault
+`tests/faults/sigma_first_sample.patch` (sigma summed over the first sample only) in a copy of the
+project and its build and requires `bisdat run configs/ci.toml --check-sigma` to fail there; the
+copy takes every deck from the CI run's cache, so the check runs in seconds. The specification
+limits CI to 60 minutes. The project's own goal is 40 minutes on 2 workers, which leaves room for the
+yield rule that CI will gain. An accuracy item is a row of a check that compares figures (reference,
 arcs, unseen points, time step, held-out sigma, timed paths, kit median), or a wildcard or check-level row that could cover one or a cell's presence. A cell or
 corner left out may stand by its full signoff key (`bisdat:liberty:CELL/CORNER/present` or
 `bisdat:liberty:CORNER/present`) with its measured error, because signoff allows such rows at a
