@@ -1032,5 +1032,11 @@ run of the project.
        near its last load, both at 0.60 V.
      - The held-out check of ``.ci/run``.
 
-``bisdat.stats`` refuses two samples as well as one, because the bias-corrected skewness needs
-three.
+The architecture (Throughput rule and the multiplier) reports a trial in which OpenSTA added each
+stage's mean shift and the root-sum-square of the standard deviations times the quantile. The
+two-stage chain of ``tests/test_lvf.py`` shows that OpenSTA 3.1.0 also reads the skewness tables:
+it adds the third moments and reports the mean plus sigma times (q + skewness (q^2 - 1) / 6).
+The test models that term, fails when it is left out, and checks with the skewness tables at zero
+that the arrival is then exactly the nominal delays plus the mean shifts plus three times the
+root-sum-square of the standard deviations. ``bisdat.stats`` refuses two samples as well as one,
+because the bias-corrected skewness needs three.

@@ -26,7 +26,8 @@ def nand2_mc(kit, library, tmp_path, copies, seed, section="tt_mm", point=("fall
 def delays(text, tmp_path, name, options=()):
     result = run_decks([Deck(name, text, options)], tmp_path / name / "cache", tmp_path / name / "runs", 1, False)[0]
     assert result.error is None and not result.failed, result.error
-    values = numpy.array([result.values[f"delay{index}"] for index in range(len(result.values) // 2)])
+    copies = sum(name.startswith("delay") for name in result.values)
+    values = numpy.array([result.values[f"delay{index}"] for index in range(copies)])
     print(f"{name}: {len(values)} samples, mean {values.mean() * 1e12:.3f} ps, sigma {values.std(ddof=1) * 1e12:.4f} ps, "
           f"{result.cpu:.1f} s of CPU")
     return values

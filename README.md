@@ -109,7 +109,7 @@ output folder that is a symbolic link is removed as a link, and the folder it po
 ## Packages
 
 The install brings in the packages below, each because a module of the project imports it.
-liberty-parser brings lark, numpy and sympy with it.
+liberty-parser brings lark and sympy with it.
 
 | Package | Used for |
 |---|---|
@@ -118,6 +118,8 @@ liberty-parser brings lark, numpy and sympy with it.
 | tqdm | the progress bar of a run's decks |
 | liberty-parser | the kit's Liberty header and table indices (`bisdat/kit.py`), and Liberty read back in the tests |
 | psutil | finding and killing the run's workers and ngspice when it is stopped (`bisdat/pool.py`), which joblib's loky also uses for its own workers |
+| numpy | the sample arrays of `bisdat/stats.py` and the held-out check |
+| scipy | skewness, the normal and log-normal quantiles of `bisdat/stats.py`, and the F interval of the held-out check |
 | pytest (test) | the tests |
 | setuptools (test) | the wheel that `tests/test_package.py` builds without build isolation |
 
