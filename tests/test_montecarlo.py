@@ -192,6 +192,15 @@ def test_one_point_without_mismatch_and_again_with_another_seed(kit, tmp_path):
     print(f"sigma {first_sigma * 1e3:.4f} ps of 50 samples, {again_sigma * 1e3:.4f} ps of 100 with another seed: "
           f"ratio {ratio:.4f}, 99 % F interval {low:.4f} to {high:.4f}")
     assert low <= ratio <= high
+
+    # the mean, which the Liberty carries as a mean shift, agrees within its 99.9 % t interval
+    first_mean = numpy.mean([value[0] for value in first.values])
+    again_mean = numpy.mean([value[0] for value in again.values])
+    error = (first_sigma ** 2 / 50 + again_sigma ** 2 / 100) ** 0.5
+    limit = distributions.t.ppf(0.9995, 148) * error
+    print(f"mean shift {(first_mean - nominal[0]) * 1e3:.4f} ps of 50 samples, {(again_mean - nominal[0]) * 1e3:.4f} ps "
+          f"of 100: {abs(first_mean - again_mean) * 1e3:.4f} ps apart, limit {limit * 1e3:.4f} ps")
+    assert abs(first_mean - again_mean) <= limit
     assert montecarlo.seed(1, first.identity) != montecarlo.seed(1, again.identity)
     assert [value[0] for value in first.values] != [value[0] for value in again.values[:50]]
 
@@ -262,3 +271,14 @@ def test_without_a_supply_at_or_below_0v60_the_lowest_one_is_checked_once():
     assert [(point.table.supply, point.label) for point in chosen] == [(1.2, montecarlo.LABELS[0])]
     with pytest.raises(montecarlo.MonteCarloError):
         montecarlo.step_points([spread_at(0.6, montecarlo.LABELS[4], 0.01, 0.01)])
+
+
+def test_a_deck_above_400_instances_carries_hsa_in_its_run_folder_and_key(kit, reduced, tmp_path):
+    text = nand2_mc(kit, reduced, tmp_path, 2, 7)
+    plain, hsa = Deck("plain", text), Deck("hsa", text, montecarlo.options(401))
+    folder = tmp_path / "runs" / pool.FOLDER_DEPTH
+    assert pool.deck_key(text, folder, plain.spiceinit) != pool.deck_key(text, folder, hsa.spiceinit)
+    result = run_decks([hsa], tmp_path / "cache", tmp_path / "runs", 1, False)[0]
+    written = (result.log.parent / ".spiceinit").read_text()
+    print(written)
+    assert result.error is None and written == pool.SPICEINIT + "set ngbehavior=hsa\n"

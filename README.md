@@ -353,7 +353,8 @@ the mean shift.
 `bisdat run --check-sigma` checks the written sigma at the fixed points of
 `bisdat/configs/heldout.toml`, which no table's index holds: one where the nominal delay changes
 sign (the baseline INV falling at 1.80 V, slew 1.16 ns, load 1.0 fF), points in the first slew row
-at a low and at a high load, one in the last interval of both axes, and two inside tables. Each
+at a low and at a high load, one in the last interval of both axes, two inside tables, and two near
+the last slew and the last load of svt tables at 0.60 V whose samples are strongly skewed. Each
 point runs again with another seed and 200 samples. The ratio of the written variance to the
 second run's must lie inside the two-sided F interval with both sample counts, at 99 % for the whole
 list (each of the k comparisons at 1 - 0.01/k). A point whose table was not written, that an index
