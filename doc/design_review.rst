@@ -355,8 +355,10 @@ points at its row in ``signoff/pending``. Cases 2 and 4 were simulated here, wit
      - serious
      - The full run's cost is measured from such decks and cut by solver, time step and deck size,
        never by samples. The 8-hour figure is a goal, not a limit.
-     - The whole-grid run with 200 samples in the README (Time), for the cells built so far. The
-       full adder is not built: ``unbuilt:cell:FA``.
+     - The whole-grid run with 200 samples in the README (Time): 63,685 s of ngspice CPU time,
+       about 2.2 hours on 8 cores, with 87 % of the elapsed time in Monte Carlo runs, for the cells
+       built so far. The full
+       adder is not built: ``unbuilt:cell:FA``.
 
 Monte Carlo findings of the second review
 -----------------------------------------
@@ -1031,6 +1033,30 @@ run of the project.
      - Two points were added: the svt INV falling near its last slew, and the svt NAND2 A falling
        near its last load, both at 0.60 V.
      - The held-out check of ``.ci/run``.
+
+The whole-grid run with 200 samples, made after the review, adds one more finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y11
+     - With 200 samples at every simulated point (packaged configuration, code of commit
+       db14bc5), the held-out check failed 2 of 12 comparisons against an interval of 0.621 to
+       1.611: the baseline INV's falling slew at 1.80 V where its delay changes sign (1.16 ns,
+       1.0 fF), variance ratio 0.448, and the svt NOR2 A rising delay at 0.60 V in the last
+       interval (501 ns, 71.2 fF), 1.640. With 50 samples the CI sample passed both (0.570 and
+       1.323), so the surface's error shows once the sampling error shrinks.
+     - serious
+     - Not fixed in this change. The candidates are the four edge midpoints as simulated points
+       (Y4), about 80 % more Monte Carlo, and an interval that holds for skewed samples (Y2), which
+       the second point needs too. The CI sample, which gates CI, passes.
+     - The whole-grid run in the README (Results). Named in the closing note of this change.
 
 The architecture (Throughput rule and the multiplier) reports a trial in which OpenSTA added each
 stage's mean shift and the root-sum-square of the standard deviations times the quantile. The

@@ -30,7 +30,8 @@ The whole grid is long, so you may want to start with the CI sample, six cells a
 
 | Run | Cores | Wall time | Named run |
 |---|---|---|---|
-| CI sample with Monte Carlo, `configs/ci.toml --check-step --check-sigma` | 2 | 1652 s | the `bisdat run` step of `.ci/run` on a clean clone of commit db14bc5, empty HOME (2010 s for the whole `.ci/run`), beside a whole-grid run on 6 workers |
+| CI sample with Monte Carlo, `configs/ci.toml --check-step --check-sigma` | 2 | 1342 s | the `bisdat run` step of `.ci/run` on a clean clone of commit db4cc09, empty HOME (1663 s for the whole `.ci/run`), beside a whole-grid run on 6 workers |
+| Whole grid, packaged configuration, Monte Carlo of 200 samples, `--check-sigma` | 6 | 11,869 s | the code of commit db14bc5, empty cache, beside the CI runs of this release (see Time) |
 | CI sample, nominal only, `configs/ci.toml --check-step` | 2 | 552 s | the `bisdat run` step of `.ci/run` on a clean clone of commit e15a698, empty HOME (735 s for the whole `.ci/run`) |
 | Whole grid, packaged configuration, nominal only, `--check-step` | 8 | 977 s | commit a890781, empty cache (see Results) |
 
@@ -482,7 +483,7 @@ up to 0.65 % (0.18 ps). Every other common table point moved by less than 0.5 % 
 
 ### 25 C, CI sample, Monte Carlo
 
-Run: `.ci/run` on a clean clone of commit FINAL (configs/ci.toml, 50 samples at every simulated
+Run: `.ci/run` on a clean clone of commit db4cc09 (configs/ci.toml, 50 samples at every simulated
 point, 200 in each second run). The baseline NAND2 A to Y rising delay, in ns, at the centre index
 point and the first corner of its tables (`build/report/montecarlo.csv`). With 50 samples the
 empirical 0.135 % and 99.865 % quantiles are not reached, so the least and greatest samples stand in
@@ -502,6 +503,19 @@ outside it at every point. The ratios of the whole list ran from 0.570 (the base
 slew where its delay changes sign at 1.80 V) to 1.586. At 1.80 V 181 of 200 figures took the normal
 form and at 0.60 V 95 of 200. 25 of the 124 log-normal fits have a negative lower tail although every
 sample was positive (row `open:stats:lognormal-fit`).
+
+### 25 C, whole supply grid, Monte Carlo
+
+Run: `bisdat run --workers 6 --check-sigma` with the packaged configuration (200 samples) and the
+code of commit db14bc5, whose held-out list then held the first six points of today's list. The
+held-out sigma check failed 2 of its 12 comparisons, whose interval at 200 and 200 samples is 0.621
+to 1.611: the baseline INV's falling slew at 1.80 V where its delay changes sign (1.16 ns, 1.0 fF),
+with a variance ratio of 0.448, and the svt NOR2 A rising delay at 0.60 V in the last interval
+(501 ns, 71.2 fF), 1.640. The other ten ran from 0.661 to 1.443. The second runs drew the same
+samples as in the CI sample, where the written sigma came from 50 samples and the wider interval
+held both (0.570 and 1.323). So with 200 samples the five-point surface no longer meets the check
+at those two points, and the packaged configuration with `--check-sigma` ends with status 1 (design
+review Y11).
 
 The runs at -40 C and 125 C below were made by commit 5495b69, with the time step and the full
 model library of that release, and have not been run again since.
@@ -603,18 +617,28 @@ far above half the supply there, so its output starts to rise early on the slow 
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone of db4cc09 (Monte Carlo, 50 samples), empty HOME, install to SIGNOFF PASS | 2 | 1663 s | 2520 s for its 1706 runs in the `bisdat run` step of 1342 s | |
 | `.ci/run` on a clean clone of db14bc5 (Monte Carlo, 50 samples), empty HOME, install to SIGNOFF PASS | 2 | 2010 s | 2619 s for its 1701 runs in the `bisdat run` step of 1652 s | |
 | `.ci/run` on a clean clone of e15a698, empty HOME, install to SIGNOFF PASS | 2 | 735 s | 1063 s for its 1474 runs in the `bisdat run` step of 552 s, 77 s of them the step check's 149 runs | 18.8 % (200 s of 1064 s elapsed) |
 | `.ci/run` on a clean clone of a890781, empty HOME, install to SIGNOFF PASS | 2 | 698 s | 838 s for its 1474 runs, 64 s of them the step check's 149 runs | 20.7 % (219 s of 1059 s elapsed) |
 | `.ci/run` on a clean clone of 908f519, empty HOME, install to SIGNOFF PASS | 2 | 505 s | | |
 | `bisdat run configs/ci.toml --check-step` at b2dd2db, empty cache | 2 | 391 s | 760 s for its 1386 runs, 39 s of them the step check's 104 runs | 18.5 % (142 s of 765 s elapsed) |
 | `bisdat run configs/ci.toml` at 8bb8b78, empty cache, beside it | 2 | 1021 s | 1977 s for its 207 runs | 38.5 % (764 s of 1981 s elapsed) |
+| `bisdat run --workers 6 --check-sigma`, whole grid with 200 samples, code of db14bc5, empty cache | 6 | 11,869 s | 63,685 s for its 10,687 runs, of which the 1,233 Monte Carlo runs took 57,499 s of ngspice's elapsed time and the 9,158 arc runs 7,915 s | 2.4 % (1,604 s of 65,730 s elapsed) |
 | `bisdat run --workers 8 --check-step`, whole grid at a890781, empty cache | 8 | 977 s | 6524 s for its 10571 runs, 462 s of them the step check's 1117 runs | 18.3 % (1381 s of 7552 s elapsed) |
 | `bisdat run --workers 8`, whole grid at e6f029f, empty cache | 8 | 738 s | 5555 s for its 8860 runs | 16.5 % (937 s of 5693 s elapsed) |
 | `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
 | `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
 
-The `.ci/run` of db14bc5 ran beside the whole-grid Monte Carlo run on 6 workers and a
+The whole-grid run with 200 samples wrote the same cells at the same supplies as the nominal runs
+before it (all six down to 0.60 V, the baseline cells to 0.40 V and the baseline NAND2 at 0.35 V),
+with 1,120 Monte Carlo decks, of which 87 ran a second time, 17 a third and 3 a fourth, all for a
+sample that had not settled. It started as a characterisation of the CI sample on 6 workers ended,
+and ran beside the CI runs and characterisations of this release for most of its time. Its ngspice
+CPU time of 63,685 s is about 2.2 hours on 8 cores, within the goal of 8 hours, and the Monte Carlo
+took 87 % of the runs' elapsed time. The held-out sigma
+check of that run failed 2 of its 12 comparisons (see Results). The `.ci/run` of db4cc09 ran beside the whole-grid Monte Carlo run on 6 workers, at a load
+average of 6.5 at its start and 6.3 at its end. The `.ci/run` of db14bc5 ran beside the whole-grid Monte Carlo run on 6 workers and a
 characterisation of the CI sample on 3, at a load average of 7.4 at its start and 8.8 near its end on
 the machine's 8 cores. Its `bisdat run` step took 2.46 times the ngspice CPU time of the run of
 e15a698 (2619 s against 1063 s), which is the Monte Carlo's 200 decks of 50 samples, their 20 longer
