@@ -175,7 +175,7 @@ def check_sigma(context, tables, points: list[Point] | None = None) -> list[Comp
     if not chosen:
         raise HeldOutError(f"no held-out point lies at the run's cells, variants and supplies "
                            f"({', '.join(f'{supply:.3f}' for supply in context.config.supplies)} V)")
-    comparisons, requests = [], []
+    comparisons, requests = [], {}
     for point in chosen:
         table = find_table(tables, point)
         if table is None:
@@ -190,21 +190,18 @@ def check_sigma(context, tables, points: list[Point] | None = None) -> list[Comp
         label = f"held-out {point.slew[0]}+{point.slew[1]:g} {point.load[0]}+{point.load[1]:g}"
         request = montecarlo.Request(table, label, slew, load, montecarlo.SECOND_SAMPLES,
                                      montecarlo.identity(table, label) + ", second run")
-        requests.append(request)
+        requests[point] = request
         comparisons += [Comparison(point, figure, (slew, load)) for figure in FIGURES]
-    montecarlo.simulate(context, requests, "held-out sigma")
+    montecarlo.simulate(context, list(requests.values()), "held-out sigma")
 
     # judge each figure of each point
-    by_point = {request.table.name + request.label: request for request in requests}
     count = len(comparisons)
     for comparison in comparisons:
         if comparison.problem:
             continue
-        table = find_table(tables, comparison.point)
+        request = requests[comparison.point]
+        table = request.table
         slew, load = comparison.where
-        label = f"held-out {comparison.point.slew[0]}+{comparison.point.slew[1]:g} " \
-                f"{comparison.point.load[0]}+{comparison.point.load[1]:g}"
-        request = by_point[table.name + label]
         if request.failure:
             comparison.problem = f"second run: {request.failure}"
             continue
