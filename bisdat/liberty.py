@@ -17,6 +17,8 @@ _environment = jinja2.Environment(
 
 TABLE_GROUPS = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 LVF_MOMENTS = ("std_dev", "mean_shift", "skewness")
+LVF_SIGMAS = {"early": "early_sigma", "late": "late_sigma"}
+LVF_ENTRIES = tuple(LVF_SIGMAS.values()) + LVF_MOMENTS
 
 
 def number(value: float) -> str:
@@ -36,23 +38,36 @@ def _footprint(name: str) -> str:
 
 
 def lvf_groups(table, quantity: str, group: str, index: dict) -> list[dict]:
-    """Moment tables of one nominal group on its own index, after its early and late sigma"""
-    moments = {}
-    for moment in LVF_MOMENTS:
-        rows = table.lvf[quantity][moment]
+    """Early and late sigma, then the moment tables, of one nominal group on its own index"""
+    if quantity not in table.lvf:
+        raise ValueError(f"{table.label}: the {quantity} LVF tables are missing")
+    entries = {}
+    for entry in LVF_ENTRIES:
+        rows = table.lvf[quantity].get(entry)
+        if rows is None:
+            raise ValueError(f"{table.label}: {quantity} {entry} is missing")
         if len(rows) != len(table.grid.slews) or any(len(values) != len(table.grid.loads) for values in rows):
-            raise ValueError(f"{table.label}: {quantity} {moment} is not {len(table.grid.slews)} by "
+            raise ValueError(f"{table.label}: {quantity} {entry} is not {len(table.grid.slews)} by "
                              f"{len(table.grid.loads)} like its nominal table")
         if not all(isfinite(value) for values in rows for value in values):
-            raise ValueError(f"{table.label}: {quantity} {moment} holds a value that is not finite")
-        moments[moment] = rows
-    if any(value < 0 for values in moments["std_dev"] for value in values):
+            raise ValueError(f"{table.label}: {quantity} {entry} holds a value that is not finite")
+        entries[entry] = rows
+    if any(value < 0 for values in entries["std_dev"] for value in values):
         raise ValueError(f"{table.label}: {quantity} std_dev holds a negative value")
 
-    # Write the same absolute sigma to ocv_sigma and ocv_std_dev. OpenSTA 3.1.0 reads ocv_sigma
-    # only in its normal mode and only when ocv_std_dev is missing.
-    groups = [dict(index, group=f"ocv_sigma_{group}", sigma_type="early_and_late", entries=matrix(moments["std_dev"]))]
-    groups += [dict(index, group=f"ocv_{moment}_{group}", entries=matrix(moments[moment])) for moment in LVF_MOMENTS]
+    # Refuse a tail on or inside the nominal value. A zero sigma passes only where the std_dev is
+    # zero too, because a point without spread has both tails on its nominal value.
+    for entry in LVF_SIGMAS.values():
+        for i, values in enumerate(entries[entry]):
+            for j, value in enumerate(values):
+                if value < 0 or (value == 0 and entries["std_dev"][i][j] > 0):
+                    raise ValueError(f"{table.label}: {quantity} {entry} is {number(value)} at slew "
+                                     f"{number(table.grid.slews[i])}, load {number(table.grid.loads[j])}, "
+                                     f"where the std_dev is {number(entries['std_dev'][i][j])}")
+
+    groups = [dict(index, group=f"ocv_sigma_{group}", sigma_type=sigma_type, entries=matrix(entries[entry]))
+              for sigma_type, entry in LVF_SIGMAS.items()]
+    groups += [dict(index, group=f"ocv_{moment}_{group}", entries=matrix(entries[moment])) for moment in LVF_MOMENTS]
     return groups
 
 

@@ -4,8 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-# accuracy checks that fail CI when they stand on the list
-ACCURACY = {"reference", "arcs", "heldout-sigma", "paths", "unseen", "kit-median", "step"}
+# accuracy checks that fail CI when they stand on the list: nominal tables, the step, the timed
+# paths, and the statistics, their tails and the LVF tables written from them
+ACCURACY = {"reference", "arcs", "heldout-sigma", "paths", "unseen", "kit-median", "step",
+            "stats", "statistics", "tails", "sigma", "mean-shift", "skewness", "lvf"}
 UNBUILT = "unbuilt:"
 # a left-out cell at a corner, or a whole corner: the only presence rows allowed
 LEFT_OUT = re.compile(r"^(?:[^/]+/)?[^/]+/present$")

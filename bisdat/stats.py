@@ -5,7 +5,7 @@ import numbers
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import stats
+from scipy import optimize, stats
 
 # Probabilities of the 3-sigma tails
 LOWER_PROBABILITY = float(stats.norm.cdf(-3.0))
@@ -30,7 +30,12 @@ class Spread:
     Each empirical quantile is numpy's default linear interpolation between order statistics when
     there are at least REACHED_COUNT samples, and otherwise the extreme sample with its reached
     flag cleared. The tails come from the form named by `form`, and the mean -/+ 3 sigma are
-    always given as well."""
+    always given as well.
+
+    The model moments are those of the distribution the tails come from: the fitted log-normal's
+    own mean, standard deviation and skewness, or the sample mean and sigma with a skewness of 0.0
+    in the normal form. The shift, log_mean and log_sigma are NaN in the normal form. The early and
+    late sigmas put the nominal value less or plus three of them on the tails."""
 
     nominal: float
     count: int
@@ -47,6 +52,15 @@ class Spread:
     lower_tail: float
     upper_tail: float
     form: str
+    shift: float
+    log_mean: float
+    log_sigma: float
+    model_mean: float
+    model_sigma: float
+    model_skewness: float
+    model_mean_shift: float
+    early_sigma: float
+    late_sigma: float
 
 
 def is_number(value) -> bool:
@@ -67,31 +81,102 @@ def tail_form(skewness: float, count: int) -> str:
     return LOGNORMAL if skewness > threshold(count) else NORMAL
 
 
-def lognormal_tails(mean: float, sigma: float, skewness: float) -> tuple[float, float]:
-    """3-sigma quantiles of the shifted log-normal with this mean, sigma and (positive) skewness"""
-    for name, value in (("mean", mean), ("sigma", sigma), ("skewness", skewness)):
-        if not is_number(value) or not math.isfinite(value):
-            raise ValueError(f"{name} {value!r} is not a finite number")
-    if sigma <= 0:
-        raise ValueError(f"sigma {sigma!r} is not positive")
-    if skewness <= 0:
-        raise ValueError(f"skewness {skewness!r} is not positive, so no log-normal fits")
+@dataclass(frozen=True)
+class LogNormal:
+    """Shifted log-normal fitted to a sample: log(x - shift) is normal with log_mean and log_sigma
 
-    # Solve (w - 1)(w + 2)^2 = g^2 for w = exp(s^2)
-    g = float(skewness)
-    root = g * math.sqrt(1.0 + g * g / 4.0)
-    t = math.cbrt(1.0 + g * g / 2.0 + root)
-    # The second cube root of the closed form is 1/t, and w - 1 = t + 1/t - 2 is taken as
-    # (t - 1)^2 / t to avoid cancellation at small skewness.
-    t_less_one = (g * g / 2.0 + root) / (t * t + t + 1.0)
-    w_less_one = t_less_one * t_less_one / t
-    w = 1.0 + w_less_one
-    s = math.sqrt(math.log1p(w_less_one))
+    The fit keeps the smallest sample and its distance to the shift, so that the tails and moments
+    are taken without the cancellation of a shift far below the sample."""
 
-    # Match scale and shift to the variance and mean
-    scale = math.sqrt(sigma * sigma / (w * w_less_one))
-    shift = mean - scale * math.sqrt(w)
-    return shift + scale * math.exp(-SIGMAS * s), shift + scale * math.exp(SIGMAS * s)
+    lowest: float
+    distance: float
+    centre: float
+    log_sigma: float
+
+    @property
+    def shift(self) -> float:
+        return self.lowest - self.distance
+
+    @property
+    def log_mean(self) -> float:
+        return math.log(self.distance) + self.centre
+
+    def quantile(self, sigmas: float) -> float:
+        return self.lowest + self.distance * math.expm1(self.centre + sigmas * self.log_sigma)
+
+    def moments(self) -> tuple[float, float, float]:
+        """Mean, standard deviation and skewness of the distribution itself"""
+        variance = self.log_sigma * self.log_sigma
+        w_less_one = math.expm1(variance)
+        w = w_less_one + 1.0
+        mean = self.lowest + self.distance * math.expm1(self.centre + variance / 2.0)
+        sigma = self.distance * math.exp(self.centre) * math.sqrt(w * w_less_one)
+        return mean, sigma, (w + 2.0) * math.sqrt(w_less_one)
+
+
+# Scan of log(distance / sample range) for the shift, in steps of 0.5
+SCAN = np.arange(20.0, -30.5, -0.5)
+
+
+def log_skewness(ratios: np.ndarray, exponents: np.ndarray) -> np.ndarray:
+    """Skewness (uncorrected, with the sign of G1) of log(x - shift) at each distance
+    range * exp(exponent), from the ratios (x - smallest) / range"""
+    logs = np.log1p(ratios[None, :] * np.exp(-exponents)[:, None])
+    deviations = logs - logs.mean(axis=1, keepdims=True)
+    second = np.mean(deviations * deviations, axis=1)
+    third = np.mean(deviations * deviations * deviations, axis=1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return third / second ** 1.5
+
+
+def lognormal_fit(samples) -> LogNormal:
+    """Shifted log-normal whose shift, below the smallest sample, leaves log(x - shift) with zero
+    sample skewness, and whose log_mean and log_sigma (N-1) are those of log(x - shift)"""
+    try:
+        values = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"samples {samples!r} are not a list of numbers") from None
+    if values.ndim != 1 or values.size < MIN_COUNT:
+        raise ValueError(f"a log-normal fit needs a flat list of at least {MIN_COUNT} samples")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a log-normal fit needs finite samples")
+    lowest = float(values.min())
+    width = float(values.max()) - lowest
+    if not width > 0:
+        raise ValueError(f"all samples equal {lowest!r}, so no log-normal fits")
+    ratios = (values - lowest) / width
+
+    # Bracket the zero nearest the normal end
+    scanned = log_skewness(ratios, SCAN)
+    if not np.all(np.isfinite(scanned)):
+        raise ValueError("the skewness of the logarithms is not finite over the shift scan")
+    if not scanned[0] > 0:
+        raise ValueError(f"the samples have a skewness of {scanned[0]:.4g}, so no log-normal fits")
+    crossings = np.flatnonzero(scanned <= 0)
+    if crossings.size == 0:
+        raise ValueError("no shift below the smallest sample gives logarithms of zero skewness")
+    index = int(crossings[0])
+
+    # Solve for the shift
+    if scanned[index] == 0:
+        exponent = float(SCAN[index])
+    else:
+        exponent = optimize.brentq(lambda u: float(log_skewness(ratios, np.array([u]))[0]),
+                                   float(SCAN[index]), float(SCAN[index - 1]), xtol=1e-10, rtol=1e-12)
+    distance = width * math.exp(exponent)
+    if not math.isfinite(distance):
+        raise ValueError(f"the shift lies {distance!r} below the smallest sample")
+    if not lowest - distance < lowest:
+        raise ValueError(f"the shift lies {distance!r} below the smallest sample {lowest!r}, "
+                         "too close to tell apart")
+
+    logs = np.log1p(ratios * (width / distance))
+    fit = LogNormal(lowest=lowest, distance=distance, centre=float(logs.mean()),
+                    log_sigma=float(logs.std(ddof=1)))
+    checked = (fit.shift, fit.log_mean, fit.log_sigma, fit.quantile(-SIGMAS), fit.quantile(SIGMAS), *fit.moments())
+    if not all(math.isfinite(value) for value in checked) or not fit.log_sigma > 0:
+        raise ValueError(f"the log-normal fit is not finite: {fit}")
+    return fit
 
 
 def spread(samples, nominal) -> Spread:
@@ -140,12 +225,29 @@ def spread(samples, nominal) -> Spread:
     upper_normal = mean + SIGMAS * sigma
     form = tail_form(skewness, count)
     if form == LOGNORMAL:
-        lower_tail, upper_tail = lognormal_tails(mean, sigma, skewness)
+        fit = lognormal_fit(values)
+        lower_tail, upper_tail = fit.quantile(-SIGMAS), fit.quantile(SIGMAS)
+        shift, log_mean, log_sigma = fit.shift, fit.log_mean, fit.log_sigma
+        model_mean, model_sigma, model_skewness = fit.moments()
     else:
         lower_tail, upper_tail = lower_normal, upper_normal
+        shift = log_mean = log_sigma = math.nan
+        model_mean, model_sigma, model_skewness = mean, sigma, 0.0
+
+    # Split the tails about the nominal value
+    early_sigma = (float(nominal) - lower_tail) / SIGMAS
+    late_sigma = (upper_tail - float(nominal)) / SIGMAS
+    if not early_sigma > 0:
+        raise ValueError(f"early sigma {early_sigma!r} is not positive: the {form} lower tail {lower_tail!r} "
+                         f"is not below the nominal value {nominal!r}")
+    if not late_sigma > 0:
+        raise ValueError(f"late sigma {late_sigma!r} is not positive: the {form} upper tail {upper_tail!r} "
+                         f"is not above the nominal value {nominal!r}")
 
     return Spread(nominal=float(nominal), count=count, mean=mean, sigma=sigma, skewness=skewness,
                   mean_shift=mean - float(nominal), lower_empirical=lower_empirical,
                   upper_empirical=upper_empirical, lower_reached=reached, upper_reached=reached,
                   lower_normal=lower_normal, upper_normal=upper_normal, lower_tail=lower_tail,
-                  upper_tail=upper_tail, form=form)
+                  upper_tail=upper_tail, form=form, shift=shift, log_mean=log_mean, log_sigma=log_sigma,
+                  model_mean=model_mean, model_sigma=model_sigma, model_skewness=model_skewness,
+                  model_mean_shift=model_mean - float(nominal), early_sigma=early_sigma, late_sigma=late_sigma)

@@ -1014,8 +1014,11 @@ run of the project.
      - ``tests/test_montecarlo.py::test_the_step_check_takes_the_corner_of_fewest_steps_at_0v60_and_at_the_lowest_supply``
        and ``test_without_a_supply_at_or_below_0v60_the_lowest_one_is_checked_once``.
    * - Y8
-     - Read in the code: no two decks share a seed except the step check's rerun, which reuses its
-       deck's seed on purpose. hsa depends on the instance count only, so a cell keeps one draw
+     - Read in the code: a deck's seed comes from the configuration's seed and the deck's identity,
+       which leaves out the supply, so the decks of one point at every supply share a seed by design
+       and neighbouring supplies draw the same samples. The step check's rerun also reuses its
+       deck's seed on purpose. Decks that differ in any other part of their identity have seeds of
+       their own. hsa depends on the instance count only, so a cell keeps one draw
        order at every supply, while the 50-sample CI sample and a 200-sample run draw different
        NAND2 and NOR2 samples.
      - note

@@ -66,7 +66,9 @@ class FakeRun:
                         values = table.grid.table(column)
                         moments[figure] = {"std_dev": [[0.05 * value for value in row] for row in values],
                                            "mean_shift": [[0.01 * value for value in row] for row in values],
-                                           "skewness": [[0.2 for _ in row] for row in values]}
+                                           "skewness": [[0.2 for _ in row] for row in values],
+                                           "early_sigma": [[0.04 * value for value in row] for row in values],
+                                           "late_sigma": [[0.07 * value for value in row] for row in values]}
                     table.lvf = moments
         return []
 

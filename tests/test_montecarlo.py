@@ -148,6 +148,7 @@ def test_hsa_draws_a_spread_of_the_same_sigma(kit, reduced, tmp_path):
     ratio = default.var(ddof=1) / hsa.var(ddof=1)
     low, high = (distributions.f.ppf(q, 199, 199) for q in (0.005, 0.995))
     print(f"{same} of 200 samples equal; variance ratio {ratio:.4f}, 99 % F interval {low:.4f} to {high:.4f}")
+    assert same == 0
     assert low <= ratio <= high
 
 
@@ -203,6 +204,90 @@ def test_one_point_without_mismatch_and_again_with_another_seed(kit, tmp_path):
     assert abs(first_mean - again_mean) <= limit
     assert montecarlo.seed(1, first.identity) != montecarlo.seed(1, again.identity)
     assert [value[0] for value in first.values] != [value[0] for value in again.values[:50]]
+
+
+# The nominal beside the samples, real ngspice runs
+
+def nand2_point(kit, tmp_path, supply):
+    """A Run of the CI sample's configuration (seed 1, 50 samples) and one measured NAND2 A falling
+    table of three by three points with a centre apart from its corners"""
+    from bisdat import characterise
+    from bisdat.config import Config
+
+    run = characterise.Run(Config(cells=["NAND2"], variants=["baseline"], supplies=[supply], samples=50, seed=1),
+                           kit, tmp_path, 2, False)
+    run.write_netlists()
+    run.scale_slews()
+    arc = decks.Arc("A", "Y", (("B", 1),), "negative_unate")
+    slews = [0.01, 0.1, 0.5] if supply > 1 else [1.0, 30.0, 300.0]
+    table = arcs.Table("NAND2", "baseline", "sky130_fd_sc_hd__nand2_1", arc, "fall", supply, 25,
+                       grid.Grid(slews, [0.001, 0.01, 0.05]))
+    arcs.measure(run, [table], lambda table: table.grid.points())
+    return run, table
+
+
+@pytest.mark.parametrize("supply", [
+    1.8,
+    pytest.param(0.6, marks=pytest.mark.xfail(strict=True, reason=(
+        "measured: the 50-copy tt deck's delay is 275.4226 ns against 275.4219 ns for the one copy at the same "
+        "step and length (2.5e-6 of it, against a sample sigma of tens of ns), because the copies share the "
+        "supply's branch and the solver's rounding differs with the deck size"))),
+])
+def test_a_tt_deck_through_the_monte_carlo_path_has_a_mean_shift_of_exactly_zero(kit, tmp_path, supply):
+    run, table = nand2_point(kit, tmp_path, supply)
+    slew, load = table.grid.slews[1], table.grid.loads[1]
+    plain = montecarlo.Request(table, "centre", slew, load, 50, montecarlo.identity(table, "centre"), section="tt")
+    montecarlo.simulate(run, [plain])
+    assert not plain.failure
+    nominals = montecarlo.same_step_nominals(run, [plain])
+    nominal = nominals[id(plain)]
+    assert not isinstance(nominal, str), nominal
+    entry = table.grid.measured[grid.key(slew, load)]
+    for column, figure in enumerate(("delay", "slew")):
+        values = numpy.array([value[column] for value in plain.values])
+        shift = numpy.mean(values - nominal[column])
+        print(f"{supply} V {figure}: 50 copies from {values.min():.7g} to {values.max():.7g}, same-step nominal "
+              f"{nominal[column]:.7g}, mean shift {shift:.3g}, table entry {entry[column]:.7g} at another step")
+        assert shift == 0.0
+
+
+def test_the_written_mean_shift_is_the_samples_less_their_same_step_nominal(kit, tmp_path):
+    run, table = nand2_point(kit, tmp_path, 1.8)
+    model = type("Model", (), {"tables": [table]})()
+    models = {1.8: {table.name: model}}
+    misses = []
+    spreads = montecarlo.characterise_spread(run, models, misses)
+    assert not misses and table.lvf is not None and len(spreads) == 5
+
+    # run the nominal copy again on its own, apart from the flow's code, at the centre's step and length
+    centre = next(spread for spread in spreads if spread.label == montecarlo.LABELS[4])
+    stop = run.time(montecarlo.T_START) + arcs.copy_length(run, "baseline", 1.8, ("fall", centre.slew, centre.load)) \
+        * centre.length
+    text = decks.arc_deck("nominal-again", run.setting(1.8), run.subckts[table.name],
+                          run.deck_path(run.netlists[table.name]), table.arc, [("fall", centre.slew, centre.load)],
+                          run.time(montecarlo.T_START), stop, centre.step).text
+    result = run_decks([Deck("nominal-again", text)], tmp_path / "again-cache", run.build / "runs", 1, False)[0]
+    assert result.error is None and not result.failed
+    again = (run.time(result.values["delay0"]), run.time(result.values["slew0"]))
+    entry = table.grid.measured[grid.key(centre.slew, centre.load)]
+
+    # recompute each written mean shift from the deck's samples and that nominal
+    for column, (figure, quantity) in enumerate((("delay", "delay"), ("transition", "slew"))):
+        values = numpy.array([value[column] for value in centre.values])
+        spread = getattr(centre, figure)
+        if spread.form == "normal":
+            expected = values.mean() - again[column]
+        else:
+            logs = numpy.log(values - spread.shift)
+            assert spread.shift < values.min()
+            assert spread.log_mean == pytest.approx(logs.mean(), rel=1e-9)
+            assert spread.log_sigma == pytest.approx(logs.std(ddof=1), rel=1e-9)
+            expected = spread.shift + numpy.exp(spread.log_mean + spread.log_sigma ** 2 / 2) - again[column]
+        written = table.lvf[quantity]["mean_shift"][1][1]
+        print(f"{figure} ({spread.form}): written mean shift {written:.6g}, recomputed {expected:.6g}, same-step "
+              f"nominal {again[column]:.7g}, table entry {entry[column]:.7g}, sample mean {values.mean():.7g}")
+        assert again[column] == centre.nominal[column]
+        assert written == pytest.approx(expected, rel=1e-9, abs=1e-12)
 
 
 # Samples that never finish their edge, on formula answers

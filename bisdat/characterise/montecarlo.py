@@ -215,6 +215,31 @@ def simulate(context, requests: list[Request], stage: str = "Monte Carlo") -> No
         request.failure += f", after {RETRIES} longer or finer runs"
 
 
+def same_step_nominals(context, requests: list[Request]) -> dict[int, tuple[float, float] | str]:
+    """The nominal (delay, slew) beside each finished request, from one `tt` copy in a deck of the
+    request's own final step and length, or why it failed. It is never run again at another step,
+    because a nominal from another step differs from the samples' by as much as the step check allows."""
+    done = [request for request in requests if not request.failure and request.values]
+    nominals = [Request(request.table, request.label, request.slew, request.load, 1, request.identity,
+                        section="tt", start=(request.step, request.length)) for request in done]
+    if not nominals:
+        return {}
+    deck_list = [deck(context, nominal, request.step, request.length) for nominal, request in zip(nominals, done)]
+    results = context.run(deck_list, "Monte Carlo nominals", [request.table.supply for request in done])
+    found = {}
+    for request, result in zip(done, results):
+        if result.error:
+            found[id(request)] = f"same-step nominal copy: ngspice run failed: {result.tail()}"
+            continue
+        delay, slew = result.values.get("delay0"), result.values.get("slew0")
+        if delay is None or slew is None:
+            found[id(request)] = (f"same-step nominal copy did not settle at the step and length of its samples "
+                                  f"({context.time(request.step):.4g}, length x{request.length:g})")
+            continue
+        found[id(request)] = (context.time(delay), context.time(slew) / context.header.slew_derate_from_library)
+    return found
+
+
 @dataclass
 class PointSpread:
     table: arcs.Table
@@ -228,6 +253,7 @@ class PointSpread:
     length: float
     seed: int
     values: list
+    nominal: tuple[float, float] = (float("nan"), float("nan"))
 
 
 def requests_for(context, table: arcs.Table) -> list[Request]:
@@ -235,16 +261,21 @@ def requests_for(context, table: arcs.Table) -> list[Request]:
             for label, slew, load in points(table.grid)]
 
 
+# LVF entries from the moments of the fitted distribution and the tails about the nominal
+LVF_FIELDS = {"std_dev": "model_sigma", "mean_shift": "model_mean_shift", "skewness": "model_skewness",
+              "early_sigma": "early_sigma", "late_sigma": "late_sigma"}
+
+
 def lvf_tables(table: arcs.Table, spreads: list[PointSpread]) -> dict:
-    """Standard deviation, mean shift and skewness at every index point of the table"""
+    """Standard deviation, mean shift, skewness and early and late sigma at every index point of the table"""
     moments = {}
     for figure in ("delay", "transition"):
         by_label = {spread.label: getattr(spread, figure) for spread in spreads}
         entry = {}
-        for moment in ("sigma", "mean_shift", "skewness"):
-            simulated = {label: getattr(spread, moment) for label, spread in by_label.items()}
-            entry["std_dev" if moment == "sigma" else moment] = [
-                [surface(simulated, table.grid, slew, load) for load in table.grid.loads] for slew in table.grid.slews]
+        for name, field_name in LVF_FIELDS.items():
+            simulated = {label: getattr(spread, field_name) for label, spread in by_label.items()}
+            entry[name] = [[surface(simulated, table.grid, slew, load) for load in table.grid.loads]
+                           for slew in table.grid.slews]
         moments["delay" if figure == "delay" else "slew"] = entry
     return moments
 
@@ -259,17 +290,19 @@ def characterise_spread(context, models: dict, misses: list) -> list[PointSpread
                 requests += requests_for(context, table)
     log.info("Monte Carlo: %d points of %d samples", len(requests), context.config.samples)
     simulate(context, requests)
+    nominals = same_step_nominals(context, requests)
 
     found = []
     failed = {}
     for request in requests:
         table = request.table
-        if request.failure:
+        failure = request.failure or (nominals[id(request)] if isinstance(nominals.get(id(request)), str) else "")
+        if failure:
             failed.setdefault((table.supply, table.name), []).append(
                 f"{table.label}: Monte Carlo at {request.label} "
-                f"({context.units.where(request.slew, request.load)}): {request.failure}")
+                f"({context.units.where(request.slew, request.load)}): {failure}")
             continue
-        nominal = table.grid.measured[grid.key(request.slew, request.load)]
+        nominal = nominals[id(request)]
         try:
             delay = stats.spread([value[0] for value in request.values], nominal[0])
             transition = stats.spread([value[1] for value in request.values], nominal[1])
@@ -279,7 +312,7 @@ def characterise_spread(context, models: dict, misses: list) -> list[PointSpread
             continue
         found.append(PointSpread(table, request.label, request.slew, request.load, delay, transition,
                                  request.runs, request.step, request.length, seed(context.config.seed, request.identity),
-                                 request.values))
+                                 request.values, nominal))
 
     # fill the tables of every cell whose points all ran
     for table_id, spreads in group(found).items():

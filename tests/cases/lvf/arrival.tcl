@@ -1,17 +1,6 @@
 # Statistical arrival through the chain
 
-# set the mode before anything is timed, because OpenSTA 3.1.0 crashed on a later change
-sta::set_pocv_mode skew_normal
-sta::set_pocv_quantile $::env(LVF_QUANTILE)
-
-# read and link
-read_liberty $::env(LVF_LIBERTY)
-read_verilog $::env(LVF_NETLIST)
-link_design chain
-
-# drive and load
-set_input_transition $::env(LVF_SLEW) [get_ports in]
-set_load $::env(LVF_LOAD) [get_ports out]
+source [file join [file dirname [info script]] chain.tcl]
 
 # report both input edges
 foreach edge {rise fall} {
