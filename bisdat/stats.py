@@ -1,11 +1,12 @@
 """Monte Carlo spread"""
 
+import functools
 import math
 import numbers
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize, stats
+from scipy import integrate, optimize, stats
 
 # Probabilities of the 3-sigma tails
 LOWER_PROBABILITY = float(stats.norm.cdf(-3.0))
@@ -114,24 +115,37 @@ class LogNormal:
         return mean, sigma, (w + 2.0) * math.sqrt(w_less_one)
 
 
-# Scan of log(distance / sample range) for the shift, in steps of 0.5
-SCAN = np.arange(20.0, -30.5, -0.5)
+class NoLogNormal(ValueError):
+    """The samples lie so that no shifted log-normal of positive log-sigma matches them"""
 
 
-def log_skewness(ratios: np.ndarray, exponents: np.ndarray) -> np.ndarray:
-    """Skewness (uncorrected, with the sign of G1) of log(x - shift) at each distance
-    range * exp(exponent), from the ratios (x - smallest) / range"""
-    logs = np.log1p(ratios[None, :] * np.exp(-exponents)[:, None])
-    deviations = logs - logs.mean(axis=1, keepdims=True)
-    second = np.mean(deviations * deviations, axis=1)
-    third = np.mean(deviations * deviations * deviations, axis=1)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        return third / second ** 1.5
+@functools.lru_cache(maxsize=None)
+def expected_least(count: int) -> float:
+    """Expected least of count standard normal samples"""
+    if count < 2:
+        raise ValueError(f"no least of {count} sample(s)")
+    value, _ = integrate.quad(lambda z: z * count * stats.norm.pdf(z) * stats.norm.sf(z) ** (count - 1),
+                              -40.0, 40.0, limit=400, epsabs=1e-13)
+    return float(value)
+
+
+def least_ratio(log_sigma: float, least: float) -> float:
+    """(mean less the least sample) / sigma of a shifted log-normal whose least sample lies at the
+    expected least of its logarithms"""
+    variance = log_sigma * log_sigma
+    return (math.exp(least * log_sigma) * math.expm1(variance / 2.0 - least * log_sigma)
+            / math.sqrt(math.exp(variance) * math.expm1(variance)))
+
+
+# Largest log-sigma searched; its upper tail is exp(60) times its scale
+MAX_LOG_SIGMA = 20.0
 
 
 def lognormal_fit(samples) -> LogNormal:
-    """Shifted log-normal whose shift, below the smallest sample, leaves log(x - shift) with zero
-    sample skewness, and whose log_mean and log_sigma (N-1) are those of log(x - shift)"""
+    """Shifted log-normal with the sample mean and sigma (N-1) whose smallest sample lies at the
+    expected least of N normal samples on the log scale (modified moments). The shift lies below
+    the smallest sample for every log-sigma, and the sample skewness, which is biased low and
+    noisy at 50 to 200 samples, is not used."""
     try:
         values = np.asarray(samples, dtype=float)
     except (TypeError, ValueError):
@@ -141,40 +155,33 @@ def lognormal_fit(samples) -> LogNormal:
     if not np.all(np.isfinite(values)):
         raise ValueError("a log-normal fit needs finite samples")
     lowest = float(values.min())
-    width = float(values.max()) - lowest
-    if not width > 0:
+    sigma = float(values.std(ddof=1))
+    if not sigma > 0:
         raise ValueError(f"all samples equal {lowest!r}, so no log-normal fits")
-    ratios = (values - lowest) / width
+    target = (float(values.mean()) - lowest) / sigma
+    least = expected_least(int(values.size))
 
-    # Bracket the zero nearest the normal end
-    scanned = log_skewness(ratios, SCAN)
-    if not np.all(np.isfinite(scanned)):
-        raise ValueError("the skewness of the logarithms is not finite over the shift scan")
-    if not scanned[0] > 0:
-        raise ValueError(f"the samples have a skewness of {scanned[0]:.4g}, so no log-normal fits")
-    crossings = np.flatnonzero(scanned <= 0)
-    if crossings.size == 0:
-        raise ValueError("no shift below the smallest sample gives logarithms of zero skewness")
-    index = int(crossings[0])
+    # A log-normal puts its least sample at most -least sigmas below its mean
+    if not target < -least:
+        raise NoLogNormal(f"the smallest sample lies {target:.4g} sigma below the mean, as far as or farther "
+                          f"than the {-least:.4g} of a normal sample, so no log-normal fits")
 
-    # Solve for the shift
-    if scanned[index] == 0:
-        exponent = float(SCAN[index])
-    else:
-        exponent = optimize.brentq(lambda u: float(log_skewness(ratios, np.array([u]))[0]),
-                                   float(SCAN[index]), float(SCAN[index - 1]), xtol=1e-10, rtol=1e-12)
-    distance = width * math.exp(exponent)
-    if not math.isfinite(distance):
-        raise ValueError(f"the shift lies {distance!r} below the smallest sample")
-    if not lowest - distance < lowest:
-        raise ValueError(f"the shift lies {distance!r} below the smallest sample {lowest!r}, "
-                         "too close to tell apart")
+    # Solve for the log-sigma, which the ratio falls with
+    low, high = 1e-9, 0.5
+    while least_ratio(high, least) > target:
+        if high >= MAX_LOG_SIGMA:
+            raise ValueError(f"the smallest sample lies {target:.4g} sigma below the mean, which needs a "
+                             f"log-sigma above {MAX_LOG_SIGMA:g}")
+        low, high = high, min(2.0 * high, MAX_LOG_SIGMA)
+    log_sigma = optimize.brentq(lambda s: least_ratio(s, least) - target, low, high, xtol=1e-14, rtol=1e-13)
 
-    logs = np.log1p(ratios * (width / distance))
-    fit = LogNormal(lowest=lowest, distance=distance, centre=float(logs.mean()),
-                    log_sigma=float(logs.std(ddof=1)))
+    # Match the scale to the sigma
+    variance = log_sigma * log_sigma
+    scale = sigma / math.sqrt(math.exp(variance) * math.expm1(variance))
+    distance = scale * math.exp(least * log_sigma)
+    fit = LogNormal(lowest=lowest, distance=distance, centre=-least * log_sigma, log_sigma=log_sigma)
     checked = (fit.shift, fit.log_mean, fit.log_sigma, fit.quantile(-SIGMAS), fit.quantile(SIGMAS), *fit.moments())
-    if not all(math.isfinite(value) for value in checked) or not fit.log_sigma > 0:
+    if not all(math.isfinite(value) for value in checked) or not fit.log_sigma > 0 or not distance > 0:
         raise ValueError(f"the log-normal fit is not finite: {fit}")
     return fit
 
@@ -224,8 +231,13 @@ def spread(samples, nominal) -> Spread:
     lower_normal = mean - SIGMAS * sigma
     upper_normal = mean + SIGMAS * sigma
     form = tail_form(skewness, count)
+    fit = None
     if form == LOGNORMAL:
-        fit = lognormal_fit(values)
+        try:
+            fit = lognormal_fit(values)
+        except NoLogNormal:
+            form = NORMAL
+    if fit is not None:
         lower_tail, upper_tail = fit.quantile(-SIGMAS), fit.quantile(SIGMAS)
         shift, log_mean, log_sigma = fit.shift, fit.log_mean, fit.log_sigma
         model_mean, model_sigma, model_skewness = fit.moments()

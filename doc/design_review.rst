@@ -970,7 +970,7 @@ run of the project.
      - Not changed: the specification sets the moment-matched fit. The empirical extremes are
        reported beside it. A fit on ln x when every sample is positive is the fix the reviewer
        proposed, and the specify view must decide which tail it writes.
-     - Row ``open:stats:lognormal-fit`` of ``signoff/pending``.
+     - Fixed by R43 below (the fit on the logarithms).
    * - Y4
      - At index points of the svt INV falling at 0.60 V that no deck simulated, the written sigma
        was 0.64 to 1.36 times a fresh 200-sample run, and at 307.7 ns and 0.0254 pF the written
@@ -983,8 +983,8 @@ run of the project.
        NAND2's, inside 0.424 to 2.042. Skewness and mean shift between the simulated points are
        not checked by any gate, and simulating the four edge midpoints too would cost about 80 %
        more Monte Carlo.
-     - The held-out check of ``.ci/run`` for sigma. Row ``open:lvf:moment-surface`` of
-       ``signoff/pending`` for skewness and mean shift.
+     - The held-out check of ``.ci/run`` for sigma. Row ``unbuilt:check:moment-surface`` of
+       ``signoff/pending`` for skewness and mean shift between the simulated points.
    * - Y5
      - The first transient length and the half step are sized from nominal. At 0.60 V the fastest
        of 200 samples switched 6 times faster than the median, at 0.30 V 11 times, and the slowest
@@ -1003,7 +1003,7 @@ run of the project.
        propagated.
      - minor
      - The README says to use skew_normal for late paths and states the other two points.
-       ``ocv_sigma_*`` stays the sample sigma for both sides, as the specification sets.
+       ``ocv_sigma_*`` then stayed the sample sigma for both sides; R44 below made it early and late.
      - ``tests/test_lvf.py`` (late paths, both quantiles).
    * - Y7
      - The step check said "the lowest supply up to 0.60 V" but took the highest, and a whole-grid
@@ -1069,3 +1069,194 @@ The test models that term, fails when it is left out, and checks with the skewne
 that the arrival is then exactly the nominal delays plus the mean shifts plus three times the
 root-sum-square of the standard deviations. ``bisdat.stats`` refuses two samples as well as one,
 because the bias-corrected skewness needs three.
+
+Fourth round, the statistics at one point
+-----------------------------------------
+
+The fourth round of the plan's review ran the CI sample's statistics against an independent probe,
+read the statistics and LVF code again and ran hidden supplies and a new temperature. The findings
+below keep their identifiers from that round. They concern the figures at one simulated point: its
+tails, its nominal and mean shift, and the LVF tables written from them. R42, R46, R48, R49 and R52
+concern the surface between the points and the held-out check and are not built by this change.
+The surface's part stands on row ``unbuilt:check:moment-surface`` of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R43
+     - The shifted log-normal matched to the sample mean, variance and skewness: for a log-normal of
+       log-sigma 0.83 at 50 samples the median sample skewness is 2.06 against 3.97, 95 % of fits
+       give a negative lower tail, and the median upper tail is 27.5 % low.
+     - serious
+     - The log-normal is fitted by modified moments: the sample mean and sigma, and a shift below the
+       smallest sample that puts that sample at the expected least of N normal samples on the log
+       scale. A numpy study first chose a fit on the logarithms (zero sample skewness of
+       log(x - c)) over a bounded profile likelihood, and the review below (Z1) found it about ten
+       times too far out on the project's own slews at 0.60 V, so the study was extended to SPICE
+       samples and modified moments replaced it (``doc/studies/tail_fit.rst``). Both fits leave
+       about 15 % of lower tails negative for an unshifted log-normal of log-sigma 0.83 at 50
+       samples. In the CI sample none of the 121 log-normal fits has a negative lower tail (25 of 124
+       with the moment-matched fit).
+     - ``tests/test_stats.py`` (the study's figures at two settings, the floor sets of Z1, the
+       expected least, the fallback to the normal form, the threshold on both sides, bad inputs);
+       the reference fixture of R51.
+   * - R44
+     - ``ocv_sigma_*`` was written as the standard deviation with ``sigma_type :
+       early_and_late``: at the NAND2 centre at 0.60 V (nominal 404 ns, sigma 48 ns) a tool that
+       reads only these tables puts the late 3-sigma point at 548 ns, below the largest of 50
+       samples (633 ns).
+     - serious
+     - ``ocv_sigma_*`` is written twice, early with (nominal less the lower tail) / 3 and late with
+       (upper tail less the nominal) / 3. The moment tables are the fitted distribution's.
+     - ``tests/test_lvf.py::test_normal_mode_reads_late_sigma_on_max_and_early_on_min_paths_without_moment_tables``
+       (fails on early and late swapped and on a doubled sigma), ``tests/test_liberty.py`` (the
+       groups, their order and the refusals).
+   * - R45
+     - The mean shift was the Monte Carlo mean less the table entry, which comes from a deck at
+       another step. At 0.60 V the NAND2 A falling table entry lay 36 ps from a ``tt`` copy at the
+       Monte Carlo deck's step.
+     - serious
+     - The nominal beside a Monte Carlo point is one ``tt`` copy in a deck of the same step and
+       length, run after the Monte Carlo deck has settled, and never run again at another step.
+     - ``tests/test_montecarlo.py::test_a_tt_deck_through_the_monte_carlo_path_has_a_mean_shift_of_exactly_zero``
+       at 1.80 V. At 0.60 V the 50 copies lie 2.5e-6 of the delay from the one copy, a listed miss
+       of the same test, because the copies share the supply's branch.
+   * - R47
+     - Two accuracy items stood on the pending list, because the pending reader's accuracy keys had
+       no word for statistics or LVF.
+     - serious
+     - The reader's accuracy keys cover statistics, tails, sigma, mean shift, skewness and LVF.
+       ``open:stats:lognormal-fit`` left the list (R43). The moment surface is not built yet, so
+       its row became ``unbuilt:check:moment-surface``.
+     - ``tests/test_pending.py::test_failing_rows_fail_with_their_reason_on_stderr`` and
+       ``test_project_list_reads_and_passes``.
+   * - R50
+     - The Welch comparison of the mean shift catches a doubled mean shift of two standard errors
+       about 1 % of the time.
+     - serious
+     - The mean shift at a simulated point is checked exactly against its deck's samples and its
+       same-step nominal.
+     - ``tests/test_montecarlo.py::test_the_written_mean_shift_is_the_samples_less_their_same_step_nominal``
+       (the CI sample's seed and count, a NAND2 table at 1.80 V, the nominal run again apart from
+       the flow's code, to a relative 1e-9).
+   * - R51
+     - A 2,500-sample reference leaves no sample beyond the 0.135 % quantile 3.4 % of the time, and
+       a lower tail at twice its distance passed every trial.
+     - serious
+     - 5,000 samples of the baseline INV in one deck at each of two points, run alone as a one-off
+       by ``tests/cases/reference/run_reference.py``.
+     - ``tests/test_reference.py`` with the fixtures in ``tests/cases/reference/``.
+   * - R53
+     - OpenSTA 3.1.0 ignores early and late sigma tables when moment tables are present, and
+       skew_normal with sigma tables alone applies no spread.
+     - minor
+     - The README says what each mode reads and tells users to time near-threshold corners in
+       skew_normal.
+     - ``tests/test_lvf.py::test_normal_mode_reads_std_dev_on_both_paths_beside_moment_tables``,
+       ``test_skew_normal_mode_applies_no_spread_from_sigma_tables_alone``,
+       ``test_normal_mode_reads_late_sigma_on_max_and_early_on_min_paths_without_moment_tables`` and
+       ``test_opensta_arrival_matches_the_written_lvf_tables``.
+
+Review of the statistics at one point
+-------------------------------------
+
+One reviewer worked concrete cases through commit 4e6799b, which brought R43 to R53 with the fit on
+the logarithms: every Monte Carlo point of the CI sample refitted from the cache of the clean-clone
+run of 5b08279, two 1,000-sample decks of its own (the baseline INV A rising input at the centre of
+its 0.60 V table, and the baseline NOR2 B falling output at the last slew and last load of its
+0.60 V table, both with new seeds), the held-out comparisons rebuilt from the written moments, and
+OpenSTA runs of the clean-clone CI Liberty of 4e6799b at 0.60 V. Z9 was found afterwards by
+reading the Liberty of the fixed code against OpenSTA's skew_normal formula.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - Where a slew at 0.60 V sits in a tight group at a floor with a long upper tail, the fit on
+       the logarithms put its shift just below the smallest sample (6.4e-9 to 2.6e-3 of the range),
+       so one sample set the fit. At the INV point its upper tail was 5,878 ns against 497 ns from
+       1,000 samples, at the NOR2 point 16,821 ns against 1,980 ns, and at eight CI points its
+       standard deviation was 2.4 to 1,781 times the sample sigma. The study had drawn only pure
+       log-normals.
+     - serious
+     - Modified moments (R43): the fit keeps the sample mean and sigma, and its skewness comes
+       from where the smallest sample lies. Medians of the upper tails of 50-sample slices: 461 ns
+       and 2,031 ns at the two points.
+     - ``tests/test_stats.py`` on the two 1,000-sample sets and the eight CI sets, kept in
+       ``tests/cases/reference/``; ``doc/studies/tail_fit.rst``.
+   * - Z2
+     - OpenSTA 3.1.0 in skew_normal at quantile 3 read the written slew moments of the INV at
+       0.60 V (skewness up to 5.4e7, standard deviation up to 311,779 ns) as a stage slew of
+       138,382,976 ns.
+     - serious
+     - Fixed with Z1: the written standard deviation is the sample sigma, and the largest skewness
+       written in the CI sample is 40.5.
+     - The clean-clone CI run of the final commit; Z9 for what remains.
+   * - Z3
+     - The CI held-out check of 4e6799b failed at the baseline NOR2 B falling slew at 0.60 V,
+       variance ratio 4.139 against 0.424 to 2.042, because the written standard deviation was the
+       fit's (396.9 against 195.1 of the second run).
+     - serious
+     - Fixed with Z1; the interval was not touched. The ratio is 1.091 again.
+     - The held-out check of ``.ci/run``.
+   * - Z4
+     - At the NOR2 point the same-step nominal (668.833 ns) lies 0.06 ns above the floor, and 2.4 %
+       of 1,000 samples lie below it. A 50-sample draw with no sample below the nominal can put the
+       fitted lower tail above the nominal, so the early sigma is not positive and the cell is
+       left out at that supply.
+     - minor
+     - Not changed: such a point fails and is listed, never clamped. Modified moments put the
+       shift below the smallest sample by a distance that grows with the spread (lower tail
+       668.4 ns as the median of 20 slices), and the CI sample writes every cell.
+     - Named in the closing note of this change.
+   * - Z5
+     - On the 1,000-sample NOR2 slew the fit on the logarithms found no shift at all.
+     - serious
+     - Modified moments always have a root when the smallest sample lies nearer the mean than a
+       normal sample's would, and otherwise use the normal form, which ``form`` reports.
+     - ``tests/test_stats.py`` (the fallback on both sides of its limit).
+   * - Z6
+     - The late sigma of the NOR2 B falling slew at its five simulated points ran from 4.64 to
+       5,384 ns, and its interpolation spread that to the held-out point (late point 2,174 ns
+       against a largest second-run sample of 1,610 ns).
+     - minor
+     - Mostly gone with Z1. The rest is the surface between the points, row
+       ``unbuilt:check:moment-surface``.
+     - The refined sub-index, not built.
+   * - Z7
+     - No test drove a same-step nominal that does not settle. The 200 nominal decks took 45 s of
+       ngspice time and lay at most 0.346 % from the table entries.
+     - note
+     - A test was added.
+     - ``tests/test_montecarlo.py::test_a_same_step_nominal_that_does_not_settle_leaves_its_cell_out``.
+   * - Z8
+     - The log-normal delay tail may be short: at the INV point the 1,000 samples put the 99.865 %
+       point at 537 ns, and the 5,000-sample reference at 516 ns, where the fit of the project's
+       200 samples gives 358 ns.
+     - minor
+     - Not changed. The reference comparison passes only through the width of the fit's bootstrap
+       (limits 329 ns to 722 ns).
+     - ``tests/test_reference.py``; named in the closing note.
+   * - Z9
+     - OpenSTA's skew_normal point is mean + sigma (q + g (q^2 - 1) / 6), a first-order term. For
+       112 of the CI sample's 121 log-normal figures its late 3-sigma point lies within a factor
+       of 1.5 of the fitted tail (median 0.99 of the fitted distance), but for 9 slews at 0.60 V
+       with a fitted skewness of 10 to 40.5 it lies 1.7 to 5.8 times as far from the nominal, and on
+       min paths 46 slews come out negative. Delay figures are not among them, and OpenSTA times the
+       next stage at the nominal slew.
+     - minor
+     - Not changed: the skewness written is the fitted distribution's, as the Liberty's moment
+       tables must be. The README says so beside the POCV modes.
+     - Named in the closing note of this change.

@@ -330,6 +330,39 @@ def test_a_sample_that_holds_between_the_rails_fails_its_point_at_once(tmp_path,
     assert len(spice.lengths) == 10 * runs
 
 
+class UnsettledNominal(Spice):
+    """Formula answers in which the one tt copy beside each Monte Carlo point never crosses its
+    thresholds"""
+
+    def __init__(self):
+        super().__init__()
+        self.nominals = 0
+
+    def __call__(self, deck):
+        result = super().__call__(deck)
+        if deck.name.startswith("mc-") and "-tt-1-" in deck.name:
+            self.nominals += 1
+            for name in ("delay0", "slew0"):
+                result.values.pop(name, None)
+        return result
+
+
+def test_a_same_step_nominal_that_does_not_settle_leaves_its_cell_out(tmp_path, monkeypatch):
+    spice = UnsettledNominal()
+    monkeypatch.setattr(SpiceRun, "spice", spice)
+    monkeypatch.setattr(flow, "Run", SpiceRun)
+    config = tmp_path / "one.toml"
+    config.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [0.6]\nsamples = 50\n')
+    assert flow.run(config, tmp_path / "build", 1, False) == 0
+    misses = (tmp_path / "build" / "report" / "misses.txt").read_text()
+    print(misses.splitlines()[0])
+    assert "same-step nominal copy did not settle at the step and length of its samples" in misses
+    assert not list((tmp_path / "build").glob("lib/*.lib"))
+
+    # one nominal deck per simulated point of the two tables, never run again at another step
+    assert spice.nominals == 10
+
+
 # Decks that the step check runs again
 
 def spread_at(supply, label, fastest, step):

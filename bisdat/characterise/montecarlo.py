@@ -234,7 +234,7 @@ def same_step_nominals(context, requests: list[Request]) -> dict[int, tuple[floa
         delay, slew = result.values.get("delay0"), result.values.get("slew0")
         if delay is None or slew is None:
             found[id(request)] = (f"same-step nominal copy did not settle at the step and length of its samples "
-                                  f"({context.time(request.step):.4g}, length x{request.length:g})")
+                                  f"(step {request.step:.4g} x {context.header.time_unit}, length x{request.length:g})")
             continue
         found[id(request)] = (context.time(delay), context.time(slew) / context.header.slew_derate_from_library)
     return found
