@@ -275,14 +275,12 @@ def test_the_written_mean_shift_is_the_samples_less_their_same_step_nominal(kit,
     for column, (figure, quantity) in enumerate((("delay", "delay"), ("transition", "slew"))):
         values = numpy.array([value[column] for value in centre.values])
         spread = getattr(centre, figure)
-        if spread.form == "normal":
-            expected = values.mean() - again[column]
-        else:
-            logs = numpy.log(values - spread.shift)
+        expected = values.mean() - again[column]
+        if spread.form == "lognormal":
+            # the fit keeps the sample mean, so its own mean gives the same shift
             assert spread.shift < values.min()
-            assert spread.log_mean == pytest.approx(logs.mean(), rel=1e-9)
-            assert spread.log_sigma == pytest.approx(logs.std(ddof=1), rel=1e-9)
-            expected = spread.shift + numpy.exp(spread.log_mean + spread.log_sigma ** 2 / 2) - again[column]
+            fitted = spread.shift + numpy.exp(spread.log_mean + spread.log_sigma ** 2 / 2)
+            assert fitted == pytest.approx(values.mean(), rel=1e-9)
         written = table.lvf[quantity]["mean_shift"][1][1]
         print(f"{figure} ({spread.form}): written mean shift {written:.6g}, recomputed {expected:.6g}, same-step "
               f"nominal {again[column]:.7g}, table entry {entry[column]:.7g}, sample mean {values.mean():.7g}")
