@@ -137,7 +137,8 @@ def least_ratio(log_sigma: float, least: float) -> float:
             / math.sqrt(math.exp(variance) * math.expm1(variance)))
 
 
-# Largest log-sigma searched; its upper tail is exp(60) times its scale
+# Log-sigma searched; the largest puts the upper tail at exp(60) times the scale
+MIN_LOG_SIGMA = 1e-9
 MAX_LOG_SIGMA = 20.0
 
 
@@ -166,8 +167,12 @@ def lognormal_fit(samples) -> LogNormal:
         raise NoLogNormal(f"the smallest sample lies {target:.4g} sigma below the mean, as far as or farther "
                           f"than the {-least:.4g} of a normal sample, so no log-normal fits")
 
-    # Solve for the log-sigma, which the ratio falls with
-    low, high = 1e-9, 0.5
+    # Solve for the log-sigma, which the ratio falls with. Below the least log-sigma searched the
+    # log-normal and the normal form agree to about that share, so the normal form stands.
+    low, high = MIN_LOG_SIGMA, 0.5
+    if not least_ratio(low, least) > target:
+        raise NoLogNormal(f"the smallest sample lies {target:.6g} sigma below the mean, within the "
+                          f"reach of a log-sigma below {MIN_LOG_SIGMA:g} of the normal {-least:.6g}")
     while least_ratio(high, least) > target:
         if high >= MAX_LOG_SIGMA:
             raise ValueError(f"the smallest sample lies {target:.4g} sigma below the mean, which needs a "
@@ -176,11 +181,15 @@ def lognormal_fit(samples) -> LogNormal:
     log_sigma = optimize.brentq(lambda s: least_ratio(s, least) - target, low, high, xtol=1e-14, rtol=1e-13)
 
     # Match the scale to the sigma
-    variance = log_sigma * log_sigma
-    scale = sigma / math.sqrt(math.exp(variance) * math.expm1(variance))
-    distance = scale * math.exp(least * log_sigma)
-    fit = LogNormal(lowest=lowest, distance=distance, centre=-least * log_sigma, log_sigma=log_sigma)
-    checked = (fit.shift, fit.log_mean, fit.log_sigma, fit.quantile(-SIGMAS), fit.quantile(SIGMAS), *fit.moments())
+    try:
+        variance = log_sigma * log_sigma
+        scale = sigma / math.sqrt(math.exp(variance) * math.expm1(variance))
+        distance = scale * math.exp(least * log_sigma)
+        fit = LogNormal(lowest=lowest, distance=distance, centre=-least * log_sigma, log_sigma=log_sigma)
+        checked = (fit.shift, fit.log_mean, fit.log_sigma, fit.quantile(-SIGMAS), fit.quantile(SIGMAS),
+                   *fit.moments())
+    except (ArithmeticError, ValueError) as error:
+        raise ValueError(f"the log-normal fit is not finite at log-sigma {log_sigma!r}: {error}") from None
     if not all(math.isfinite(value) for value in checked) or not fit.log_sigma > 0 or not distance > 0:
         raise ValueError(f"the log-normal fit is not finite: {fit}")
     return fit

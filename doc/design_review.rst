@@ -1100,8 +1100,8 @@ The surface's part stands on row ``unbuilt:check:moment-surface`` of ``signoff/p
        log(x - c)) over a bounded profile likelihood, and the review below (Z1) found it about ten
        times too far out on the project's own slews at 0.60 V, so the study was extended to SPICE
        samples and modified moments replaced it (``doc/studies/tail_fit.rst``). Both fits leave
-       about 15 % of lower tails negative for an unshifted log-normal of log-sigma 0.83 at 50
-       samples. In the CI sample none of the 121 log-normal fits has a negative lower tail (25 of 124
+       13 % to 14 % of lower tails negative for an unshifted log-normal of log-sigma 0.83 at 50
+       samples, where modified moments put the median upper tail 14.8 % short. In the CI sample none of the 121 log-normal fits has a negative lower tail (25 of 124
        with the moment-matched fit).
      - ``tests/test_stats.py`` (the study's figures at two settings, the floor sets of Z1, the
        expected least, the fallback to the normal form, the threshold on both sides, bad inputs);
@@ -1193,7 +1193,10 @@ reading the Liberty of the fixed code against OpenSTA's skew_normal formula.
      - serious
      - Modified moments (R43): the fit keeps the sample mean and sigma, and its skewness comes
        from where the smallest sample lies. Medians of the upper tails of 50-sample slices: 461 ns
-       and 2,031 ns at the two points.
+       and 2,031 ns on the reviewer's two decks, and 435 ns and 2,221 ns against 337 ns and
+       2,386 ns on the two 1,000-sample decks of other seeds kept in ``tests/cases/reference/``.
+       One slice of 80 and one of the eight CI sets still lie past twice their reference (2.24
+       and 2.12 times), listed misses in ``tests/test_stats.py``.
      - ``tests/test_stats.py`` on the two 1,000-sample sets and the eight CI sets, kept in
        ``tests/cases/reference/``; ``doc/studies/tail_fit.rst``.
    * - Z2

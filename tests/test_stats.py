@@ -1,6 +1,8 @@
 """Monte Carlo spread"""
 
+import json
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -10,12 +12,15 @@ from scipy import stats as scipy_stats
 
 from bisdat import stats
 
+REFERENCE = Path(__file__).resolve().parent / "cases" / "reference"
+FLOOR_FACTOR = 2.0
+
 NEW_FIELDS = ("shift", "log_mean", "log_sigma", "model_mean", "model_sigma", "model_skewness",
               "model_mean_shift", "early_sigma", "late_sigma")
 
 
 def test_hand_calculation():
-    print("five samples against moments worked by hand")
+    print("five samples against a hand calculation of their moments")
     result = stats.spread([1.0, 2.0, 3.0, 4.0, 10.0], 3.5)
 
     # Deviations -3 -2 -1 0 6: squares sum to 50, cubes to 180
@@ -44,37 +49,83 @@ def test_hand_calculation():
     assert result.late_sigma == pytest.approx((4.0 + 3 * sigma - 3.5) / 3, rel=1e-12)
 
 
+def hand_ratio(s, least):
+    """(mean - least sample) / sigma of c + exp(mu + s Z) with the least sample at Z = least"""
+    w = math.exp(s * s)
+    return (math.exp(s * s / 2.0) - math.exp(s * least)) / math.sqrt(w * (w - 1.0))
+
+
 def test_lognormal_fields_by_hand():
-    print("log-normal fields of a sample whose logarithms are symmetric about 0 above a shift of 1")
-    # log(x - 1) is 0 eight times and -2 and +2 once each, so the logarithms have zero skewness at a
-    # shift of 1, with mu = 0 and s^2 = 8/9.
-    samples = [1.0 + math.exp(-2.0), 2.0, 2.0, 2.0, 1.0 + math.exp(2.0), 2.0, 2.0, 2.0, 2.0, 2.0]
-    nominal = 2.5
+    print("log-normal fields of ten samples against a hand calculation of modified moments")
+    samples = [1.0, 1.2, 1.3, 1.5, 1.6, 1.8, 2.0, 2.4, 3.1, 6.0]
+    nominal = 1.7
     result = stats.spread(samples, nominal)
     assert result.skewness > stats.threshold(10)
     assert result.form == stats.LOGNORMAL
 
-    s = math.sqrt(8.0) / 3.0
-    w = math.exp(8.0 / 9.0)
-    lower = 1.0 + math.exp(-3.0 * s)
-    upper = 1.0 + math.exp(3.0 * s)
-    assert result.shift == pytest.approx(1.0, rel=1e-9)
-    assert result.log_mean == pytest.approx(0.0, abs=1e-9)
-    assert result.log_sigma == pytest.approx(s, rel=1e-9)
-    assert result.lower_tail == pytest.approx(lower, rel=1e-9)
-    assert result.upper_tail == pytest.approx(upper, rel=1e-9)
-    assert result.model_mean == pytest.approx(1.0 + math.exp(4.0 / 9.0), rel=1e-9)
-    assert result.model_sigma == pytest.approx(math.sqrt(w * (w - 1.0)), rel=1e-9)
-    assert result.model_skewness == pytest.approx((w + 2.0) * math.sqrt(w - 1.0), rel=1e-9)
-    assert result.model_mean_shift == pytest.approx(1.0 + math.exp(4.0 / 9.0) - nominal, rel=1e-9)
-    assert result.early_sigma == pytest.approx((nominal - lower) / 3.0, rel=1e-9)
-    assert result.late_sigma == pytest.approx((upper - nominal) / 3.0, rel=1e-9)
+    # Mean 2.19, squares of the deviations sum to 19.589, least of ten normals -1.53875
+    mean = 21.9 / 10
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / 9)
+    assert sigma == pytest.approx(math.sqrt(19.589 / 9), rel=1e-12)
+    least = -1.5387527
+    target = (mean - 1.0) / sigma
+
+    # Halve the log-sigma bracket until the ratio meets the target
+    low, high = 1e-6, 5.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if hand_ratio(middle, least) > target else (low, middle)
+    s = (low + high) / 2
+    w = math.exp(s * s)
+    scale = sigma / math.sqrt(w * (w - 1.0))
+    shift = 1.0 - scale * math.exp(s * least)
+    lower, upper = shift + scale * math.exp(-3 * s), shift + scale * math.exp(3 * s)
+    assert 0.82 < s < 0.84 and 0.70 < shift < 0.71
+    assert result.log_sigma == pytest.approx(s, rel=1e-6)
+    assert result.shift == pytest.approx(shift, rel=1e-6)
+    assert result.log_mean == pytest.approx(math.log(scale), abs=1e-6)
+    assert result.lower_tail == pytest.approx(lower, rel=1e-6)
+    assert result.upper_tail == pytest.approx(upper, rel=1e-6)
+    assert result.model_mean == pytest.approx(mean, rel=1e-9)
+    assert result.model_sigma == pytest.approx(sigma, rel=1e-9)
+    assert result.model_skewness == pytest.approx((w + 2.0) * math.sqrt(w - 1.0), rel=1e-6)
+    assert result.model_mean_shift == pytest.approx(mean - nominal, rel=1e-9)
+    assert result.early_sigma == pytest.approx((nominal - lower) / 3.0, rel=1e-6)
+    assert result.late_sigma == pytest.approx((upper - nominal) / 3.0, rel=1e-6)
 
     # The sample moments stay beside the model's
     assert result.mean == pytest.approx(np.mean(samples), rel=1e-12)
     assert result.sigma == pytest.approx(np.std(samples, ddof=1), rel=1e-12)
     assert result.skewness == pytest.approx(scipy_stats.skew(samples, bias=False), rel=1e-12)
     assert result.mean_shift == pytest.approx(np.mean(samples) - nominal, rel=1e-12)
+
+
+@pytest.mark.parametrize("count, value", [(2, -1 / math.sqrt(math.pi)), (5, -1.16296), (10, -1.53875),
+                                          (50, -2.24907)])
+def test_expected_least(count, value):
+    print(f"expected least of {count} standard normal samples against {value:.6f}")
+    assert stats.expected_least(count) == pytest.approx(value, abs=6e-6)
+
+
+@pytest.mark.parametrize("count", [1, 0])
+def test_expected_least_of_too_few_fails(count):
+    print(f"expected least of {count} samples must fail")
+    with pytest.raises(ValueError, match="no least"):
+        stats.expected_least(count)
+
+
+@pytest.mark.parametrize("seed, s, count", [(3, 0.2, 50), (4, 0.83, 50), (5, 1.2, 200), (6, 0.5, 1000)])
+def test_moments_and_least_matched(seed, s, count):
+    print(f"{count} samples of log-sigma {s}: fitted mean and sigma are the sample's, least at its rank")
+    samples = 2.0 + 0.3 * np.exp(s * np.random.default_rng(seed).standard_normal(count))
+    fit = stats.lognormal_fit(samples)
+    mean, sigma, _ = fit.moments()
+    assert mean == pytest.approx(samples.mean(), rel=1e-9)
+    assert sigma == pytest.approx(samples.std(ddof=1), rel=1e-9)
+    assert fit.shift < samples.min()
+    least = stats.expected_least(count)
+    assert fit.shift + math.exp(fit.log_mean + fit.log_sigma * least) == pytest.approx(samples.min(), rel=1e-9)
+    assert fit.quantile(least) == samples.min()
 
 
 @pytest.mark.parametrize("s, scale, shift", [(0.05, 1.0, 0.0), (0.5, 0.3, -0.2), (1.5, 2.0, 5.0)])
@@ -102,12 +153,12 @@ def test_shifted_lognormal_sample():
     result = stats.spread(samples, float(np.median(samples)))
 
     # Over seeds 0 to 299 at this count the fitted tails missed those of the drawn distribution by
-    # at most 0.034 sigma (lower) and 0.48 sigma (upper), so 0.05 and 0.6 sigma are allowed.
+    # at most 0.097 sigma (lower) and 0.45 sigma (upper), so 0.12 and 0.6 sigma are allowed.
     w = math.exp(s * s)
     sigma = math.sqrt((w - 1) * w)
     assert result.form == stats.LOGNORMAL
     assert result.shift < samples.min()
-    assert result.lower_tail == pytest.approx(shift + math.exp(-3 * s), abs=0.05 * sigma)
+    assert result.lower_tail == pytest.approx(shift + math.exp(-3 * s), abs=0.12 * sigma)
     assert result.upper_tail == pytest.approx(shift + math.exp(3 * s), abs=0.6 * sigma)
     assert result.lower_reached and result.upper_reached
     expected = np.quantile(samples, [stats.LOWER_PROBABILITY, stats.UPPER_PROBABILITY])
@@ -122,13 +173,13 @@ def test_shift_of_either_sign_recovered(shift, seed):
     samples = shift + np.exp(0.5 * np.random.default_rng(seed).standard_normal(2000))
     result = stats.spread(samples, shift + 1.0)
 
-    # Over seeds 0 to 99 the shift, log_mean and log_sigma scatter by 0.031, 0.038 and 0.019 (one
-    # standard deviation), so four of them are allowed.
+    # Over seeds 0 to 99 the shift, log_mean and log_sigma scatter by 0.052, 0.057 and 0.024 (one
+    # standard deviation) about a bias of -0.005, 0.004 and -0.005, so four of them are allowed.
     assert result.form == stats.LOGNORMAL
     assert result.shift < samples.min()
-    assert result.shift == pytest.approx(shift, abs=0.13)
-    assert result.log_mean == pytest.approx(0.0, abs=0.15)
-    assert result.log_sigma == pytest.approx(0.5, abs=0.075)
+    assert result.shift == pytest.approx(shift, abs=0.21)
+    assert result.log_mean == pytest.approx(0.0, abs=0.23)
+    assert result.log_sigma == pytest.approx(0.5, abs=0.1)
 
 
 def tail_errors(draw, count, trials, seed, median, lower, upper):
@@ -155,16 +206,16 @@ def test_study_skewed_setting():
     print(f"lower {figures.lower_median:.4f} / {figures.lower_95:.4f}, upper {figures.upper_median:.4f} / "
           f"{figures.upper_95:.4f}, negative {figures.negative:.4f}, log-normal {figures.lognormal:.4f}")
 
-    # The Tail fit study gives, at 4,000 trials, medians of -0.3 % and -2.9 %, 95th percentiles of
-    # 18.9 % and 90.4 %, 0.6 % negative lower tails and the log-normal form in 99.4 % of trials.
-    # Batches of 400 trials scatter by 0.44, 2.6, 0.95, 7.3, 0.45 and 0.45 points, and the bounds
-    # are four of them away. The moment-matched fit gave +46 %, -30 %, 92 %, 67 % and 25 %.
-    assert abs(figures.lower_median) < 0.02
-    assert -0.13 < figures.upper_median < 0.08
-    assert figures.lower_95 < 0.23
-    assert figures.upper_95 < 1.20
-    assert figures.negative < 0.025
-    assert figures.lognormal > 0.975
+    # The Tail fit study gives, at 4,000 trials, medians of 0.6 % and -16.7 %, 95th percentiles of
+    # 16.3 % and 72.9 %, 0.6 % negative lower tails and the log-normal form in 99.4 % of trials.
+    # Batches of 400 trials scatter by 0.53, 0.77, 2.4, 3.4, 0.31 and 0.31 points, and the bounds
+    # are four of them away. The log skewness fit gave -0.3 %, -2.9 %, 18.9 % and 90.4 %.
+    assert -0.015 < figures.lower_median < 0.027
+    assert -0.263 < figures.upper_median < -0.071
+    assert 0.132 < figures.lower_95 < 0.194
+    assert 0.595 < figures.upper_95 < 0.863
+    assert figures.negative < 0.0185
+    assert figures.lognormal > 0.982
 
 
 def test_study_normal_setting():
@@ -173,15 +224,15 @@ def test_study_normal_setting():
     print(f"lower {figures.lower_median:.4f} / {figures.lower_95:.4f}, upper {figures.upper_median:.4f} / "
           f"{figures.upper_95:.4f}, log-normal {figures.lognormal:.4f}")
 
-    # The Tail fit study gives, at 4,000 trials, medians of -0.4 % and 0.1 %, 95th percentiles of
-    # 11.4 % and 11.5 % and the log-normal form in 2.2 % of trials. Batches of 400 trials scatter by
-    # 0.34, 0.34, 0.76, 0.69 and 0.71 points, and the bounds are four of them away.
-    assert abs(figures.lower_median) < 0.015
-    assert abs(figures.upper_median) < 0.015
-    assert 0.085 < figures.lower_95 < 0.145
-    assert 0.085 < figures.upper_95 < 0.145
+    # The Tail fit study gives, at 4,000 trials, medians of -0.4 % and 0.0 %, 95th percentiles of
+    # 11.2 % and 11.2 % and the log-normal form in 2.2 % of trials. Batches of 400 trials scatter by
+    # 0.27, 0.41, 0.30, 0.74 and 0.58 points, and the bounds are four of them away.
+    assert -0.015 < figures.lower_median < 0.007
+    assert abs(figures.upper_median) < 0.012
+    assert 0.096 < figures.lower_95 < 0.128
+    assert 0.082 < figures.upper_95 < 0.142
     assert figures.negative == 0
-    assert figures.lognormal < 0.051
+    assert figures.lognormal < 0.045
 
 
 @pytest.mark.parametrize("count", [50, 200])
@@ -192,8 +243,11 @@ def test_lower_tail_above_positive_bound(count):
     result = stats.spread(samples, 1.5)
     assert result.form == stats.LOGNORMAL
     assert 0.5 < result.lower_tail < samples.min()
-    assert result.shift == pytest.approx(0.5, abs=1e-6)
-    assert result.lower_tail == pytest.approx(0.5 + math.exp(-3 * s), rel=1e-3)
+
+    # The least of these samples lies beyond the expected least (at 50, the 1 % point against
+    # -2.249 sigma), so the shift comes out 0.052 and 0.018 low and the lower tail 4 % and 1 % low.
+    assert result.shift == pytest.approx(0.5, abs=0.06)
+    assert result.lower_tail == pytest.approx(0.5 + math.exp(-3 * s), rel=0.05)
 
     # The mean less three sigma of the same samples lies below zero
     assert result.lower_normal < 0
@@ -263,7 +317,8 @@ def test_threshold_in_spread():
 
     # Just above, the tails and model come from the fit, and just below from the sample
     assert above.shift < -1.0 and above.log_sigma > 0
-    assert above.model_skewness > 0 and above.model_mean != above.mean
+    assert above.model_skewness > 0
+    assert above.model_mean == pytest.approx(above.mean, rel=1e-9, abs=1e-12)
     assert (above.lower_tail, above.upper_tail) != (above.lower_normal, above.upper_normal)
     assert math.isnan(below.shift) and below.model_skewness == 0.0
     assert (below.lower_tail, below.upper_tail) == (below.lower_normal, below.upper_normal)
@@ -335,7 +390,6 @@ def test_early_and_late_limits():
     ([1.0, 2.0, 3.0], None, "nominal"),
     ([1.0, 2.0, 3.0], "1.0", "nominal"),
     ([0.1] * 5, 0.1, "no spread"),
-    ([0.0] * 8 + [1.0, 2.0], 0.5, "zero skewness"),
 ])
 def test_bad_input_fails(samples, nominal, message):
     print(f"samples {samples!r}, nominal {nominal!r} must fail")
@@ -357,8 +411,7 @@ def test_bad_input_fails(samples, nominal, message):
     lambda: stats.lognormal_fit([[1.0, 2.0], [3.0, 9.0]]),
     lambda: stats.lognormal_fit([1.0, [2.0, 3.0], 4.0]),
     lambda: stats.lognormal_fit(-np.random.default_rng(3).lognormal(0.0, 0.5, 200)),
-    lambda: stats.lognormal_fit(np.linspace(0.0, 1.0, 50)),
-    lambda: stats.lognormal_fit([0.0] * 8 + [1.0, 2.0]),
+    lambda: stats.lognormal_fit((1.0, 2.0, 4.0)),
 ])
 def test_bad_fit_fails(call):
     print("a fit that cannot be found must fail")
@@ -366,13 +419,166 @@ def test_bad_fit_fails(call):
         call()
 
 
-@pytest.mark.parametrize("exponent, message", [(-60.0, "too close"), (math.inf, "below the smallest"),
-                                               (math.nan, "below the smallest")])
-def test_shift_at_the_smallest_sample_fails(monkeypatch, exponent, message):
-    print(f"a root at log(distance / range) = {exponent} must fail")
-    monkeypatch.setattr(stats, "optimize", SimpleNamespace(brentq=lambda *args, **kwargs: exponent))
-    samples = 1.0 + np.random.default_rng(5).lognormal(0.0, 0.8, 50)
-    with pytest.raises(ValueError, match=message):
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_no_lognormal_falls_back(order):
+    print(f"a smallest sample beyond the normal's expected least takes the normal form ({order})")
+    samples = list(np.linspace(-0.2, 0.2, 48)) + ([-4.0, 12.0] if order == "low first" else [12.0, -4.0])
+    values = np.array(samples)
+    assert (values.mean() - values.min()) / values.std(ddof=1) > -stats.expected_least(50)
+    with pytest.raises(stats.NoLogNormal, match="no log-normal fits"):
         stats.lognormal_fit(samples)
-    with pytest.raises(ValueError, match=message):
+    result = stats.spread(samples, 0.0)
+    assert result.skewness > stats.threshold(50)
+    assert result.form == stats.NORMAL
+    assert (result.lower_tail, result.upper_tail) == (result.lower_normal, result.upper_normal)
+    assert math.isnan(result.shift) and math.isnan(result.log_sigma) and result.model_skewness == 0.0
+
+
+def limit_sample(share):
+    """50 skewed samples whose least lies share times -E[Z(1:50)] sigma below the mean"""
+    upper = list(np.exp(np.linspace(-1.0, 2.0, 49)))
+    goal = -stats.expected_least(50) * share
+
+    def ratio(least):
+        values = np.array([least] + upper)
+        return (values.mean() - least) / values.std(ddof=1) - goal
+
+    least = optimize.brentq(ratio, -20.0, float(min(upper)), xtol=1e-15, rtol=1e-15)
+    return [least] + upper
+
+
+@pytest.mark.parametrize("share, form", [(1 - 1e-6, stats.LOGNORMAL), (1 + 1e-6, stats.NORMAL)])
+def test_no_lognormal_limit(share, form):
+    print(f"the smallest sample at {share} times the limit takes the {form} form")
+    samples = limit_sample(share)
+    result = stats.spread(samples, float(np.median(samples)))
+    assert result.skewness > stats.threshold(50)
+    assert result.form == form
+    if form == stats.LOGNORMAL:
+        # A log-normal at its limit is nearly normal, so the tails lie next to mean -/+ 3 sigma
+        assert 0 < result.log_sigma < 1e-4
+        assert result.lower_tail == pytest.approx(result.lower_normal, rel=1e-3)
+        assert result.upper_tail == pytest.approx(result.upper_normal, rel=1e-3)
+    else:
+        with pytest.raises(stats.NoLogNormal):
+            stats.lognormal_fit(samples)
+
+
+def test_just_inside_the_limit():
+    print("the smallest sample 1e-12 inside the limit needs a log-sigma below the least searched, so the "
+          "normal form stands")
+    samples = limit_sample(1 - 1e-12)
+    result = stats.spread(samples, float(np.median(samples)))
+    assert result.form == stats.NORMAL
+    with pytest.raises(stats.NoLogNormal, match="log-sigma below 1e-09"):
+        stats.lognormal_fit(samples)
+
+
+@pytest.mark.parametrize("limit, fails", [(0.5, True), (1.0, False)])
+def test_max_log_sigma(monkeypatch, limit, fails):
+    print(f"a fit of log-sigma 0.83 with the search ending at {limit}")
+    monkeypatch.setattr(stats, "MAX_LOG_SIGMA", limit)
+    samples = [1.0, 1.2, 1.3, 1.5, 1.6, 1.8, 2.0, 2.4, 3.1, 6.0]
+    if fails:
+        with pytest.raises(ValueError, match="log-sigma above 0.5"):
+            stats.lognormal_fit(samples)
+        with pytest.raises(ValueError, match="log-sigma above 0.5"):
+            stats.spread(samples, 1.7)
+    else:
+        assert stats.lognormal_fit(samples).log_sigma == pytest.approx(0.8291, abs=1e-4)
+
+
+@pytest.mark.parametrize("root", [math.nan, -1.0])
+def test_fit_not_finite_fails(monkeypatch, root):
+    print(f"a root at log-sigma {root} must fail")
+    monkeypatch.setattr(stats, "optimize", SimpleNamespace(brentq=lambda *args, **kwargs: root))
+    samples = 1.0 + np.random.default_rng(5).lognormal(0.0, 0.8, 50)
+    with pytest.raises(ValueError, match="not finite"):
+        stats.lognormal_fit(samples)
+    with pytest.raises(ValueError, match="not finite"):
         stats.spread(samples, 2.0)
+
+
+def load_reference(name):
+    return json.loads((REFERENCE / name).read_text())
+
+
+def floor_slices():
+    found = []
+    for name in ("inv_0v60_1000.json", "nor2_b_0v60_1000.json"):
+        data = load_reference(name)
+        for figure in ("delay", "slew"):
+            values = np.array(data[figure], dtype=float)
+            assert values.size == data["count"] == 1000 and np.all(np.isfinite(values)), f"{name} {figure}"
+            limit = float(np.quantile(values, stats.UPPER_PROBABILITY))
+            for start in range(0, values.size, 50):
+                found.append((f"{name[:-5]} {figure} {start}", values[start:start + 50], limit))
+    return found
+
+
+# Slices whose upper tail lies beyond the factor, by name: upper tail over the 99.865 % point
+FLOOR_MISSES = {"inv_0v60_1000 slew 50": 2.237}
+
+
+def floor_params():
+    found = []
+    for name, values, limit in floor_slices():
+        marks = [pytest.mark.xfail(strict=True, reason=f"upper tail {FLOOR_MISSES[name]} times the 99.865 % point "
+                                   "of 1,000 samples")] if name in FLOOR_MISSES else []
+        found.append(pytest.param(name, values, limit, marks=marks, id=name))
+    return found
+
+
+@pytest.mark.parametrize("name, values, limit", floor_params())
+def test_floor_slices(name, values, limit):
+    result = stats.spread(list(values), float(np.median(values)))
+    print(f"{name}: {result.form} upper tail {result.upper_tail:.6g} against {FLOOR_FACTOR:g} x {limit:.6g}")
+    assert result.upper_tail < FLOOR_FACTOR * limit
+
+
+# CI sets whose upper tail lies beyond the factor, by index: upper tail over the largest sample
+CI_MISSES = {1: 2.124}
+
+
+def ci_sets():
+    data = load_reference("ci_floor_sets.json")
+    assert data["commit"] == "4e6799b" and len(data["sets"]) == 8
+    found = []
+    for index, entry in enumerate(data["sets"]):
+        assert len(entry["samples"]) == 50, index
+        name = f"{index} {entry['cell']} {entry['pin']} {entry['output_edge']} {entry['point']} {entry['figure']}"
+        marks = [pytest.mark.xfail(strict=True, reason=f"upper tail {CI_MISSES[index]} times the largest sample")] \
+            if index in CI_MISSES else []
+        found.append(pytest.param(name, entry["samples"], entry["nominal"], marks=marks, id=name))
+    return found
+
+
+@pytest.mark.parametrize("name, samples, nominal", ci_sets())
+def test_ci_floor_sets(name, samples, nominal):
+    result = stats.spread(samples, nominal)
+    largest = max(samples)
+    print(f"{name}: {result.form} upper tail {result.upper_tail:.6g}, largest sample {largest:.6g}")
+    assert result.form == stats.LOGNORMAL
+    assert result.upper_tail < FLOOR_FACTOR * largest
+
+
+@pytest.mark.parametrize("name", ["inv_0v60_1000.json", "nor2_b_0v60_1000.json", "ci_floor_sets.json"])
+def test_floor_files_garbled_fail(tmp_path, monkeypatch, name):
+    print(f"a missing or garbled {name} must fail its loader")
+    for file in ("inv_0v60_1000.json", "nor2_b_0v60_1000.json", "ci_floor_sets.json"):
+        if file != name:
+            (tmp_path / file).write_text((REFERENCE / file).read_text())
+    source = REFERENCE / name
+    monkeypatch.setattr(f"{__name__}.REFERENCE", tmp_path)
+    loader = ci_sets if name == "ci_floor_sets.json" else floor_slices
+    with pytest.raises(FileNotFoundError):
+        loader()
+    (tmp_path / name).write_text(source.read_text())
+    data = json.loads((tmp_path / name).read_text())
+    if name == "ci_floor_sets.json":
+        data["sets"][3]["samples"].pop()
+    else:
+        data["slew"][7] = None
+    (tmp_path / name).write_text(json.dumps(data))
+    with pytest.raises((AssertionError, TypeError)):
+        loader()
