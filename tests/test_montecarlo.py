@@ -309,12 +309,8 @@ class Unfinished(Spice):
         return result
 
 
-@pytest.mark.parametrize("moving, runs, words", [
-    (False, 1, "1 of 50 samples stopped short of their output edge, holding at 0.2001 V"),
-    (True, 4, "1 of 50 samples did not settle, after 3 longer or finer runs"),
-])
-def test_a_sample_that_holds_between_the_rails_fails_its_point_at_once(tmp_path, monkeypatch, moving, runs, words):
-    spice = Unfinished(moving)
+def one_inverter_run(tmp_path, monkeypatch, spice) -> str:
+    """A run of the baseline INV at 0.60 V on formula answers; its list of misses"""
     monkeypatch.setattr(SpiceRun, "spice", spice)
     monkeypatch.setattr(flow, "Run", SpiceRun)
     config = tmp_path / "one.toml"
@@ -322,6 +318,16 @@ def test_a_sample_that_holds_between_the_rails_fails_its_point_at_once(tmp_path,
     assert flow.run(config, tmp_path / "build", 1, False) == 0
     misses = (tmp_path / "build" / "report" / "misses.txt").read_text()
     print(misses.splitlines()[0])
+    return misses
+
+
+@pytest.mark.parametrize("moving, runs, words", [
+    (False, 1, "1 of 50 samples stopped short of their output edge, holding at 0.2001 V"),
+    (True, 4, "1 of 50 samples did not settle, after 3 longer or finer runs"),
+])
+def test_a_sample_that_holds_between_the_rails_fails_its_point_at_once(tmp_path, monkeypatch, moving, runs, words):
+    spice = Unfinished(moving)
+    misses = one_inverter_run(tmp_path, monkeypatch, spice)
     assert words in misses
     assert not list((tmp_path / "build").glob("lib/*.lib"))
     # every point of the two tables ran once, or four times at doubling lengths
@@ -347,13 +353,7 @@ class UnsettledNominal(Spice):
 
 def test_a_same_step_nominal_that_does_not_settle_leaves_its_cell_out(tmp_path, monkeypatch):
     spice = UnsettledNominal()
-    monkeypatch.setattr(SpiceRun, "spice", spice)
-    monkeypatch.setattr(flow, "Run", SpiceRun)
-    config = tmp_path / "one.toml"
-    config.write_text('cells = ["INV"]\nvariants = ["baseline"]\nsupplies = [0.6]\nsamples = 50\n')
-    assert flow.run(config, tmp_path / "build", 1, False) == 0
-    misses = (tmp_path / "build" / "report" / "misses.txt").read_text()
-    print(misses.splitlines()[0])
+    misses = one_inverter_run(tmp_path, monkeypatch, spice)
     assert "same-step nominal copy did not settle at the step and length of its samples" in misses
     assert not list((tmp_path / "build").glob("lib/*.lib"))
 

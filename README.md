@@ -549,26 +549,33 @@ up to 0.65 % (0.18 ps). Every other common table point moved by less than 0.5 % 
 
 ### 25 C, CI sample, Monte Carlo
 
-Run: `.ci/run` on a clean clone of commit db4cc09 (configs/ci.toml, 50 samples at every simulated
+Run: `.ci/run` on a clean clone of commit 497df43 (configs/ci.toml, 50 samples at every simulated
 point, 200 in each second run). The baseline NAND2 A to Y rising delay, in ns, at the centre index
-point and the first corner of its tables (`build/report/montecarlo.csv`). With 50 samples the
-empirical 0.135 % and 99.865 % quantiles are not reached, so the least and greatest samples stand in
-their place.
+point and the first corner of its tables (`build/report/montecarlo.csv`). The nominal is the
+same-step `tt` copy beside the samples. With 50 samples the empirical 0.135 % and 99.865 % quantiles
+are not reached, so the least and greatest samples stand in their place. The early and late sigma
+are those of the Liberty's `ocv_sigma_cell_rise` groups at that point.
 
-| Supply | Point (slew, load) | Nominal | Mean | Sigma | Skewness | Least and greatest sample | Tails (form) |
-|---|---|---|---|---|---|---|---|
-| 1.80 V | centre (0.202 ns, 9.13 fF) | 0.17362 | 0.17389 | 0.00247 | 0.89 | 0.16870, 0.18275 | 0.16885, 0.18457 (log-normal) |
-| 1.80 V | first slew, first load (0.01 ns, 0.5 fF) | 0.019767 | 0.019850 | 0.000378 | 0.44 | 0.019150, 0.020695 | 0.018715, 0.020984 (normal) |
-| 0.60 V | centre (337 ns, 6.30 fF) | 404.27 | 413.28 | 47.94 | 2.16 | 339.39, 633.19 | 348.88, 703.12 (log-normal) |
-| 0.60 V | first slew, first load (12.0 ns, 0.5 fF) | 47.97 | 51.51 | 11.58 | 0.98 | 34.13, 82.79 | 28.76, 103.10 (log-normal) |
+| Supply | Point (slew, load) | Nominal | Mean | Sigma | Skewness, sample and fitted | Least and greatest sample | Tails (form) | Early and late sigma |
+|---|---|---|---|---|---|---|---|---|
+| 1.80 V | centre (0.202 ns, 9.13 fF) | 0.17362 | 0.17389 | 0.00247 | 0.89, 0.23 | 0.16870, 0.18275 | 0.16718, 0.18208 (log-normal) | 0.00215, 0.00282 |
+| 1.80 V | first slew, first load (0.01 ns, 0.5 fF) | 0.019767 | 0.019850 | 0.000378 | 0.44, 0 | 0.019150, 0.020695 | 0.018715, 0.020984 (normal) | 0.000351, 0.000406 |
+| 0.60 V | centre (337 ns, 6.30 fF) | 404.27 | 413.28 | 47.94 | 2.16, 1.22 | 339.39, 633.19 | 327.25, 644.18 (log-normal) | 25.68, 79.97 |
+| 0.60 V | first slew, first load (12.0 ns, 0.5 fF) | 47.97 | 51.51 | 11.58 | 0.98, 1.32 | 34.13, 82.79 | 31.41, 108.81 (log-normal) | 5.52, 20.28 |
 
-The held-out check passed all 16 comparisons at its 8 points. For the same arc the variance ratio
-of the written delay sigma to the second run's was 0.918 at 1.80 V (0.186 ns, 19.6 fF) and 1.417 at
-0.60 V (16.6 ns, 0.74 fF), inside the interval of 0.424 to 2.042, and a doubled sigma would lie
-outside it at every point. The ratios of the whole list ran from 0.570 (the baseline INV's falling
-slew where its delay changes sign at 1.80 V) to 1.586. At 1.80 V 181 of 200 figures took the normal
-form and at 0.60 V 95 of 200. 25 of the 124 log-normal fits have a negative lower tail although every
-sample was positive (row `open:stats:lognormal-fit`).
+Before this release (clean-clone run of commit 5b08279, the same samples), the moment-matched fit
+gave tails of 0.16885 and 0.18457 ns at 1.80 V and 348.88 and 703.12 ns at 0.60 V at the centre, and
+the Liberty wrote one symmetric sigma (0.00247 ns and 47.94 ns), whose late 3-sigma point at 0.60 V
+(548 ns) lay below the greatest sample. At 1.80 V 183 of 200 figures took the normal form and at
+0.60 V 96 of 200. None of the 121 log-normal fits has a negative lower tail, against 25 of 124 with
+the moment-matched fit. The same-step nominals lay at most 0.35 % from the table entries.
+
+The held-out check passed all 16 comparisons at its 8 points, with the same ratios as before,
+because the written standard deviation is still the sample sigma. For the same arc the variance
+ratio of the written delay sigma to the second run's was 0.918 at 1.80 V (0.186 ns, 19.6 fF) and
+1.417 at 0.60 V (16.6 ns, 0.74 fF), inside the interval of 0.424 to 2.042, and a doubled sigma would
+lie outside it at every point. The ratios of the whole list ran from 0.570 (the baseline INV's
+falling slew where its delay changes sign at 1.80 V) to 1.586.
 
 ### 25 C, whole supply grid, Monte Carlo
 
