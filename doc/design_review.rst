@@ -1101,8 +1101,9 @@ The surface's part stands on row ``unbuilt:check:moment-surface`` of ``signoff/p
        times too far out on the project's own slews at 0.60 V, so the study was extended to SPICE
        samples and modified moments replaced it (``doc/studies/tail_fit.rst``). Both fits leave
        13 % to 14 % of lower tails negative for an unshifted log-normal of log-sigma 0.83 at 50
-       samples, where modified moments put the median upper tail 14.8 % short. In the CI sample none of the 121 log-normal fits has a negative lower tail (25 of 124
-       with the moment-matched fit).
+       samples, where modified moments put the median upper tail 14.8 % short. In the CI sample
+       (clean-clone run of 497df43) none of the 121 log-normal fits has a negative lower tail,
+       against 25 of 124 with the moment-matched fit on the same samples (run of 5b08279).
      - ``tests/test_stats.py`` (the study's figures at two settings, the floor sets of Z1, the
        expected least, the fallback to the normal form, the threshold on both sides, bad inputs);
        the reference fixture of R51.
