@@ -690,6 +690,9 @@ far above half the supply there, so its output starts to rise early on the slow 
 
 | Run | Workers | Wall time | ngspice CPU time | Netlist loading share |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone of 497df43 (modified moments, same-step nominals, early and late sigma), empty HOME, install to SIGNOFF PASS | 2 | 2434 s | 3733 s for its 1906 runs in the `bisdat run` step of 1981 s | |
+| `.ci/run` on a clean clone of 4e6799b (same-step nominals, the fit on the logarithms), empty HOME, to its held-out miss | 2 | | 2277 s for its 1906 runs in the `bisdat run` step of 1203 s | |
+| `.ci/run` on a clean clone of 5b08279, empty HOME, install to SIGNOFF PASS, beside the run of 4e6799b | 2 | 1525 s | 2343 s for its 1706 runs in the `bisdat run` step of 1238 s | |
 | `.ci/run` on a clean clone of db4cc09 (Monte Carlo, 50 samples), empty HOME, install to SIGNOFF PASS | 2 | 1663 s | 2520 s for its 1706 runs in the `bisdat run` step of 1342 s | |
 | `.ci/run` on a clean clone of db14bc5 (Monte Carlo, 50 samples), empty HOME, install to SIGNOFF PASS | 2 | 2010 s | 2619 s for its 1701 runs in the `bisdat run` step of 1652 s | |
 | `.ci/run` on a clean clone of e15a698, empty HOME, install to SIGNOFF PASS | 2 | 735 s | 1063 s for its 1474 runs in the `bisdat run` step of 552 s, 77 s of them the step check's 149 runs | 18.8 % (200 s of 1064 s elapsed) |
@@ -702,6 +705,15 @@ far above half the supply there, so its output starts to rise early on the slow 
 | `bisdat run --workers 8`, whole grid at e6f029f, empty cache | 8 | 738 s | 5555 s for its 8860 runs | 16.5 % (937 s of 5693 s elapsed) |
 | `bisdat run configs/ci-40.toml` at 5495b69, empty cache | 1 | 3989 s | 3292 s | 1491 s of loading |
 | `bisdat run`, whole grid at 5495b69, two runs on one cache | 5 and 6 | about 10,200 s | about 49,000 s | about 34 % |
+
+The same-step nominals add 200 runs of one copy to the CI sample. The clean-clone runs of 5b08279
+and 4e6799b were made one after the other in one session on the same empty cache state, at a load
+average of 3 to 5 (5b08279) and 2 to 7 (4e6799b, beside the two 5,000-sample reference decks), and
+the newer took 0.97 times the ngspice CPU time of the older (2277 s against 2343 s). The 200 nominal
+decks took 45 s of ngspice time, about 2 %. The run of 497df43 ran the same decks as that of
+4e6799b, with the same cache keys, on a machine with nothing else running (load average 2.0), and
+took 3733 s of ngspice CPU, 1.64 times as much for the same work, so its times show the machine's
+noise rather than the change.
 
 The whole-grid run with 200 samples wrote the same cells at the same supplies as the nominal runs
 before it (all six down to 0.60 V, the baseline cells to 0.40 V and the baseline NAND2 at 0.35 V),
@@ -742,7 +754,8 @@ Liberty that the example cannot map, prove or time without a warning. signoff pl
 project and its build and requires `bisdat run configs/ci.toml --check-sigma` to fail there; the
 copy takes every deck from the CI run's cache, so the check runs in seconds. The specification
 limits CI to 60 minutes. The project's own goal is 40 minutes on 2 workers, which leaves room for the
-yield rule that CI will gain. An accuracy item is a row of a check that compares figures (reference,
+yield rule that CI will gain. The clean-clone runs of this release took 25 to 41 minutes on the
+machine's 8 cores (see Time), so the goal no longer holds on a slow day. An accuracy item is a row of a check that compares figures (reference,
 arcs, unseen points, time step, held-out sigma, timed paths, kit median, and the statistics, tails,
 sigma, mean shift, skewness and LVF tables), or a wildcard or check-level row that could cover one or a cell's presence. A cell or
 corner left out may stand by its full signoff key (`bisdat:liberty:CELL/CORNER/present` or
