@@ -11,7 +11,8 @@ read_verilog [file join [file dirname [info script]] adder4.v]
 synth -top adder4 -flatten -noabc
 
 # map onto the kit cells only, leaving the svt cells out
-# ABC's classic mapper is run, because &nf in the default script crashes on these three cells.
+# ABC's classic mapper is run, because the default script fails on these three cell functions
+# ("ABC failed with status B"); the classic mapper in turn keeps no gate at 0.40 V, see the README.
 abc -liberty $liberty -dont_use bisdat_svt__* -script {+strash;dc2;map}
 opt_clean -purge
 

@@ -147,8 +147,9 @@ any time. When it cannot be written, every process parses the Liberty itself.
 | svt | bisdat_svt__nand2_1 | nfet_01v8 | pfet_01v8 | yes |
 | long | bisdat_long__nand2_1 | nfet_01v8 | pfet_01v8_hvt, lengths times `length_factor` | no |
 
-The baseline netlist is the kit cell's devices, widths, lengths and connections exactly, so a cell
-that carries the kit's name times like the kit's cell.
+The baseline netlist has the kit cell's devices, widths, lengths and connections, and no layout
+parasitics (no source and drain areas or perimeters, no wiring), so the kit's drawn cell is slower
+than these tables, most at small loads. The tables model the plain netlist.
 
 Note that the third variant deviates from a high-Vt variant. The kit has no high-Vt 1.8 V NMOS, and
 its hd cells already use the high-Vt PMOS (pfet_01v8_hvt), so no higher-Vt variant can be built from
@@ -240,7 +241,10 @@ beyond a table instead of extrapolating. This matters where variants meet: at 0.
 driver can hand an svt input a slew beyond the svt tables.
 
 Pin capacitance is the charge that the input source delivers over a whole edge, over the supply,
-and leakage is the supply current times the supply in each input state at `gmin` 1e-15.
+and leakage is the supply current times the supply in each input state at `gmin` 1e-15. The arc,
+Monte Carlo, fanout-of-four and capacitance decks run at ngspice's default `gmin` (1e-12). Near
+threshold the delays and slews at the largest slews depend on it, so a direct run that checks these
+tables must use the same `gmin`.
 `tests/test_pins.py` compares both, for NAND2 at 1.80 V, with a second simulation to 2 %: the charge
 of one edge alone, and the power that ngspice itself reports for the supply source at a DC
 operating point.
@@ -465,17 +469,19 @@ summary (for example `0.600 V (left out above it at 1.800 V)`). Each cell left o
 
 ### Reading the outputs in OpenSTA and Yosys
 
-Each Liberty is an ordinary NLDM library of one corner. OpenSTA reads it with `read_liberty`, and
-Yosys with `read_liberty -lib` for mapping (`abc -liberty`). The baseline cells carry the kit's
-names, so a netlist mapped onto the kit's hd cells of these functions times against bisdat's
-Liberty as it is. Use `-dont_use bisdat_svt__*` in `abc` to keep the svt cells out, or give them
-on purpose.
+Each Liberty is an ordinary NLDM library of one corner. OpenSTA reads it with `read_liberty`. Yosys
+reads it with `read_liberty -lib` and maps with `abc -liberty LIB -script "+strash;dc2;amap"`. ABC's
+default script fails on these three cell functions, and its classic mapper (`map`), which the adder
+example uses, fails on the packaged configuration's 0.40 V Liberty. The baseline cells carry the
+kit's names, so a netlist mapped onto the kit's hd cells of these functions reads bisdat's Liberty
+as it is, with the timing of the plain netlists. Use `-dont_use bisdat_svt__*` in `abc` to keep the
+svt cells out, or give them on purpose.
 
 `examples/adder` is a worked example. `adder4.v` is a 4-bit ripple-carry adder, `map.tcl` maps it
 with Yosys onto a Liberty's baseline cells, `equiv.tcl` proves the mapped netlist equal to the RTL
 (Yosys `miter` and `sat` over every input), and `sta.tcl` times it in OpenSTA with every input
 driven by `sky130_fd_sc_hd__inv_1` and every output loaded by four of its input pins. Run it on
-every Liberty of a build:
+the Liberty files of a build:
 
 ```sh
 .venv/bin/python examples/adder/run.py -o build/example build/lib/*.lib
@@ -496,11 +502,15 @@ bisdat_tt_025C_1v80: 8 inv_1, 12 nand2_1, 16 nor2_1, worst arrival 0.7659 ns (b[
 adder4: 2 passed, 0 failed
 ```
 
-`map.tcl` runs ABC's classic mapper (`-script {+strash;dc2;map}`), because the `&nf` step of
-ABC's default script crashed on these three cells in a probe of this release, while the kit's own
-Liberty mapped. ABC also refuses a library with fewer than three cell functions, so a Liberty that
-holds only NAND2, as the whole grid's 0.35 V one does, cannot be mapped (row `open:map:single-cell`
-in `signoff/pending`).
+`map.tcl` runs ABC's classic mapper (`-script {+strash;dc2;map}`), so the example fails on the
+packaged configuration's 0.40 V Liberty, where ABC ends with "No genlib gates satisfy the limits
+criteria"; the area mapper above maps that Liberty and the proof succeeds (run of the packaged
+configuration at 0.45 V and 0.40 V with 50 samples, commit 6766b24, where the example passed on the
+0.45 V Liberty). The default script's "ABC failed with status B" comes from the three cell
+functions, not from the tables: the kit's own inv_1, nand2_1 and nor2_1 cut into one Liberty fail
+the same way, while the kit's whole hd Liberty maps. ABC also refuses a library with fewer than
+three cell functions, so a Liberty that holds only NAND2, as the whole grid's 0.35 V one does,
+cannot be mapped (row `open:map:single-cell` in `signoff/pending`).
 
 ### Signing off a run of your own
 
