@@ -502,15 +502,15 @@ bisdat_tt_025C_1v80: 8 inv_1, 12 nand2_1, 16 nor2_1, worst arrival 0.7659 ns (b[
 adder4: 2 passed, 0 failed
 ```
 
-`map.tcl` runs ABC's classic mapper (`-script {+strash;dc2;map}`), so the example fails on the
-packaged configuration's 0.40 V Liberty, where ABC ends with "No genlib gates satisfy the limits
-criteria"; the area mapper above maps that Liberty and the proof succeeds (run of the packaged
-configuration at 0.45 V and 0.40 V with 50 samples, commit 6766b24, where the example passed on the
-0.45 V Liberty). The default script's "ABC failed with status B" comes from the three cell
-functions, not from the tables: the kit's own inv_1, nand2_1 and nor2_1 cut into one Liberty fail
-the same way, while the kit's whole hd Liberty maps. ABC also refuses a library with fewer than
-three cell functions, so a Liberty that holds only NAND2, as the whole grid's 0.35 V one does,
-cannot be mapped (row `open:map:single-cell` in `signoff/pending`).
+The two failures named above end in these messages. The classic mapper, which `map.tcl` runs
+(`-script {+strash;dc2;map}`), ends in "No genlib gates satisfy the limits criteria" on the 0.40 V
+Liberty, which the area mapper maps, and the proof then succeeds (run of the packaged configuration
+at 0.45 V and 0.40 V with 50 samples, commit 6766b24; the example passed on its 0.45 V Liberty). The
+default script ends in "ABC failed with status B" on the kit's own inv_1, nand2_1 and nor2_1 cut
+into one Liberty as well, so the cause is the three cell functions, not the tables; the kit's whole
+hd Liberty maps. ABC also refuses a library with fewer than three cell functions, so a Liberty that
+holds only NAND2, as the whole grid's 0.35 V one does, cannot be mapped (row `open:map:single-cell`
+in `signoff/pending`).
 
 ### Signing off a run of your own
 
